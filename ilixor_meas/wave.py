@@ -1,0 +1,159 @@
+"""Figures from sampled waveforms: crossings, frequency, duty, swing, settling, KVCO ratio."""
+import numpy as np
+from .trace import MeasureError
+
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level, linearly interpolated; edge is 'rise' or 'fall'."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    above = v > level
+    if edge == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (level - v0) * (t[idx + 1] - t[idx]) / (v1 - v0)
+
+
+def _window(t, v, t_from, t_to):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("trace too short or columns of unequal length")
+    if t_to is not None and t[-1] < t_to:
+        raise MeasureError(f"trace ends at {t[-1]:.4g} s, before the window end {t_to:.4g} s")
+    lo = t_from if t_from is not None else t[0]
+    hi = t_to if t_to is not None else t[-1]
+    m = (t >= lo) & (t <= hi)
+    return t[m], v[m]
+
+
+def frequency(t, v, level, t_from=None, t_to=None, min_periods=8):
+    """Mean frequency (Hz) over whole periods between rising crossings inside the window."""
+    tw, vw = _window(t, v, t_from, t_to)
+    r = crossings(tw, vw, level, "rise")
+    if r.size < min_periods + 1:
+        raise MeasureError(f"{max(r.size - 1, 0)} whole periods in the window, need {min_periods}")
+    return (r.size - 1) / (r[-1] - r[0])
+
+
+def duty(t, v, level, t_from=None, t_to=None, min_periods=8):
+    """Share of each whole period (rise to rise) spent above level, averaged over the window."""
+    tw, vw = _window(t, v, t_from, t_to)
+    r = crossings(tw, vw, level, "rise")
+    f = crossings(tw, vw, level, "fall")
+    if r.size < min_periods + 1:
+        raise MeasureError(f"{max(r.size - 1, 0)} whole periods in the window, need {min_periods}")
+    high = 0.0
+    for a, b in zip(r[:-1], r[1:]):
+        fall = f[(f > a) & (f < b)]
+        if fall.size != 1:
+            raise MeasureError(f"{fall.size} falling edges in one period at {a:.4g} s")
+        high += fall[0] - a
+    return high / (r[-1] - r[0])
+
+
+def swing_ok(t, v, low, high, t_from=None, t_to=None):
+    """True when, inside the window, every period reaches below low and above high."""
+    tw, vw = _window(t, v, t_from, t_to)
+    mid = 0.5 * (low + high)
+    r = crossings(tw, vw, mid, "rise")
+    if r.size < 2:
+        return False
+    for a, b in zip(r[:-1], r[1:]):
+        seg = vw[(tw >= a) & (tw <= b)]
+        if seg.size == 0 or seg.min() > low or seg.max() < high:
+            return False
+    return True
+
+
+def settle_time(t, ok, t_ref):
+    """max(0, last moment the condition fails - t_ref); the condition must hold at the end.
+
+    ok is a boolean array, one entry per sample. Raises MeasureError if the condition does not
+    hold at the last sample (it never settled within the run).
+    """
+    t = np.asarray(t, float)
+    ok = np.asarray(ok, bool)
+    if t.size == 0 or t.size != ok.size:
+        raise MeasureError("empty trace or unequal lengths")
+    if not ok[-1]:
+        raise MeasureError("condition does not hold at the end of the run: never settled")
+    bad = np.nonzero(~ok)[0]
+    if bad.size == 0:
+        return 0.0
+    # the condition is met from the sample after the last failing one
+    t_fail = t[min(bad[-1] + 1, t.size - 1)]
+    return max(0.0, t_fail - t_ref)
+
+
+def kvco_ratio(vctrl, freq, band):
+    """Largest over smallest slope df/dvctrl between neighbouring points inside band (f_lo, f_hi).
+
+    A segment counts when both its ends lie in the band. Points need not be sorted. Raises
+    MeasureError for fewer than two segments in the band or a slope that is not positive.
+    """
+    v = np.asarray(vctrl, float)
+    f = np.asarray(freq, float)
+    if v.size != f.size:
+        raise MeasureError("vctrl and frequency of unequal length")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    lo, hi = band
+    slopes = []
+    for i in range(v.size - 1):
+        if lo <= f[i] <= hi and lo <= f[i + 1] <= hi:
+            dv = v[i + 1] - v[i]
+            if dv <= 0:
+                raise MeasureError("repeated control value")
+            slopes.append((f[i + 1] - f[i]) / dv)
+    if len(slopes) < 2:
+        raise MeasureError(f"{len(slopes)} segments inside the band {band}: need 2")
+    s = np.array(slopes)
+    if np.any(s <= 0):
+        raise MeasureError("frequency does not rise with control inside the band")
+    return float(s.max() / s.min())
+
+
+def steps(t, v, tol=1e-6):
+    """Intervals [(t_start, t_end, value)] over which a stepped source holds one value."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    out = []
+    start = 0
+    for i in range(1, t.size + 1):
+        if i == t.size or abs(v[i] - v[start]) > tol:
+            out.append((t[start], t[i - 1], float(v[start])))
+            start = i
+    return out
+
+
+def clock_start(t, v, vdd, t_ref, tol=0.05, min_good=4):
+    """Start time of a full-swing clock: max(0, end of its last bad period - t_ref).
+
+    A period (rising edge to rising edge at vdd/2) is good when it reaches below 10% and above
+    90% of vdd and its length is within tol of the median of the last min_good periods. The clock
+    must be good for its last min_good periods and still run at the end of the trace, or
+    MeasureError: it never started.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    r = crossings(t, v, vdd / 2, "rise")
+    if r.size < min_good + 1:
+        raise MeasureError(f"{max(r.size - 1, 0)} clock periods in the run: never started")
+    per = np.diff(r)
+    p_end = np.median(per[-min_good:])
+    if t[-1] - r[-1] > 1.5 * p_end:
+        raise MeasureError("no clock edge in the last 1.5 periods of the run: never started")
+    good = np.abs(per / p_end - 1) <= tol
+    for k in range(per.size):
+        seg = v[(t >= r[k]) & (t <= r[k + 1])]
+        good[k] &= seg.size > 0 and seg.min() < 0.1 * vdd and seg.max() > 0.9 * vdd
+    if not good[-min_good:].all():
+        raise MeasureError("clock not full swing and steady over its last periods: never started")
+    bad = np.nonzero(~good)[0]
+    t_ok = r[0] if bad.size == 0 else r[bad[-1] + 1]
+    return max(0.0, t_ok - t_ref)
