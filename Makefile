@@ -29,11 +29,12 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole even when one fails; the pending list is printed either way.
 signoff: all
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
-test: all pytest signoff
-	@echo "== signoff/pending (open items, printed by every run)"; cat signoff/pending
+test: pytest signoff
 
 ring-corners: all
 	@for c in $(CORNERS); do signoff sim signoff/ilixor.toml ring --corner $$c; done

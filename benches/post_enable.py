@@ -1,0 +1,41 @@
+"""Post script of the enable bench: t_start_ns after each en rise, and the power-down current.
+
+Each en-high interval runs from an en rise to the next fall (or the end); t_start is measured by
+ilixor_meas.clock_start on clk_out inside that interval, so the clock must be full swing and steady
+until en falls (D3). Also prints pd_ua, the supply current over the last 1 us of the longest
+en-low interval (D4, not a locked row), and clk_out's highest level while en is low.
+"""
+import os
+import sys
+import numpy as np
+sys.path.insert(0, os.getcwd())
+from ilixor_meas import read_wrdata, crossings, clock_start, MeasureError  # noqa: E402
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    d = read_wrdata(os.path.join(run, "enable.dat"), ["v(en_m)", "v(clk_out)", "v(vdd_m)", "i(vsup)"])
+    t, en, clk = d["time"], d["v(en_m)"], d["v(clk_out)"]
+    vdd = d["v(vdd_m)"].mean()
+    rises = crossings(t, en, vdd / 2, "rise")
+    falls = crossings(t, en, vdd / 2, "fall")
+    if rises.size != 3 or falls.size != 2:
+        raise MeasureError(f"en has {rises.size} rises and {falls.size} falls; the deck has 3 and 2")
+    for k, r in enumerate(rises):
+        end = falls[falls > r][0] if np.any(falls > r) else t[-1]
+        m = (t >= r) & (t <= end)
+        print(f"t_start_ns = {clock_start(t[m], clk[m], vdd, r) * 1e9:.4g}")
+    lows = [(f, rises[rises > f][0]) for f in falls]
+    f, r = max(lows, key=lambda x: x[1] - x[0])
+    m = (t >= r - 1e-6) & (t <= r)
+    print(f"pd_ua = {-d['i(vsup)'][m].mean() * 1e6:.4g}")
+    m = (t >= f + 20e-9) & (t <= r)
+    print(f"clk_low_max_v = {clk[m].max():.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"post_enable: {e}", file=sys.stderr)
+        sys.exit(1)

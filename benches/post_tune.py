@@ -1,0 +1,75 @@
+"""Post script of the tune bench: one figure set per control step, from tune.dat.
+
+Prints (locked names): f_lo_mhz, f_hi_mhz, kvco_ratio, idd_400_ua, and per step div_err_pct,
+div_duty_pct, ring_duty_pct (the last only where the ring runs inside 200-400 MHz). Also, unlocked:
+per step the ring frequency, rail - vctrl and the supply current.
+div_err_pct is |f(clk_out) - f(ring)/2| / (f(ring)/2) in %, and 100 where clk_out is not a
+full-swing clock in the window (below 10% and above 90% of vdd every period); div_duty_pct is then
+printed as 0. A ring that cannot be measured at a step voids the run (exit 1).
+"""
+import os
+import sys
+import numpy as np
+sys.path.insert(0, os.getcwd())
+from ilixor_meas import (read_wrdata, frequency, duty, swing_ok, kvco_ratio, steps,  # noqa: E402
+                         MeasureError)
+
+SETTLE = 300e-9      # loop filter and regulator settling after a 50 mV step (D12)
+MIN_STEP = 400e-9    # intervals of the stepped source shorter than this are its edges
+BAND = (200.0, 400.0)
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    d = read_wrdata(os.path.join(run, "tune.dat"),
+                    ["v(vc_src)", "v(vctrl_m)", "v(clk_out)", "v(xdut.tap)", "v(xdut.rail)",
+                     "i(vsup)", "v(vdd_m)"])
+    t = d["time"]
+    st = [s for s in steps(t, d["v(vc_src)"]) if s[1] - s[0] >= MIN_STEP]
+    if len(st) != 13:
+        raise MeasureError(f"{len(st)} control steps found, the deck has 13")
+    vc, fr, idd = [], [], []
+    for k, (t0, t1, v) in enumerate(st):
+        a = t0 + (0.4 * (t1 - t0) if k == 0 else SETTLE)   # first step holds the start-up
+        m = (t >= a) & (t <= t1)
+        rail = d["v(xdut.rail)"][m].mean()
+        vdd = d["v(vdd_m)"][m].mean()
+        f_ring = frequency(t, d["v(xdut.tap)"], rail / 2, a, t1) / 1e6
+        r_duty = duty(t, d["v(xdut.tap)"], rail / 2, a, t1) * 100
+        i_step = -d["i(vsup)"][m].mean() * 1e6
+        try:
+            if not swing_ok(t, d["v(clk_out)"], 0.1 * vdd, 0.9 * vdd, a, t1):
+                raise MeasureError("clk_out does not reach 10%/90% of vdd every period")
+            f_div = frequency(t, d["v(clk_out)"], vdd / 2, a, t1, min_periods=4) / 1e6
+            d_div = duty(t, d["v(clk_out)"], vdd / 2, a, t1, min_periods=4) * 100
+            err = abs(f_div - f_ring / 2) / (f_ring / 2) * 100
+        except MeasureError as e:
+            print(f"post_tune: vctrl {v:.2f} V: clk_out is not a full-swing clock ({e})",
+                  file=sys.stderr)
+            err, d_div = 100.0, 0.0
+        print(f"step_vctrl_v = {v:.3f}")
+        print(f"f_ring_mhz = {f_ring:.5g}")
+        print(f"rail_err_mv = {(rail - d['v(vctrl_m)'][m].mean()) * 1e3:.4g}")
+        print(f"idd_ua = {i_step:.5g}")
+        print(f"div_err_pct = {err:.4g}")
+        print(f"div_duty_pct = {d_div:.4g}")
+        if BAND[0] <= f_ring <= BAND[1]:
+            print(f"ring_duty_pct = {r_duty:.4g}")
+        vc.append(v)
+        fr.append(f_ring)
+        idd.append(i_step)
+    print(f"f_lo_mhz = {fr[0]:.5g}")
+    print(f"f_hi_mhz = {fr[-1]:.5g}")
+    print(f"kvco_ratio = {kvco_ratio(vc, fr, BAND):.4g}")
+    fr, idd = np.array(fr), np.array(idd)
+    if not fr.min() <= 400.0 <= fr.max():
+        raise MeasureError("the ring never reaches 400 MHz: no supply current at 400 MHz")
+    print(f"idd_400_ua = {np.interp(400.0, fr, idd):.5g}")   # fr rises with vctrl (kvco_ratio checks)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"post_tune: {e}", file=sys.stderr)
+        sys.exit(1)

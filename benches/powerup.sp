@@ -1,0 +1,23 @@
+* powerup: vdd ramps from 0 to {vdd} in {tramp} (100 ns or 10 us), en held high, vctrl at
+* {vctrl} (0.5 or 1.1 V) through the bench's loop filter. The run goes on 2 us after the ramp.
+* t_start_ns: ramp end to a full-swing, steady divided output (0 if already there, D3);
+* t_ref_ns: ramp end to the reference current within 10% of its settled value (read as the
+* voltage across the reference's resistor, node xref.rs to vss, which carries that current).
+.param tramp = 1e-7
+.param vctrl = 0.5
+.include $ROOT/benches/macro.inc
+VSUP vdd_src 0 PWL(0 0 10n 0 {10n + tramp} {vdd})
+RSUP vdd_src vdd_m 1
+VEN en_n 0 0
+RF vc_src vctrl_m 4k
+CF vctrl_m 0 10p
+VC vc_src 0 {vctrl}
+.options num_threads=1
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd_src) v(clk_out) v(vdd_m) v(xdut.rail) v(xdut.xref.rs) v(vctrl_m)
+tran 50p {10n + tramp + 2u} 0 100p
+wrdata powerup.dat v(vdd_src) v(clk_out) v(vdd_m) v(xdut.rail) v(xdut.xref.rs) v(vctrl_m)
+.endc
+.end

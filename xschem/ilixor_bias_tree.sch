@@ -1,0 +1,331 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ilixor_bias_tree: cascoded mirrors from ilixor_bias_ref (pbias, pcas: 1 uA per MP unit at tt).
+Two cascoded PMOS copies feed two wide-swing cascoded diodes; ncas comes from the reference,
+whose NMOS cascodes have the same unit (W 2 L 0.5 at 1 uA), so the units here sit at the same
+0.17-0.3 V of Vds as the reference's, and the reference's start-up lifts this ncas too.
+itail: 2 uA into the diode MNTD1-2 (ngt), six plain units MNT1-6 = 6 uA. No cascode on this
+output: the OTA tail node goes down to 0.1 V, where one device in weak/moderate inversion
+still saturates (4-5 Ut) and two stacked ones do not. Against 0.15 V it is -4% at 0.1 V and
++11% at 0.8 V (DIBL of L 1.5; L 4 would halve the rise at 4x the gate area and start-up time).
+ibleed: 2 uA into the diode MNBD1-2 (ngb), ten units MNB1-10 under one cascode MNBC = 10 uA,
+sunk from the ring rail (0.5-1.1 V); its units sit at the diode's Vds, so the copy is exact.
+Gate areas are kept small so the mirror gates, each charged from 2 uA, slew up in ~50 ns.
+Outputs follow the reference (PTAT over R): itail 4.97-7.69 uA, ibleed 8.36-13.3 uA over the
+five corners (tt 6.01, 10.24); ~4.1 uA for the tree itself at tt.
+en = 0 (enb = 1): ngt, ngb to vss (ncas by the reference), so every output carries ~0 current.} -400 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -570 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -540 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -510 0 0 {name=p3 lab=enb}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=pbias}
+C {ipin.sym} -400 -450 0 0 {name=p5 lab=pcas}
+C {ipin.sym} -400 -420 0 0 {name=p6 lab=ncas}
+C {iopin.sym} -400 -390 0 0 {name=p7 lab=itail}
+C {iopin.sym} -400 -360 0 0 {name=p8 lab=ibleed}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPT1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPT1, MPT2 (+ cascodes MPTC1, MPTC2): two copies of the reference's MP unit, 2 uA into the tail diode.} 40 -364 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -370 0 1 {name=l2 lab=t1}
+C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=pbias}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -400 0 0 {name=MPT2 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPT2: copy 2 of 2.} 290 -364 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 -430 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 270 -370 0 1 {name=l6 lab=t2}
+C {lab_pin.sym} 230 -400 0 0 {name=l7 lab=pbias}
+C {lab_pin.sym} 270 -400 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MPTC1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPTC1: cascode, as in the reference.} 40 -214 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -280 0 1 {name=l9 lab=t1}
+C {lab_pin.sym} 20 -220 0 1 {name=l10 lab=ngt}
+C {lab_pin.sym} -20 -250 0 0 {name=l11 lab=pcas}
+C {lab_pin.sym} 20 -250 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -250 0 0 {name=MPTC2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPTC2: cascode.} 290 -214 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 -280 0 1 {name=l13 lab=t2}
+C {lab_pin.sym} 270 -220 0 1 {name=l14 lab=ngt}
+C {lab_pin.sym} 230 -250 0 0 {name=l15 lab=pcas}
+C {lab_pin.sym} 270 -250 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNTC L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNTC: cascode of the tail diode (wide swing): ngt is taken at its drain, so the
+diode units run at Vds = ncas - Vgs ~0.2-0.3 V, inside the tail node's 0.1-0.8 V.} 40 -64 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -130 0 1 {name=l17 lab=ngt}
+C {lab_pin.sym} 20 -70 0 1 {name=l18 lab=td}
+C {lab_pin.sym} -20 -100 0 0 {name=l19 lab=ncas}
+C {lab_pin.sym} 20 -100 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MNTD1 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNTD1, MNTD2: the diode, 2 units at 1 uA each. Unit W 4 L 1.5: 0.4 uA/sq, weak-moderate
+inversion, so a copy still saturates at 0.1 V; L 1.5 bounds the DIBL rise toward 0.8 V.} 40 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 20 0 1 {name=l21 lab=td}
+C {lab_pin.sym} 20 80 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} -20 50 0 0 {name=l23 lab=ngt}
+C {lab_pin.sym} 20 50 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 50 0 0 {name=MNTD2 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNTD2: diode unit 2 of 2.} 290 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 20 0 1 {name=l25 lab=td}
+C {lab_pin.sym} 270 80 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 230 50 0 0 {name=l27 lab=ngt}
+C {lab_pin.sym} 270 50 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=MNT1 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNT1-MNT6: the OTA tail sink, 6 units = 3 x the diode = 6 uA at tt; separate
+instances, each with its own mismatch draw.} 640 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 20 0 1 {name=l29 lab=itail}
+C {lab_pin.sym} 620 80 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 580 50 0 0 {name=l31 lab=ngt}
+C {lab_pin.sym} 620 50 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 850 50 0 0 {name=MNT2 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNT2: tail unit 2 of 6.} 890 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 870 20 0 1 {name=l33 lab=itail}
+C {lab_pin.sym} 870 80 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 830 50 0 0 {name=l35 lab=ngt}
+C {lab_pin.sym} 870 50 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=MNT3 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNT3: tail unit 3 of 6.} 1140 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 20 0 1 {name=l37 lab=itail}
+C {lab_pin.sym} 1120 80 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1080 50 0 0 {name=l39 lab=ngt}
+C {lab_pin.sym} 1120 50 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 50 0 0 {name=MNT4 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNT4: tail unit 4 of 6.} 1390 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1370 20 0 1 {name=l41 lab=itail}
+C {lab_pin.sym} 1370 80 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1330 50 0 0 {name=l43 lab=ngt}
+C {lab_pin.sym} 1370 50 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 50 0 0 {name=MNT5 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNT5: tail unit 5 of 6.} 1640 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 20 0 1 {name=l45 lab=itail}
+C {lab_pin.sym} 1620 80 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1580 50 0 0 {name=l47 lab=ngt}
+C {lab_pin.sym} 1620 50 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 50 0 0 {name=MNT6 L=1.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNT6: tail unit 6 of 6.} 1890 86 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1870 20 0 1 {name=l49 lab=itail}
+C {lab_pin.sym} 1870 80 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1830 50 0 0 {name=l51 lab=ngt}
+C {lab_pin.sym} 1870 50 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPB1, MPB2 (+ MPBC1, MPBC2): two MP copies, 2 uA into the bleeder diode.} 40 436 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 370 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 20 430 0 1 {name=l54 lab=b1}
+C {lab_pin.sym} -20 400 0 0 {name=l55 lab=pbias}
+C {lab_pin.sym} 20 400 0 1 {name=l56 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 250 400 0 0 {name=MPB2 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPB2: copy 2 of 2.} 290 436 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 370 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 270 430 0 1 {name=l58 lab=b2}
+C {lab_pin.sym} 230 400 0 0 {name=l59 lab=pbias}
+C {lab_pin.sym} 270 400 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MPBC1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPBC1: cascode.} 40 586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 520 0 1 {name=l61 lab=b1}
+C {lab_pin.sym} 20 580 0 1 {name=l62 lab=ngb}
+C {lab_pin.sym} -20 550 0 0 {name=l63 lab=pcas}
+C {lab_pin.sym} 20 550 0 1 {name=l64 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 250 550 0 0 {name=MPBC2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPBC2: cascode.} 290 586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 520 0 1 {name=l65 lab=b2}
+C {lab_pin.sym} 270 580 0 1 {name=l66 lab=ngb}
+C {lab_pin.sym} 230 550 0 0 {name=l67 lab=pcas}
+C {lab_pin.sym} 270 550 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNBDC L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNBDC: cascode of the bleeder diode (wide swing), same density as MNBC.} 40 736 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 670 0 1 {name=l69 lab=ngb}
+C {lab_pin.sym} 20 730 0 1 {name=l70 lab=bd}
+C {lab_pin.sym} -20 700 0 0 {name=l71 lab=ncas}
+C {lab_pin.sym} 20 700 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MNBD1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNBD1, MNBD2: bleeder diode, 2 units at 1 uA. Unit W 4 L 1 (4 um2, for matching);
+L need not be long: the units below MNBC see the same Vds as this diode.} 40 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 820 0 1 {name=l73 lab=bd}
+C {lab_pin.sym} 20 880 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} -20 850 0 0 {name=l75 lab=ngb}
+C {lab_pin.sym} 20 850 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 850 0 0 {name=MNBD2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNBD2: diode unit 2 of 2.} 290 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 820 0 1 {name=l77 lab=bd}
+C {lab_pin.sym} 270 880 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 230 850 0 0 {name=l79 lab=ngb}
+C {lab_pin.sym} 270 850 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 850 0 0 {name=MNB1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB1-MNB10: the rail bleeder, 10 units = 10 uA at tt.} 740 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 820 0 1 {name=l81 lab=b0}
+C {lab_pin.sym} 720 880 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 680 850 0 0 {name=l83 lab=ngb}
+C {lab_pin.sym} 720 850 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 950 850 0 0 {name=MNB2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB2: bleeder unit 2 of 10.} 990 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 970 820 0 1 {name=l85 lab=b0}
+C {lab_pin.sym} 970 880 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 930 850 0 0 {name=l87 lab=ngb}
+C {lab_pin.sym} 970 850 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 850 0 0 {name=MNB3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB3: bleeder unit 3 of 10.} 1240 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 820 0 1 {name=l89 lab=b0}
+C {lab_pin.sym} 1220 880 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 1180 850 0 0 {name=l91 lab=ngb}
+C {lab_pin.sym} 1220 850 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 850 0 0 {name=MNB4 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB4: bleeder unit 4 of 10.} 1490 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1470 820 0 1 {name=l93 lab=b0}
+C {lab_pin.sym} 1470 880 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 1430 850 0 0 {name=l95 lab=ngb}
+C {lab_pin.sym} 1470 850 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 850 0 0 {name=MNB5 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB5: bleeder unit 5 of 10.} 1740 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 820 0 1 {name=l97 lab=b0}
+C {lab_pin.sym} 1720 880 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 1680 850 0 0 {name=l99 lab=ngb}
+C {lab_pin.sym} 1720 850 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 850 0 0 {name=MNB6 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB6: bleeder unit 6 of 10.} 1990 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1970 820 0 1 {name=l101 lab=b0}
+C {lab_pin.sym} 1970 880 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1930 850 0 0 {name=l103 lab=ngb}
+C {lab_pin.sym} 1970 850 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 850 0 0 {name=MNB7 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB7: bleeder unit 7 of 10.} 2240 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 820 0 1 {name=l105 lab=b0}
+C {lab_pin.sym} 2220 880 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 2180 850 0 0 {name=l107 lab=ngb}
+C {lab_pin.sym} 2220 850 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2450 850 0 0 {name=MNB8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB8: bleeder unit 8 of 10.} 2490 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2470 820 0 1 {name=l109 lab=b0}
+C {lab_pin.sym} 2470 880 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 2430 850 0 0 {name=l111 lab=ngb}
+C {lab_pin.sym} 2470 850 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 850 0 0 {name=MNB9 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB9: bleeder unit 9 of 10.} 2740 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 820 0 1 {name=l113 lab=b0}
+C {lab_pin.sym} 2720 880 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 2680 850 0 0 {name=l115 lab=ngb}
+C {lab_pin.sym} 2720 850 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2950 850 0 0 {name=MNB10 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB10: bleeder unit 10 of 10.} 2990 886 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2970 820 0 1 {name=l117 lab=b0}
+C {lab_pin.sym} 2970 880 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 2930 850 0 0 {name=l119 lab=ngb}
+C {lab_pin.sym} 2970 850 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNBC L=0.5 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNBC: bleeder cascode, 5x MNBDC at 5x its current: same Vgs, so b0 = bd.
+Compliance ~0.3-0.35 V (rail >= 0.5 V); it keeps the units off the rail swing.} 640 736 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 670 0 1 {name=l121 lab=ibleed}
+C {lab_pin.sym} 620 730 0 1 {name=l122 lab=b0}
+C {lab_pin.sym} 580 700 0 0 {name=l123 lab=ncas}
+C {lab_pin.sym} 620 700 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -500 200 0 0 {name=MNPD1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNPD1, MNPD2: en = 0 pulls ngt and ngb to vss (the reference pulls ncas down):
+every sink off, no floating gate.} -460 236 0 0 0.2 0.2 {}
+C {lab_pin.sym} -480 170 0 1 {name=l125 lab=ngt}
+C {lab_pin.sym} -480 230 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} -520 200 0 0 {name=l127 lab=enb}
+C {lab_pin.sym} -480 200 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -500 350 0 0 {name=MNPD2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNPD2: ngb to vss.} -460 386 0 0 0.2 0.2 {}
+C {lab_pin.sym} -480 320 0 1 {name=l129 lab=ngb}
+C {lab_pin.sym} -480 380 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} -520 350 0 0 {name=l131 lab=enb}
+C {lab_pin.sym} -480 350 0 1 {name=l132 lab=vss}
