@@ -10,11 +10,11 @@ CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
 .options num_threads=1
 .control
-save v(xdut.tap) v(xdut.rail)
+save v(xdut.xm.tap) v(xdut.rail)
 tran 20p 1.2u 0 50p
 meas tran vrail avg v(xdut.rail) from=0.9u to=1.2u
 let vhalf = vrail / 2
-meas tran t1 when v(xdut.tap)=vhalf rise=1 from=0.9u
-meas tran t2 when v(xdut.tap)=vhalf rise=21 from=0.9u
+meas tran t1 when v(xdut.xm.tap)=vhalf rise=1 from=0.9u
+meas tran t2 when v(xdut.xm.tap)=vhalf rise=21 from=0.9u
 let f_ring = 20 / (t2 - t1) / 1e6
 .endc

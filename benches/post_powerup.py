@@ -14,7 +14,7 @@ from ilixor_meas import read_wrdata, clock_start, settle_time, MeasureError  # n
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    names = ["v(vdd_src)", "v(clk_out)", "v(vdd_m)", "v(xdut.rail)", "v(xdut.xref.rs)",
+    names = ["v(vdd_src)", "v(clk_out)", "v(vdd_m)", "v(xdut.rail)", "v(xdut.xm.xref.rs)",
              "v(vctrl_m)"]
     d = read_wrdata(os.path.join(run, "powerup.dat"), names)
     t = d["time"]
@@ -22,7 +22,7 @@ def main():
     t_end = t[np.nonzero(vs < 0.999 * vs[-1])[0][-1] + 1]      # ramp end
     vdd = vs[-1]
     print(f"t_start_ns = {clock_start(t, d['v(clk_out)'], vdd, t_end) * 1e9:.4g}")
-    vr = d["v(xdut.vres_p)"] - d["v(xdut.vres_m)", "v(vctrl_m)"]
+    vr = d["v(xdut.xm.xref.rs)"]
     ok = np.abs(vr / vr[-1] - 1) <= 0.10
     print(f"t_ref_ns = {settle_time(t, ok, t_end) * 1e9:.4g}")
     rail = d["v(xdut.rail)"]

@@ -13,13 +13,13 @@ from ilixor_meas import read_wrdata, crossings, steps, MeasureError  # noqa: E40
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    d = read_wrdata(os.path.join(run, "push.dat"), ["v(vdd_src)", "v(xdut.tap)", "v(xdut.rail)"])
+    d = read_wrdata(os.path.join(run, "push.dat"), ["v(vdd_src)", "v(xdut.xm.tap)", "v(xdut.rail)"])
     t = d["time"]
     st = [s for s in steps(t, d["v(vdd_src)"], tol=1e-4) if s[1] - s[0] > 0.5e-6]
     if len(st) < 2:
         raise MeasureError("no supply step found in the run")
     rail = d["v(xdut.rail)"][t < st[0][1]].mean()
-    r = crossings(t, d["v(xdut.tap)"], rail / 2, "rise")
+    r = crossings(t, d["v(xdut.xm.tap)"], rail / 2, "rise")
     for (a0, a1, va), (b0, b1, vb) in zip(st[:-1], st[1:]):
         before = r[(r >= a1 - 0.5e-6) & (r <= a1)]
         after = r[(r >= a1) & (r <= b1)]

@@ -22,8 +22,9 @@ BAND = (200.0, 400.0)
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     d = read_wrdata(os.path.join(run, "tune.dat"),
-                    ["v(vc_src)", "v(vctrl_m)", "v(clk_out)", "v(xdut.tap)", "v(xdut.rail)",
-                     "i(vsup)", "v(vdd_m)"])
+                    ["v(vc_src)", "v(vctrl_m)", "v(clk_out)", "v(xdut.xm.tap)", "v(xdut.rail)",
+                     "i(vsup)", "v(vdd_m)", "v(xdut.xm.xcore.gate)", "v(xdut.xm.xcore.xota.d1)",
+                     "v(xdut.xm.itail)"])
     t = d["time"]
     st = [s for s in steps(t, d["v(vc_src)"]) if s[1] - s[0] >= MIN_STEP]
     if len(st) != 13:
@@ -34,8 +35,8 @@ def main():
         m = (t >= a) & (t <= t1)
         rail = d["v(xdut.rail)"][m].mean()
         vdd = d["v(vdd_m)"][m].mean()
-        f_ring = frequency(t, d["v(xdut.tap)"], rail / 2, a, t1) / 1e6
-        r_duty = duty(t, d["v(xdut.tap)"], rail / 2, a, t1) * 100
+        f_ring = frequency(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) / 1e6
+        r_duty = duty(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) * 100
         i_step = -d["i(vsup)"][m].mean() * 1e6
         try:
             if not swing_ok(t, d["v(clk_out)"], 0.1 * vdd, 0.9 * vdd, a, t1):
@@ -51,6 +52,12 @@ def main():
         print(f"f_ring_mhz = {f_ring:.5g}")
         print(f"rail_err_mv = {(rail - d['v(vctrl_m)'][m].mean()) * 1e3:.4g}")
         print(f"idd_ua = {i_step:.5g}")
+        vsg = vdd - d["v(xdut.xm.xcore.gate)"][m].mean()
+        print(f"pass_vsg_v = {vsg:.4g}")
+        print(f"pass_vsg_margin_mv = {(0.8 - vsg) * 1e3:.4g}")
+        vtail = d["v(xdut.xm.itail)"][m].mean()
+        print(f"pair_vds_mv = {(d['v(xdut.xm.xcore.xota.d1)'][m].mean() - vtail) * 1e3:.4g}")
+        print(f"tail_v_mv = {vtail * 1e3:.4g}")
         print(f"div_err_pct = {err:.4g}")
         print(f"div_duty_pct = {d_div:.4g}")
         if BAND[0] <= f_ring <= BAND[1]:
@@ -62,9 +69,11 @@ def main():
     print(f"f_hi_mhz = {fr[-1]:.5g}")
     print(f"kvco_ratio = {kvco_ratio(vc, fr, BAND):.4g}")
     fr, idd = np.array(fr), np.array(idd)
-    if not fr.min() <= 400.0 <= fr.max():
-        raise MeasureError("the ring never reaches 400 MHz: no supply current at 400 MHz")
-    print(f"idd_400_ua = {np.interp(400.0, fr, idd):.5g}")   # fr rises with vctrl (kvco_ratio checks)
+    if fr.min() <= 400.0 <= fr.max():
+        print(f"idd_400_ua = {np.interp(400.0, fr, idd):.5g}")   # fr rises (kvco_ratio checks)
+    else:   # the figure is then missing, and a row that needs it fails
+        print("post_tune: the ring never reaches 400 MHz: no supply current at 400 MHz",
+              file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 * powerup: vdd ramps from 0 to {vdd} in {tramp} (100 ns or 10 us), en held high, vctrl at
-* {vctrl} (0.5 or 1.1 V) through the bench's loop filter. The run goes on 2 us after the ramp.
+* {vctrl} (0.5 or 1.1 V) through the bench's loop filter. The run goes on 3 us after the ramp
+* (five divided periods of the slowest ring, ~5 MHz at 0.5 V, ss_cold, after its start).
 * t_start_ns: ramp end to a full-swing, steady divided output (0 if already there, D3);
 * t_ref_ns: ramp end to the reference current within 10% of its settled value (read as the
 * voltage across the reference's resistor, node xref.rs to vss, which carries that current).
@@ -13,11 +14,13 @@ RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
 .options num_threads=1
+* the run's length, for the control block (a .param can't be read there directly)
+.csparam tstop = {10n + tramp + 3u}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd_src) v(clk_out) v(vdd_m) v(xdut.rail) v(xdut.xref.rs) v(vctrl_m)
-tran 50p {10n + tramp + 2u} 0 100p
-wrdata powerup.dat v(vdd_src) v(clk_out) v(vdd_m) v(xdut.rail) v(xdut.xref.rs) v(vctrl_m)
+save v(vdd_src) v(clk_out) v(vdd_m) v(xdut.rail) v(xdut.xm.xref.rs) v(vctrl_m)
+tran 50p $&tstop 0 100p
+wrdata powerup.dat v(vdd_src) v(clk_out) v(vdd_m) v(xdut.rail) v(xdut.xm.xref.rs) v(vctrl_m)
 .endc
 .end

@@ -16,8 +16,8 @@ VC vc_src 0 0.8
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd_src) v(xdut.tap) v(xdut.rail)
+save v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
 tran 5p 4.0u 0 10p
-wrdata push.dat v(vdd_src) v(xdut.tap) v(xdut.rail)
+wrdata push.dat v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
 .endc
 .end

@@ -2,6 +2,8 @@
 .include $ROOT/spice/ilixor_ring.spice
 Vrail rail 0 0.5
 XR rail 0 tap ilixor_ring
+* the buffer's input on the tap, as its copy (the dummy) loads stages 1-4
+XDT tap rail 0 ilixor_ring_dummy
 .ic v(xr.n1)=0
 .options num_threads=1
 .control

@@ -1,4 +1,4 @@
-"""Ilixor measurement: frequency, duty, KVCO ratio and settling time from ngspice traces.
+"""Ilixor measurement: frequency, duty, KVCO ratio, settling time and loop gain from ngspice traces.
 
 Product code used by the benches' post scripts. Every function raises MeasureError when it cannot
 give a figure (a missing, garbled or truncated trace, too few periods, a condition that never
@@ -7,6 +7,8 @@ settles); no function returns a zero or a default in place of a measurement.
 from .trace import MeasureError, read_wrdata
 from .wave import (crossings, frequency, duty, swing_ok, settle_time, kvco_ratio, steps,
                    clock_start)
+from .loop import tone_phasors, margins
 
 __all__ = ["MeasureError", "read_wrdata", "crossings", "frequency", "duty", "swing_ok",
-           "settle_time", "kvco_ratio", "steps", "clock_start"]
+           "settle_time", "kvco_ratio", "steps", "clock_start",
+           "tone_phasors", "margins"]

@@ -1,0 +1,52 @@
+"""Post script of the regpm bench: pm_deg from the transient loop gain, pm_ac_deg from the .ac.
+
+regpm.dat holds v(rail_b) and v(fb_b) over the run; the tones of regpm.sp are read over the
+whole-period window 1.5-2.5 us, T(f) = -V(rail) / V(fb), and margins() gives the crossover, the
+phase margin (pm_deg, the locked figure) and the gain margin (gm_db, printed where the phase
+reaches -180 within the tones). Also printed: t_1m_db, the loop gain at the lowest tone.
+regac.dat holds |T| and its phase from the .ac at the DC point: pm_ac_deg, t0_ac_db (unlocked).
+"""
+import os
+import sys
+import numpy as np
+sys.path.insert(0, os.getcwd())
+from ilixor_meas import read_wrdata, tone_phasors, margins, MeasureError  # noqa: E402
+
+TONES = np.array([1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60]) * 1e6
+WINDOW = (1.5e-6, 2.5e-6)
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    d = read_wrdata(os.path.join(run, "regpm.dat"), ["v(rail_b)", "v(fb_b)"])
+    t = d["time"]
+    rail = tone_phasors(t, d["v(rail_b)"], TONES, *WINDOW)
+    fb = tone_phasors(t, d["v(fb_b)"], TONES, *WINDOW)
+    loop = -rail / fb
+    fc, pm, gm = margins(TONES, loop)
+    print(f"t_1m_db = {20 * np.log10(abs(loop[0])):.4g}")
+    print(f"fc_mhz = {fc / 1e6:.4g}")
+    print(f"pm_deg = {pm:.4g}")
+    if gm is not None:
+        print(f"gm_db = {gm:.4g}")
+    else:
+        print("post_regpm: the phase stays above -180 deg up to 60 MHz: no gain margin read",
+              file=sys.stderr)
+    # .ac at the DC point, printed apart (D1); its failure voids nothing above
+    try:
+        a = read_wrdata(os.path.join(run, "regac.dat"), ["tmag", "tph"])
+        f = a["time"]               # the scale column (frequency)
+        T = a["tmag"] * np.exp(1j * np.radians(a["tph"]))
+        _, pm_ac, _ = margins(f, T)
+        print(f"t0_ac_db = {20 * np.log10(a['tmag'][0]):.4g}")
+        print(f"pm_ac_deg = {pm_ac:.4g}")
+    except MeasureError as e:
+        print(f"post_regpm: no pm_ac_deg ({e})", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"post_regpm: {e}", file=sys.stderr)
+        sys.exit(1)

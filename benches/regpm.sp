@@ -1,0 +1,48 @@
+* regpm: the rail regulator's loop gain with the ring running (D1), at vctrl = {vctrl}.
+* The macro is instantiated as ilixor_lb, whose OTA + input (fb) is brought out beside the rail;
+* a chain of 16 series sources between rail and fb (a bench probe, 0 V at DC) injects 1 mV tones
+* at 1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50 and 60 MHz, Schroeder phases (low crest
+* factor), from t = 0. The loop settles for 1.5 us; the post script takes the Fourier transform of
+* rail and fb over the 1 us window from 1.5 to 2.5 us (whole periods of every tone) and gives
+* T(f) = -V(rail) / V(fb), so pm_deg and gm_db at the crossover.
+* Then .ac at the DC operating point (the ring stalled at mid-rail: D1 says why this is printed
+* apart and judged by nothing) on the first source's AC 1: pm_ac_deg and t0_ac_db.
+.param vctrl = 0.8
+.include $ROOT/benches/harness.inc
+XDUT vdd_m 0 vctrl_m en_m clk_out rail_b fb_b ilixor_lb
+VSUP vdd_src 0 {vdd}
+RSUP vdd_src vdd_m 1
+VEN en_n 0 0
+RF vc_src vctrl_m 4k
+CF vctrl_m 0 10p
+VC vc_src 0 {vctrl}
+* injection chain, fb_b = rail_b + sum of tones; phase_k = -180 k (k - 1) / 16 degrees
+VI01 fb_b i01 DC 0 AC 1 SIN(0 1m 1meg 0 0 0)
+VI02 i01 i02 SIN(0 1m 2meg 0 0 -22.5)
+VI03 i02 i03 SIN(0 1m 3meg 0 0 -67.5)
+VI04 i03 i04 SIN(0 1m 4meg 0 0 -135)
+VI05 i04 i05 SIN(0 1m 5meg 0 0 -225)
+VI06 i05 i06 SIN(0 1m 6meg 0 0 -337.5)
+VI07 i06 i07 SIN(0 1m 8meg 0 0 -472.5)
+VI08 i07 i08 SIN(0 1m 10meg 0 0 -630)
+VI09 i08 i09 SIN(0 1m 12meg 0 0 -810)
+VI10 i09 i10 SIN(0 1m 15meg 0 0 -1012.5)
+VI11 i10 i11 SIN(0 1m 20meg 0 0 -1237.5)
+VI12 i11 i12 SIN(0 1m 25meg 0 0 -1485)
+VI13 i12 i13 SIN(0 1m 30meg 0 0 -1755)
+VI14 i13 i14 SIN(0 1m 40meg 0 0 -2047.5)
+VI15 i14 i15 SIN(0 1m 50meg 0 0 -2362.5)
+VI16 i15 rail_b SIN(0 1m 60meg 0 0 -2700)
+.options num_threads=1
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rail_b) v(fb_b)
+tran 20p 2.5u 0 50p
+wrdata regpm.dat v(rail_b) v(fb_b)
+ac dec 40 100k 1g
+let tmag = mag(-v(rail_b) / v(fb_b))
+let tph = 180 / pi * cph(-v(rail_b) / v(fb_b))
+wrdata regac.dat tmag tph
+.endc
+.end

@@ -1,0 +1,38 @@
+# Row pushing (push.push_pct <= 3% per 100 mV step): attempts
+
+The row is unmet. push_pct is the largest change of any single ring period from the supply edge
+onward, against the mean frequency before the edge (benches/post_push.py), so the disturbance
+during the edge counts, not only the settled shift.
+
+## Cause
+
+The pass device is a pfet_01v8 common-source stage (the specification fixes it) working near weak
+inversion: its current rises about e^(dVsg / (n Vt)), some 7x for 70 mV. Cc ties the pass gate
+to the rail, so when vdd rises 100 mV in 10 ns the gate stays with the rail and the source moves
+with vdd: Vsg steps up, the pass current jumps, and the rail rises until the ring (its only load
+at that speed, with Cdec) takes the current. The loop (crossover ~3.4 MHz at tt, 0.8 V) answers in
+some 50-100 ns, so for tens of ring periods the rail is 40-60 mV high. At ~700 MHz/V near 0.8 V
+that is 15-20% on ~300 MHz against the row's 3%. The settled shift (after the loop) is under 1%.
+To meet 3% on a single period the rail may move no more than about 12 mV at any moment.
+
+## Attempts (regulator block bench: core with the ring, OTA at its bias, tt, schematic; the
+## scratch decks of these block runs are not kept)
+
+1. **Plain Miller Cc (2.9 pF) with nulling resistor, as in the first cut.** Rail disturbance
+   55-61 mV, push 17-29% over the corners (24% at tt, up-step). Phase margin >= 61 deg.
+2. **A MIM capacitor from the pass gate to vdd (2.6 pF, then 10 pF)**, so that the gate follows
+   vdd by capacitive division against Cc: push 20% and 15%; the added gate capacitance lowers the
+   non-dominant pole and the phase margin falls to 41 and 31 deg (row reg_pm needs 50): rejected.
+3. **A feed-forward capacitor from vdd into the OTA's output branch**, to move the gate with vdd
+   only at the edge: up-step disturbance 61 -> 38 mV, down-step unchanged; still some 10-15%:
+   rejected.
+
+## Where it stands
+
+Best figure: the first cut's plain Miller compensation (attempt 1), kept because it holds the
+phase margin; each CI run prints its push_pct at every corner (signoff/pending,
+ilixor:spec:pushing). Analysis says that with this pass device and a loop of a few MHz no
+capacitive division that keeps 50 deg of margin holds the rail within 12 mV of a 10 ns edge.
+What is left to try: indirect (cascode-node) compensation, which frees the pass gate from the rail
+so that a gate-to-vdd capacitor no longer costs margin; a faster loop (more OTA current, against
+the current budget); a larger Cdec with the ring's own charge (area). These are later work.
