@@ -1,6 +1,7 @@
 """Post script of the regpm bench: pm_deg from the transient loop gain, pm_ac_deg from the .ac.
 
-regpm.dat holds v(rail_b) and v(fb_b) over the run; the tones of regpm.sp are read over the
+regpm.dat holds v(rail_b), v(fb_b) and the ring's tap over the run; the ring must run in the
+window (its frequency is printed); the tones of regpm.sp are read over the
 whole-period window 1.5-2.5 us, T(f) = -V(rail) / V(fb), and margins() gives the crossover, the
 phase margin (pm_deg, the locked figure) and the gain margin (gm_db, printed where the phase
 reaches -180 within the tones). Also printed: t_1m_db, the loop gain at the lowest tone.
@@ -10,7 +11,7 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, tone_phasors, margins, MeasureError  # noqa: E402
+from ilixor_meas import read_wrdata, tone_phasors, margins, frequency, MeasureError  # noqa: E402
 
 TONES = np.array([1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60]) * 1e6
 WINDOW = (1.5e-6, 2.5e-6)
@@ -18,8 +19,13 @@ WINDOW = (1.5e-6, 2.5e-6)
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    d = read_wrdata(os.path.join(run, "regpm.dat"), ["v(rail_b)", "v(fb_b)"])
+    d = read_wrdata(os.path.join(run, "regpm.dat"), ["v(rail_b)", "v(fb_b)", "v(xdut.tap)"])
     t = d["time"]
+    m = (t >= WINDOW[0]) & (t <= WINDOW[1])
+    vrail = d["v(rail_b)"][m].mean()
+    # the loop must be measured with the ring running (D1): frequency() fails on a stalled ring
+    f_ring = frequency(t, d["v(xdut.tap)"], vrail / 2, *WINDOW)
+    print(f"f_ring_mhz = {f_ring / 1e6:.5g}")
     rail = tone_phasors(t, d["v(rail_b)"], TONES, *WINDOW)
     fb = tone_phasors(t, d["v(fb_b)"], TONES, *WINDOW)
     loop = -rail / fb

@@ -8,7 +8,9 @@
 .param dn = {vdd > 1.75 ? 0.1 : 0}
 VSUP vdd_src 0 PWL(0 {vdd} 2.0u {vdd} 2.01u {vdd+up} 3.0u {vdd+up} 3.01u {vdd+up-dn} 4.0u {vdd+up-dn})
 RSUP vdd_src vdd_m 1
-VEN en_n 0 0
+* en rises at 20 ns, as the macro starts in use: from the DC point the noise-free simulator
+* would keep the ring at its (unstable) equilibrium
+VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 0.8

@@ -4,7 +4,8 @@
 * at 1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50 and 60 MHz, Schroeder phases (low crest
 * factor), from t = 0. The loop settles for 1.5 us; the post script takes the Fourier transform of
 * rail and fb over the 1 us window from 1.5 to 2.5 us (whole periods of every tone) and gives
-* T(f) = -V(rail) / V(fb), so pm_deg and gm_db at the crossover.
+* T(f) = -V(rail) / V(fb), so pm_deg and gm_db at the crossover. It also reads the ring's
+* frequency over the window: a ring that does not run voids the run (D1).
 * Then .ac at the DC operating point (the ring stalled at mid-rail: D1 says why this is printed
 * apart and judged by nothing) on the first source's AC 1: pm_ac_deg and t0_ac_db.
 .param vctrl = 0.8
@@ -12,7 +13,9 @@
 XDUT vdd_m 0 vctrl_m en_m clk_out rail_b fb_b ilixor_lb
 VSUP vdd_src 0 {vdd}
 RSUP vdd_src vdd_m 1
-VEN en_n 0 0
+* en rises at 20 ns, as the macro starts in use: from the DC point the noise-free simulator
+* would keep the ring at its (unstable) equilibrium
+VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
@@ -37,9 +40,9 @@ VI16 i15 rail_b SIN(0 1m 60meg 0 0 -2700)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rail_b) v(fb_b)
+save v(rail_b) v(fb_b) v(xdut.tap)
 tran 20p 2.5u 0 50p
-wrdata regpm.dat v(rail_b) v(fb_b)
+wrdata regpm.dat v(rail_b) v(fb_b) v(xdut.tap)
 ac dec 40 100k 1g
 let tmag = mag(-v(rail_b) / v(fb_b))
 let tph = 180 / pi * cph(-v(rail_b) / v(fb_b))

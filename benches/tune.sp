@@ -6,7 +6,9 @@
 .include $ROOT/benches/macro.inc
 VSUP vdd_src 0 {vdd}
 RSUP vdd_src vdd_m 1
-VEN en_n 0 0
+* en rises at 20 ns, as the macro starts in use: from the DC point the noise-free simulator
+* would keep the ring at its (unstable) equilibrium
+VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 * Steps: 0.5 V for 5.0 us (start-up from t = 0, then a 3 us window: >= 18 periods of a 6 MHz

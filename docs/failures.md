@@ -38,3 +38,52 @@ Each entry: what failed, why, and what changed. Runs are schematic simulations u
 - **Bleeder mismatch:** units W 2 L 0.5 gave sigma 13.6%. Fix: W 4 L 1 units and a 2-unit diode.
 - **Bench artefact:** trapezoidal integration made ammeter currents alternate every step; gear
   integration in those scratch benches.
+
+## OTA, pass device and compensation (ilixor_ota, ilixor_core)
+
+Block runs of the regulator on its own bench (core with the ring, schematic); their scratch decks
+are not kept.
+
+- **Plain Miller Cc of about 1 pF lost the light-load margin.** At vctrl 0.5 V, ss_cold, the ring
+  draws ~0.6 uA and the pass device carries little more than the 10 uA bleeder, so gm_pass is only
+  ~2.6 gm1 there (the plan's 5 gm1 assumed more current): the rail pole and the Miller zero fall
+  near the crossover. Fix: Cc 2.9 pF with a nulling resistor Rz of 10.9 kOhm (above
+  1/gm_pass,min, so the zero sits in the left half plane at every load); phase margin >= 61 deg at
+  every corner with the OTA tail at 7.5 uA (res low).
+- **Rz too large peaked the loop at heavy load.** Above ~12 kOhm the Rz-Cgate pole meets the rail
+  pole near 30 MHz at 1.1 V and the gain margin fell under 10 dB. Fix: Rz kept at 10.9 kOhm.
+- **Pass device at L 0.15-0.16 lost the DC loop gain at the fast hot corners.** With a 0.5 V rail
+  (Vsd 1.5 V) drain-induced leakage let the light load sit at Vsg < 0.2 V, the OTA's output device
+  left saturation and the loop gain fell under 30 dB. Fix: L 0.17 (L 0.18 would need 2 mm of width
+  and more gate capacitance).
+- **Start-up slew through Cc (D10).** At en rise the OTA must move Cc through the gate and rail
+  swing; at the bias tail alone the rail took too long at the slow corners. Fix: a tail boost for
+  ~0.3 us after en rises (a MIM-coupled one-shot in ilixor_ota); rail within 5% of vctrl in
+  <= 250 ns after en at every corner in the block runs.
+- **Supply pushing unmet.** A 100 mV, 10 ns supply edge lifts the rail 40-60 mV for tens of ring
+  periods: 17-29% against the row's 3%. Three attempts are recorded in docs/attempts/pushing.md;
+  the row stays open (signoff/pending).
+
+## Buffer and divider (ilixor_buf, ilixor_div2)
+
+- **Coupling capacitor of 1.6 x 1.6 um lost the 1.1 V input at ss_cold** (too little swing at the
+  gate node against its own capacitance). Fix: 1.8 x 1.8 um (~7.9 fF; the tap then sees ~5 fF).
+- **One-finger first inverter missed 400 MHz at ss_cold**: its output did not cross the Schmitt
+  window within a half period. Fix: two fingers.
+
+## Macro and benches
+
+- **Ring stalled at its equilibrium in the tune bench at 0.5 V.** With en high from t = 0 the run
+  starts at the DC operating point, where all five stages sit at 0.349 V (tt); the simulator is
+  noise-free, so nothing moved it for 5 us and every figure of the run was void. The equilibrium is
+  unstable: the ring alone, kicked 2 mV off it, is in full oscillation within 100 ns (scratch run
+  of the ring bench at tt). Fix: the tune, regpm and push benches raise en at 20 ns, as the macro
+  starts in use; regpm also reads the ring's frequency in its window, so a stalled ring voids the
+  loop-gain run rather than giving a margin of the wrong load (D1).
+- **Dummy loads lowered the top of the band.** Copying the buffer's input network onto stages 1-4
+  (equal loads) added ~5 fF a stage and the ring alone fell to 429 MHz at 1.1 V, ss_cold, under
+  the plan's 440 MHz. Fix: the load MIM from 2.0 x 2.0 to 1.7 x 1.7 um: 454 MHz
+  (docs/ring-corners.md).
+- **Probe names.** The rail is a port of ilixor_lb (the loop-break view), so inside ilixor it is
+  named xdut.rail, not xdut.xm.rail: the first tt runs of tune, powerup and push stopped on "no
+  such vector". Fixed in the decks.
