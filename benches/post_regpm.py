@@ -23,8 +23,9 @@ def main():
     t = d["time"]
     m = (t >= WINDOW[0]) & (t <= WINDOW[1])
     vrail = d["v(rail_b)"][m].mean()
-    # the loop must be measured with the ring running (D1): frequency() fails on a stalled ring
-    f_ring = frequency(t, d["v(xdut.tap)"], vrail / 2, *WINDOW)
+    # the loop must be measured with the ring running (D1): frequency() fails on a stalled ring;
+    # three periods in the 1 us window (the slowest ring, ~5 MHz at 0.5 V, ss_cold, gives four)
+    f_ring = frequency(t, d["v(xdut.tap)"], vrail / 2, *WINDOW, min_periods=3)
     print(f"f_ring_mhz = {f_ring / 1e6:.5g}")
     rail = tone_phasors(t, d["v(rail_b)"], TONES, *WINDOW)
     fb = tone_phasors(t, d["v(fb_b)"], TONES, *WINDOW)

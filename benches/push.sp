@@ -19,7 +19,7 @@ VC vc_src 0 0.8
 set wr_singlescale
 set wr_vecnames
 save v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
-tran 5p 4.0u 0 10p
+tran 10p 4.0u 0 20p
 wrdata push.dat v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
 .endc
 .end

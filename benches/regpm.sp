@@ -15,7 +15,9 @@ VSUP vdd_src 0 {vdd}
 RSUP vdd_src vdd_m 1
 * en rises at 20 ns, as the macro starts in use: from the DC point the noise-free simulator
 * would keep the ring at its (unstable) equilibrium
-VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
+* DC 0 is the value that .op and .ac use (en high, the macro on); the transient starts from
+* the PWL's value at t = 0 (en low)
+VEN en_n 0 DC 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}

@@ -1,7 +1,7 @@
 * ilixor: the macro's top level. 200-400 MHz supply-regulated XOR-ring VCO, output divided by 2.
 * Ports: vdd, vss (1.62-1.98 V); vctrl (0.5-1.1 V, one OTA gate); en (1 runs, 0 powers down);
 * clk_out (ring / 2, full swing).
-* Blocks: ilixor_bias_ref (beta multiplier) -> ilixor_bias_tree (OTA tail, 10 uA rail bleeder)
+* Blocks: ilixor_bias_ref (beta multiplier) -> ilixor_bias_tree (OTA tail, 20 uA rail bleeder)
 * -> ilixor_core (OTA, pass device, Cc + Rz, Cdec, en switches, ring) -> ilixor_buf (AC-coupled
 * self-biased buffer) -> ilixor_div2 (TSPC /2 with enable).
 .include $ROOT/spice/ilixor_ring.spice

@@ -2,8 +2,9 @@
 * The rail copies vctrl: OTA (xschem leaf ilixor_ota) + pfet_01v8 common-source pass device, Miller Cc from the
 * rail to the pass gate with a nulling resistor Rz, Cdec on the rail. Loop: gate-dominant with pole splitting.
 * Sizing corners (transient loop gain with the ring running, OTA tail at 7.5 uA = bias tree at res low):
-*   light load (ss_cold, vctrl 0.5 V: ring 0.6 uA + 10 uA bleeder) sets Cc: gm_pass there is only ~2.6 gm1,
-*   so Cc is 2.9 pF rather than the 1 pF first estimated (review D2); the heavy load (ss/sf_cold, 1.1 V) sets the
+*   light load (ss_cold, vctrl 0.5 V: ring 0.6 uA + the bleeder) sets Cc: with a 10 uA bleeder gm_pass there was only
+*   ~2.6 gm1, so Cc is 2.9 pF rather than the 1 pF first estimated (review D2), and the bleeder is now 20 uA (with
+*   10 uA the margin fell to 42 deg with the passives low); the heavy load (ss/sf_cold, 1.1 V) sets the
 *   upper limit of Rz (the Rz-Cgate pole against the rail pole peaks the loop near 30 MHz and eats gain margin).
 * en = 0: the pass gate and the Cc node are pulled to vdd by pfet switches driven by en itself, the rail to vss by
 * an nfet switch driven by enb (one inverter later), so the pass is off with or before the pull-down (review D4).
@@ -13,7 +14,7 @@
 * with a 0 V probe between rail and fb; ilixor_core ties fb to the rail.
 *
 * Ports: vdd, vss supplies; vctrl control voltage (0.5-1.1 V, one OTA gate); en, enb enable and its complement;
-* itail OTA tail node (the bias tree sinks 6 uA from it); rail regulated ring supply (the bias tree's 10 uA
+* itail OTA tail node (the bias tree sinks 6 uA from it); rail regulated ring supply (the bias tree's 20 uA
 * bleeder sink is tied to it at the top level); tap ring output to the buffer; fb (ilixor_core_fb only) OTA + input.
 
 .subckt ilixor_core_fb vdd vss vctrl en enb itail rail tap fb

@@ -12,11 +12,14 @@ itail: 2 uA into the diode MNTD1-2 (ngt), six plain units MNT1-6 = 6 uA. No casc
 output: the OTA tail node goes down to 0.1 V, where one device in weak/moderate inversion
 still saturates (4-5 Ut) and two stacked ones do not. Against 0.15 V it is -4% at 0.1 V and
 +11% at 0.8 V (DIBL of L 1.5; L 4 would halve the rise at 4x the gate area and start-up time).
-ibleed: 2 uA into the diode MNBD1-2 (ngb), ten units MNB1-10 under one cascode MNBC = 10 uA,
+ibleed: 2 uA into the diode MNBD1-2 (ngb), twenty units MNB1-20 under one cascode MNBC = 20 uA,
 sunk from the ring rail (0.5-1.1 V); its units sit at the diode's Vds, so the copy is exact.
+20 uA, not the plan's 10: at vctrl 0.5 V with the passives low (highest OTA gm) the regulator's
+margin was 42 deg with 10 uA; the bleeder sets gm_pass at the light load (docs/failures.md).
 Gate areas are kept small so the mirror gates, each charged from 2 uA, slew up in ~50 ns.
 Outputs follow the reference (PTAT over R): itail 4.97-7.69 uA, ibleed 8.36-13.3 uA over the
-five corners (tt 6.01, 10.24); ~4.1 uA for the tree itself at tt.
+five corners (tt 6.01, 10.24) with ten bleeder units (twice that now); ~4.1 uA for the tree
+itself at tt.
 en = 0 (enb = 1): ngt, ngb to vss (ncas by the reference), so every output carries ~0 current.} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -570 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=vss}
@@ -214,7 +217,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 850 0 0 {name=MNB1 L=1 W=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB1-MNB10: the rail bleeder, 10 units = 10 uA at tt.} 740 886 0 0 0.2 0.2 {}
+T {MNB1-MNB20: the rail bleeder, 20 units = 20 uA at tt (units 11-20 in the row below).} 740 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 820 0 1 {name=l81 lab=b0}
 C {lab_pin.sym} 720 880 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 680 850 0 0 {name=l83 lab=ngb}
@@ -223,7 +226,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 950 850 0 0 {name=MNB2 L=1 W=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB2: bleeder unit 2 of 10.} 990 886 0 0 0.2 0.2 {}
+T {MNB2: bleeder unit 2 of 20.} 990 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 970 820 0 1 {name=l85 lab=b0}
 C {lab_pin.sym} 970 880 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 930 850 0 0 {name=l87 lab=ngb}
@@ -232,7 +235,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 850 0 0 {name=MNB3 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB3: bleeder unit 3 of 10.} 1240 886 0 0 0.2 0.2 {}
+T {MNB3: bleeder unit 3 of 20.} 1240 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 820 0 1 {name=l89 lab=b0}
 C {lab_pin.sym} 1220 880 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1180 850 0 0 {name=l91 lab=ngb}
@@ -241,7 +244,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1450 850 0 0 {name=MNB4 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB4: bleeder unit 4 of 10.} 1490 886 0 0 0.2 0.2 {}
+T {MNB4: bleeder unit 4 of 20.} 1490 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1470 820 0 1 {name=l93 lab=b0}
 C {lab_pin.sym} 1470 880 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1430 850 0 0 {name=l95 lab=ngb}
@@ -250,7 +253,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 850 0 0 {name=MNB5 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB5: bleeder unit 5 of 10.} 1740 886 0 0 0.2 0.2 {}
+T {MNB5: bleeder unit 5 of 20.} 1740 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 820 0 1 {name=l97 lab=b0}
 C {lab_pin.sym} 1720 880 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1680 850 0 0 {name=l99 lab=ngb}
@@ -259,7 +262,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1950 850 0 0 {name=MNB6 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB6: bleeder unit 6 of 10.} 1990 886 0 0 0.2 0.2 {}
+T {MNB6: bleeder unit 6 of 20.} 1990 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1970 820 0 1 {name=l101 lab=b0}
 C {lab_pin.sym} 1970 880 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1930 850 0 0 {name=l103 lab=ngb}
@@ -268,7 +271,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 850 0 0 {name=MNB7 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB7: bleeder unit 7 of 10.} 2240 886 0 0 0.2 0.2 {}
+T {MNB7: bleeder unit 7 of 20.} 2240 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 820 0 1 {name=l105 lab=b0}
 C {lab_pin.sym} 2220 880 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 2180 850 0 0 {name=l107 lab=ngb}
@@ -277,7 +280,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2450 850 0 0 {name=MNB8 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB8: bleeder unit 8 of 10.} 2490 886 0 0 0.2 0.2 {}
+T {MNB8: bleeder unit 8 of 20.} 2490 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2470 820 0 1 {name=l109 lab=b0}
 C {lab_pin.sym} 2470 880 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 2430 850 0 0 {name=l111 lab=ngb}
@@ -286,7 +289,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2700 850 0 0 {name=MNB9 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB9: bleeder unit 9 of 10.} 2740 886 0 0 0.2 0.2 {}
+T {MNB9: bleeder unit 9 of 20.} 2740 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2720 820 0 1 {name=l113 lab=b0}
 C {lab_pin.sym} 2720 880 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 2680 850 0 0 {name=l115 lab=ngb}
@@ -295,16 +298,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 2950 850 0 0 {name=MNB10 L=1 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB10: bleeder unit 10 of 10.} 2990 886 0 0 0.2 0.2 {}
+T {MNB10: bleeder unit 10 of 20.} 2990 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2970 820 0 1 {name=l117 lab=b0}
 C {lab_pin.sym} 2970 880 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 2930 850 0 0 {name=l119 lab=ngb}
 C {lab_pin.sym} 2970 850 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNBC L=0.5 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNBC L=0.5 W=40 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNBC: bleeder cascode, 5x MNBDC at 5x its current: same Vgs, so b0 = bd.
+T {MNBC: bleeder cascode, 10x MNBDC at 10x its current: same Vgs, so b0 = bd.
 Compliance ~0.3-0.35 V (rail >= 0.5 V); it keeps the units off the rail swing.} 640 736 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 670 0 1 {name=l121 lab=ibleed}
 C {lab_pin.sym} 620 730 0 1 {name=l122 lab=b0}
@@ -329,3 +332,93 @@ C {lab_pin.sym} -480 320 0 1 {name=l129 lab=ngb}
 C {lab_pin.sym} -480 380 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} -520 350 0 0 {name=l131 lab=enb}
 C {lab_pin.sym} -480 350 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 710 1150 0 0 {name=MNB11 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB11: bleeder unit 11 of 20.} 750 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 730 1120 0 1 {name=lb11a lab=b0}
+C {lab_pin.sym} 730 1180 0 1 {name=lb11b lab=vss}
+C {lab_pin.sym} 690 1150 0 0 {name=lb11c lab=ngb}
+C {lab_pin.sym} 730 1150 0 1 {name=lb11d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1150 0 0 {name=MNB12 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB12: bleeder unit 12 of 20.} 1000 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 1120 0 1 {name=lb12a lab=b0}
+C {lab_pin.sym} 980 1180 0 1 {name=lb12b lab=vss}
+C {lab_pin.sym} 940 1150 0 0 {name=lb12c lab=ngb}
+C {lab_pin.sym} 980 1150 0 1 {name=lb12d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1210 1150 0 0 {name=MNB13 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB13: bleeder unit 13 of 20.} 1250 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 1120 0 1 {name=lb13a lab=b0}
+C {lab_pin.sym} 1230 1180 0 1 {name=lb13b lab=vss}
+C {lab_pin.sym} 1190 1150 0 0 {name=lb13c lab=ngb}
+C {lab_pin.sym} 1230 1150 0 1 {name=lb13d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1150 0 0 {name=MNB14 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB14: bleeder unit 14 of 20.} 1500 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 1120 0 1 {name=lb14a lab=b0}
+C {lab_pin.sym} 1480 1180 0 1 {name=lb14b lab=vss}
+C {lab_pin.sym} 1440 1150 0 0 {name=lb14c lab=ngb}
+C {lab_pin.sym} 1480 1150 0 1 {name=lb14d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1710 1150 0 0 {name=MNB15 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB15: bleeder unit 15 of 20.} 1750 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1730 1120 0 1 {name=lb15a lab=b0}
+C {lab_pin.sym} 1730 1180 0 1 {name=lb15b lab=vss}
+C {lab_pin.sym} 1690 1150 0 0 {name=lb15c lab=ngb}
+C {lab_pin.sym} 1730 1150 0 1 {name=lb15d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1150 0 0 {name=MNB16 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB16: bleeder unit 16 of 20.} 2000 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 1120 0 1 {name=lb16a lab=b0}
+C {lab_pin.sym} 1980 1180 0 1 {name=lb16b lab=vss}
+C {lab_pin.sym} 1940 1150 0 0 {name=lb16c lab=ngb}
+C {lab_pin.sym} 1980 1150 0 1 {name=lb16d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2210 1150 0 0 {name=MNB17 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB17: bleeder unit 17 of 20.} 2250 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2230 1120 0 1 {name=lb17a lab=b0}
+C {lab_pin.sym} 2230 1180 0 1 {name=lb17b lab=vss}
+C {lab_pin.sym} 2190 1150 0 0 {name=lb17c lab=ngb}
+C {lab_pin.sym} 2230 1150 0 1 {name=lb17d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 1150 0 0 {name=MNB18 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB18: bleeder unit 18 of 20.} 2500 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2480 1120 0 1 {name=lb18a lab=b0}
+C {lab_pin.sym} 2480 1180 0 1 {name=lb18b lab=vss}
+C {lab_pin.sym} 2440 1150 0 0 {name=lb18c lab=ngb}
+C {lab_pin.sym} 2480 1150 0 1 {name=lb18d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2710 1150 0 0 {name=MNB19 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB19: bleeder unit 19 of 20.} 2750 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2730 1120 0 1 {name=lb19a lab=b0}
+C {lab_pin.sym} 2730 1180 0 1 {name=lb19b lab=vss}
+C {lab_pin.sym} 2690 1150 0 0 {name=lb19c lab=ngb}
+C {lab_pin.sym} 2730 1150 0 1 {name=lb19d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 1150 0 0 {name=MNB20 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNB20: bleeder unit 20 of 20.} 3000 1186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 1120 0 1 {name=lb20a lab=b0}
+C {lab_pin.sym} 2980 1180 0 1 {name=lb20b lab=vss}
+C {lab_pin.sym} 2940 1150 0 0 {name=lb20c lab=ngb}
+C {lab_pin.sym} 2980 1150 0 1 {name=lb20d lab=vss}
