@@ -26,7 +26,9 @@ build/%.spice: xschem/%.sch
 sim: all
 	signoff sim signoff/ilixor.toml tune --corner tt
 
+# pytest is installed on first use, so that `make test` sets itself up on a fresh machine.
 pytest:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole even when one fails; the pending list is printed either way.

@@ -15,8 +15,8 @@ every row and still miss the band hot.
 
 Held by: signoff/hot.toml, the project's own configuration, with the row band_high_hot
 (fhi.f_hi_mhz >= 400 MHz) on the whole macro at ss and sf, 1.62 V, 70 C, res and cap high
-(bench benches/fhi.sp: ring frequency at vctrl 1.1 V). Schematic now: 446.4 MHz at ss_hot and
-479.6 MHz at sf_hot (`signoff sim signoff/hot.toml fhi --corner ss_hot` and `sf_hot`). The
+(bench benches/fhi.sp: ring frequency at vctrl 1.1 V). Schematic now: 446.3 MHz at ss_hot and
+479.5 MHz at sf_hot (CI run of commit fe59257, SIGNOFF PASS on signoff/hot.toml). The
 extracted core is not drawn yet; when it is, the same row runs on it (signoff/pending:
 core_layout).
 
@@ -29,7 +29,7 @@ loop settles hides this; one read from the edge shows it.
 
 Held by: push_pct is the largest change of any single ring period from the supply edge onward,
 against the mean before the edge (benches/post_push.py). With that definition the first cut
-misses the row: 21.1% (down-step) and 24.3% (up-step) at tt (`signoff sim signoff/ilixor.toml
-push --corner tt`, schematic), against 3%. Three compensation attempts are recorded in
+misses the row: 22.2% (down-step) and 25.5% (up-step) at tt, 17.7-35.2% over the five corners
+(schematic, CI run of commit fe59257), against 3%. Three compensation attempts are recorded in
 docs/attempts/pushing.md; none held both the margin and the rail. The row stays open in
 signoff/pending (ilixor:spec:pushing) with its best figure.

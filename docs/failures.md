@@ -87,3 +87,20 @@ are not kept.
 - **Probe names.** The rail is a port of ilixor_lb (the loop-break view), so inside ilixor it is
   named xdut.rail, not xdut.xm.rail: the first tt runs of tune, powerup and push stopped on "no
   such vector". Fixed in the decks.
+
+## Regulator at the corners, in the whole macro
+
+- **Margin at the cross corners with the plan's 10 uA bleeder.** regpm at vctrl 0.5 V with the
+  slow MOS corners and the passives low (res low gives the OTA its most tail current, so the most
+  gm1): 42.0 deg at ss and 44.8 deg at sf (1.62 V, 0 C), against 50 (`signoff sim
+  signoff/cross.toml regpm`); ss_cold itself read 50.2 deg. Cause: the light load is the
+  bleeder, and gm_pass there stayed near 3 gm1. Fix: bleeder 20 uA (twenty units in
+  ilixor_bias_tree): 59.9 and 63.4 deg at the cross corners, 68.1 deg at ss_cold, for 10 uA more
+  supply current (idd_400_ua 169 -> 179 uA at tt).
+- **Start-up at vctrl 0.5 V, ss_cold, 100 ns supply ramp: 1072 ns** against 1000 (powerup bench,
+  10 uA bleeder). During the ramp the reference is not yet running (~90 ns), the pass gate is held
+  to the rail by Cc while vdd rises, so the pass device turns on and the rail overshoots to
+  0.85 V; only the bleeder and a nearly stopped ring discharge it, and the loop then undershoots
+  to 0.25 V before it settles (rail within 5% of vctrl after 780 ns). Fix: the 20 uA bleeder
+  discharges the overshoot twice as fast: 840 ns (rail 606 ns). The overshoot itself has the same
+  cause as the pushing miss and stays until the compensation changes (docs/attempts/pushing.md).

@@ -1,26 +1,44 @@
 # Design review table
 
 One row for each finding of the plan's design review (D1-D12) and for the cases of the second
-review (R1, R2): the test or run that answers it, its figure, and its status. Figures are
-schematic simulations (no layout is drawn yet) and name the run that made them.
+review (R1, R2; also in doc/design_review.rst): the test or run that answers it, its figure, and
+its status. Every figure is a schematic simulation (no layout is drawn yet). Unless a row names
+another run, figures come from the CI run of commit fe59257 on 2026-12-24 (`.ci/run` on a clean clone: `make test`, which runs `signoff run` on signoff/ilixor.toml, hot.toml and cross.toml).
 
 | id | finding | answered by | figure | status |
 |---|---|---|---|---|
-| D1 | phase margin judged at the stalled ring | `regpm` bench: transient loop gain with the ring running, multi-tone injection, Fourier over whole tone periods, at vctrl 0.5/0.8/1.1 V; `.ac` at the DC point printed apart as pm_ac_deg | FILL_D1 | FILL |
-| D2 | light-load margin with a plain Miller capacitor | 10 uA bleeder (bias tree), Miller Cc with nulling resistor Rz in ilixor_core; `regpm` at vctrl 0.5 V at every corner | FILL_D2 | FILL |
-| D3 | start-up figures negative or void | `ilixor_meas.settle_time` and `clock_start`: max(0, last failure - reference), must hold to the end; pytest cases settle before, after, never (never fails); `powerup` at the 10 us ramp | FILL_D3 | FILL |
-| D4 | power-down leaves the pass gate floating | pfet switches pull the pass gate and Cc node to vdd on en = 0, nfet pulls the rail to vss (ilixor_core); `enable` bench with 50 ns and 2 us power-downs, pd_ua printed | FILL_D4 | FILL |
-| D5 | pushing has no step at tt and the wrong sign elsewhere | `push` bench: tt up then down, slow corners up, fast corners down, magnitude printed for each step | FILL_D5 | FILL |
-| D6 | model compared with its own fit | not yet: the model and its bench are a later part (signoff/pending: model, ilixor:spec:model_fit) | - | not yet |
-| D7 | ring nearly stops at 0.5 V at slow cold corners | ring alone at all five corners (docs/ring-corners.md); buffer sized for the slow ring, feedback resistor shorted while en = 0 and after; div_err_pct at the 0.5 V step at ss_cold and sf_cold | FILL_D7 | FILL |
-| D8 | OTA and pass headroom at the top of the range | pfet_01v8_lvt long-L OTA mirror; pass device sized for Vsg <= 0.8 V at sf_cold; `tune` prints rail - vctrl per step | FILL_D8 | FILL |
-| D9 | corners missed the kit's PMOS extremes | the five locked corners in every row; ring alone at all five first | FILL_D9 | FILL |
-| D10 | start-up slew through the Miller capacitor | OTA tail boost after en rises; `powerup` prints t_rail_ns (rail within 5% of vctrl) beside t_start_ns at ss_cold and sf_cold | FILL_D10 | FILL |
-| D11 | phase-noise stretch out of reach at a minimum ring | ring sized for ~55 fF a stage; idd_400_ua from `tune`; the pnoise estimate is a later part (pending) | FILL_D11 | FILL |
-| D12 | CI time | 13 steps of 50 mV, bench filter settles a step in 300 ns; CI time of each bench below | FILL_D12 | FILL |
-| R1 | no check holds f(1.1 V) >= 400 MHz at slow process and 70 C with the extracted core | signoff/hot.toml: row band_high_hot on the whole macro at ss and sf, 1.62 V, 70 C (schematic now); the extracted core joins it when drawn (pending: core_layout) | FILL_R1 | FILL |
-| R2 | Miller capacitor passes a fast supply step to the rail; push_pct read time undefined | push_pct is the largest single-period change from the edge onward (benches/post_push.py); compensation chosen against it | FILL_R2 | FILL |
+| D1 | phase margin judged at the stalled ring | `regpm`: transient loop gain with the ring running (16 tones of 1 mV, 1-60 MHz, Schroeder phases, series injection between rail and the OTA + input, Fourier over a 1 us window of whole periods); the bench reads the ring's frequency in the window and fails if it stalls; `.ac` at the DC point printed apart as pm_ac_deg | pm_deg 68.1-109.4 deg over 5 corners x vctrl 0.5/0.8/1.1 (least: ss_cold, 0.5 V), the ring running at 5.6-657 MHz in the window; gain margin 12.1-18.8 dB; pm_ac_deg at the stalled DC point 63.4-101 deg (printed, judged by nothing) | met; the vctrl-step overshoot run that should agree with it is not built (signoff/pending: reg_step_overshoot) |
+| D2 | light-load margin with a plain Miller capacitor | Cc 2.9 pF with Rz 10.9 kOhm (ilixor_core); rail bleeder 20 uA (ilixor_bias_tree; the plan's 10 uA gave 42 deg at low passives, docs/failures.md); `regpm` at vctrl 0.5 V at every corner; cross corners (ss and sf, 1.62 V, 0 C, res and cap low) in signoff/cross.toml, row reg_pm_cross | pm_deg at vctrl 0.5 V: tt 71.9, ss_cold 68.1, sf_cold 69.9, ff_hot 78.1, fs_hot 72.9 deg; cross corners 59.9 (ss, res/cap low) and 63.4 deg (sf) | met |
+| D3 | start-up figures negative or void | ilixor_meas `settle_time` and `clock_start`: max(0, last failure - reference), condition held to the end of the run, else an error; pytest cases settle before, after and never (never fails); `powerup` prints 0 for the 10 us ramp where the clock already runs | pytest: 30 cases pass (settle before, after, never); powerup with the 10 us ramp prints t_ref_ns 0 and t_start_ns 0 at vctrl 1.1 V at every corner | met |
+| D4 | power-down leaves the pass gate floating | en = 0: pfet switches pull the pass gate and the Cc node to vdd, an nfet pulls the rail to vss (ilixor_core); `enable`: en low at start, for 50 ns and for 2 us, t_start after each of the three rises; pd_ua printed | t_start_ns after the three rises (start, 50 ns and 2 us power-down): tt 128/220/223 ns at 0.5 V, worst 635 ns (sf_cold, 0.5 V); pd_ua 0.050 uA at tt, 0.023-0.027 cold, 1.85-2.79 uA at fs_hot/ff_hot; clk_out stays below 0.1 mV while en is low | met |
+| D5 | pushing has no step at tt and the wrong sign elsewhere | `push`: tt steps up then down, slow corners up, fast corners down, all inside 1.62-1.98 V; the step and push_pct printed for each | tt: +99.9 mV step 25.5%, -99.8 mV step 22.2%; ss_cold +100 mV 34.1%, sf_cold +100 mV 35.2%; ff_hot -100 mV 17.7%, fs_hot -100 mV 20.3% | the bench answers the finding; the row pushing is unmet (signoff/pending, docs/attempts/pushing.md) |
+| D6 | model compared with its own fit | the model and its bench are a later part | - | not yet (signoff/pending: model, ilixor:spec:model_fit) |
+| D7 | ring nearly stops at 0.5 V at the slow cold corners | ring alone at all five corners first (docs/ring-corners.md); buffer feedback resistor shorted while en = 0 and ~20 ns after; `tune` reads div_err_pct at the 0.5 V step at ss_cold and sf_cold | ring alone f(0.5 V) 5.69 MHz at ss_cold, 7.19 at sf_cold (docs/ring-corners.md, `make ring-corners`); whole macro f_lo 5.63 / 7.23 MHz; div_err_pct at the 0.5 V step 9.3e-5% (ss_cold), 8.2e-7% (sf_cold) | floor of 30 MHz not met by any sizing (best 5.7 MHz at ss_cold; cause in docs/ring-corners.md); the divider counts right there, which is what the floor was for |
+| D8 | OTA and pass headroom at the top of the range | pfet_01v8_lvt L 2 OTA mirror; pass device pfet_01v8 2 x 700 um, L 0.17; `tune` prints rail - vctrl, pass_vsg_v and its margin to 0.8 V, the input pair's Vds and the tail voltage at every step and corner | at vctrl 1.1 V, sf_cold: pass Vsg margin to 0.8 V 40.7 mV (ss_cold 68.6), rail - vctrl -2.8..+2.3 mV over all steps and corners, input pair Vds >= 282 mV, tail node >= 112 mV (ss_cold, 0.5 V). The .ac DC loop gain at 1.1 V is 27.9-28.3 dB at the slow corners, under the plan's 30 dB (at the stalled DC point; the rail error above is what the band sees) | met |
+| D9 | corners missed the kit's PMOS extremes | the five locked corners in every row; the ring alone at all five first | every row run at tt, ss_cold, sf_cold, ff_hot, fs_hot (README results) | met |
+| D10 | start-up slew through the Miller capacitor | OTA tail boost for ~0.3 us after en rises (ilixor_ota); `powerup` prints t_rail_ns (rail within 5% of vctrl) beside t_start_ns | t_rail_ns (100 ns ramp): vctrl 1.1 V 0-27 ns at every corner; vctrl 0.5 V 606 ns at ss_cold, 589 at sf_cold; t_start_ns worst 840 ns (ss_cold, 0.5 V, 100 ns ramp) | met (the rail at vctrl 0.5 V, ss_cold, 100 ns ramp settles late: it overshoots while the reference starts; see docs/failures.md) |
+| D11 | phase-noise stretch out of reach at a minimum ring | ring loaded to ~54 fF a stage; idd_400_ua from `tune`; the pnoise estimate is a later part | idd_400_ua 179.0 uA at tt (row max 250); ring current 163 uA at 1.1 V rail, tt (ring alone) | current met; the estimate not yet (signoff/pending: phase_noise_estimate) |
+| D12 | CI time | 13 steps of 50 mV; the bench's 4 kOhm / 10 pF filter settles a 50 mV step in under 300 ns; CI time of each bench below | tune 5 runs, 6.2 min each on average, 6.8 at most; the whole of CI 23.4 min on 8 cores | tune misses the 4 CPU-minute aim (see below) |
+| R1 | no check holds f(1.1 V) >= 400 MHz at slow process and 70 C with the extracted core | signoff/hot.toml, row band_high_hot, on the whole macro at ss and sf, 1.62 V, 70 C (bench fhi) | fhi.f_hi_mhz 446.3 MHz at ss_hot, 479.5 at sf_hot (CI run above, signoff/hot.toml) | met on the schematic; on the extracted core when drawn (signoff/pending: core_layout) |
+| R2 | the Miller capacitor passes a fast supply step to the rail; push_pct had no read time | push_pct = the largest single-period change from the edge onward (benches/post_push.py) | as D5: 17.7-35.2% over the corners | definition in place; the row is unmet (signoff/pending: ilixor:spec:pushing; three attempts in docs/attempts/pushing.md) |
 
 ## CI time of each bench (D12)
 
-FILL_TIMES
+Wall time of each run, read from the run folders of the CI run above (each ngspice run on one
+thread, at most eight at once on eight cores, so close to CPU time). The architecture's aims: tune
+<= 4 CPU-minutes a corner, powerup <= 3 a run, the rest shorter.
+
+| bench | runs | total, min | longest run, min | aim met |
+|---|---|---|---|---|
+| tune | 5 | 31.2 | 6.8 | no: ~6 min a corner (13 steps; the 0.5 V step holds 5 us for the slowest ring) |
+| powerup | 20 | 42.1 | 4.7 | no: the 10 us ramps run the ring through the whole ramp |
+| enable | 10 | 28.0 | 4.5 | - |
+| push | 5 | 20.5 | 4.3 | - |
+| regpm | 15 | 17.6 | 1.5 | - |
+| mismatch | 30 | 17.2 | 0.7 | - |
+| fhi (hot.toml) | 2 | - | - | spec check 35 s, both runs at once |
+| regpm (cross.toml) | 2 | - | - | spec check 46 s, both runs at once |
+
+signoff's spec check on signoff/ilixor.toml took 1317 s; the whole `.ci/run` 23.4 minutes
+(pytest, three configurations, 159 CPU-minutes in all). The CI aim of 30 minutes holds on eight
+cores; on two it would not.
