@@ -18,7 +18,7 @@ another run, figures come from the CI run of commit fe59257 on 2026-12-24 (`.ci/
 | D9 | corners missed the kit's PMOS extremes | the five locked corners in every row; the ring alone at all five first | every row run at tt, ss_cold, sf_cold, ff_hot, fs_hot (README results) | met |
 | D10 | start-up slew through the Miller capacitor | OTA tail boost for ~0.3 us after en rises (ilixor_ota); `powerup` prints t_rail_ns (rail within 5% of vctrl) beside t_start_ns | t_rail_ns (100 ns ramp): vctrl 1.1 V 0-27 ns at every corner; vctrl 0.5 V 606 ns at ss_cold, 589 at sf_cold; t_start_ns worst 840 ns (ss_cold, 0.5 V, 100 ns ramp) | met (the rail at vctrl 0.5 V, ss_cold, 100 ns ramp settles late: it overshoots while the reference starts; see docs/failures.md) |
 | D11 | phase-noise stretch out of reach at a minimum ring | ring loaded to ~54 fF a stage; idd_400_ua from `tune`; the pnoise estimate is a later part | idd_400_ua 179.0 uA at tt (row max 250); ring current 163 uA at 1.1 V rail, tt (ring alone) | current met; the estimate not yet (signoff/pending: phase_noise_estimate) |
-| D12 | CI time | 13 steps of 50 mV; the bench's 4 kOhm / 10 pF filter settles a 50 mV step in under 300 ns; CI time of each bench below | tune 5 runs, 6.2 min each on average, 6.8 at most; the whole of CI 23.4 min on 8 cores | tune misses the 4 CPU-minute aim (see below) |
+| D12 | CI time | 13 steps of 50 mV; the bench's 4 kOhm / 10 pF filter settles a 50 mV step in under 300 ns; CI time of each bench below | tune 5 runs, 6.2 min each on average, 6.8 at most; the whole of CI 23.4 min on 8 cores | tune misses the 4 CPU-minute aim (see below); a coarser step was tried and rejected |
 | R1 | no check holds f(1.1 V) >= 400 MHz at slow process and 70 C with the extracted core | signoff/hot.toml, row band_high_hot, on the whole macro at ss and sf, 1.62 V, 70 C (bench fhi) | fhi.f_hi_mhz 446.3 MHz at ss_hot, 479.5 at sf_hot (CI run above, signoff/hot.toml) | met on the schematic; on the extracted core when drawn (signoff/pending: core_layout) |
 | R2 | the Miller capacitor passes a fast supply step to the rail; push_pct had no read time | push_pct = the largest single-period change from the edge onward (benches/post_push.py) | as D5: 17.7-35.2% over the corners | definition in place; the row is unmet (signoff/pending: ilixor:spec:pushing; three attempts in docs/attempts/pushing.md) |
 
@@ -42,3 +42,11 @@ thread, at most eight at once on eight cores, so close to CPU time). The archite
 signoff's spec check on signoff/ilixor.toml took 1317 s; the whole `.ci/run` 23.4 minutes
 (pytest, three configurations, 159 CPU-minutes in all). The CI aim of 30 minutes holds on eight
 cores; on two it would not.
+
+Tried against the time aims, with `signoff sim` at one corner: the tune bench with its largest
+time step at 100 ps instead of 50 ps ran in 3.9 min at tt and 3.3 min at ss_cold, but moved
+f_hi_mhz by 0.4% (555.57 -> 553.40 MHz at tt) and kvco_ratio from 1.060 to 1.084; the powerup
+bench at 200 ps instead of 100 ps read t_start_ns = 1909 ns at tt, vctrl 1.1 V, 100 ns ramp,
+where the finer step reads 70.5 ns (period noise from the coarse step breaks the 5% steadiness
+test). Both benches keep the finer step: a figure the step moves is worth more than the minutes.
+A still finer step than the committed one was not run, so its own step error is not known.
