@@ -3,6 +3,7 @@
 #   make sim      run the tune bench at the typical corner and print its figures
 #   make test     pytest, then signoff run on every configuration in signoff/, then the pending list
 #   make ring-corners   the ring alone at 0.5 and 1.1 V rail, at every locked corner (record)
+#   make regstep        the regulator's 20 mV control-step response at every locked corner (record)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt ss_cold sf_cold ff_hot fs_hot
 PYTHON   ?= python3
 
-.PHONY: all sim test pytest signoff ring-corners clean
+.PHONY: all sim test pytest signoff ring-corners regstep clean
 
 all: $(NETLISTS)
 
@@ -40,6 +41,9 @@ test: pytest signoff
 
 ring-corners: all
 	@for c in $(CORNERS); do signoff sim signoff/ilixor.toml ring --corner $$c; done
+
+regstep: all
+	@for c in $(CORNERS); do signoff sim signoff/ilixor.toml regstep --corner $$c --at vctrl=0.5,0.8,1.1; done
 
 clean:
 	rm -rf build

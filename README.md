@@ -78,7 +78,8 @@ Two commands do all set-up and work on a fresh machine with the tools below:
     make test     # pytest of the measurement, then `signoff run` on every configuration in signoff/
 
 `make test` is what CI runs (`.ci/run` installs make and pytest first). `make ring-corners`
-reruns the ring-alone record of docs/ring-corners.md.
+reruns the ring-alone record of docs/ring-corners.md; `make regstep` the regulator's step
+response recorded in docs/review.md (D1).
 
 ## Tools the project needs
 
