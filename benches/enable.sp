@@ -2,8 +2,8 @@
 * 5.25 us, low for 2 us, high at 7.25 us to the end (9.75 us). Each high lasts 2.5 us: five
 * divided periods of the slowest ring (~5 MHz at 0.5 V, ss_cold) after its start. vctrl at {vctrl} (0.5 or 1.1 V).
 * t_start_ns after each en rise: to a full-swing, steady divided output that holds until en
-* falls again (D3, D4). The power-down current is the mean supply current over the last 1 us of
-* the 2 us power-down (printed, not a locked row).
+* falls again (D3, D4). The power-down current is the macro's mean supply current (i(vim)) over
+* the last 1 us of the 2 us power-down (printed, not a locked row).
 .param vctrl = 0.5
 .include $ROOT/benches/macro.inc
 VSUP vdd_src 0 {vdd}
@@ -18,8 +18,8 @@ VC vc_src 0 {vctrl}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en_m) v(clk_out) v(vdd_m) i(vsup)
+save v(en_m) v(clk_out) v(vdd_m) i(vim)
 tran 50p 9.75u 0 100p
-wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vsup)
+wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vim)
 .endc
 .end

@@ -9,12 +9,12 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, crossings, clock_start, MeasureError  # noqa: E402
+from ilixor_meas import read_wrdata, crossings, clock_start, MeasureError, run_post  # noqa: E402
 
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    d = read_wrdata(os.path.join(run, "enable.dat"), ["v(en_m)", "v(clk_out)", "v(vdd_m)", "i(vsup)"])
+    d = read_wrdata(os.path.join(run, "enable.dat"), ["v(en_m)", "v(clk_out)", "v(vdd_m)", "i(vim)"])
     t, en, clk = d["time"], d["v(en_m)"], d["v(clk_out)"]
     vdd = d["v(vdd_m)"].mean()
     rises = crossings(t, en, vdd / 2, "rise")
@@ -28,14 +28,10 @@ def main():
     lows = [(f, rises[rises > f][0]) for f in falls]
     f, r = max(lows, key=lambda x: x[1] - x[0])
     m = (t >= r - 1e-6) & (t <= r)
-    print(f"pd_ua = {-d['i(vsup)'][m].mean() * 1e6:.4g}")
+    print(f"pd_ua = {d['i(vim)'][m].mean() * 1e6:.4g}")   # the macro alone (macro.inc)
     m = (t >= f + 20e-9) & (t <= r)
     print(f"clk_low_max_v = {clk[m].max():.4g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"post_enable: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "post_enable")

@@ -9,7 +9,7 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, clock_start, settle_time, MeasureError  # noqa: E402
+from ilixor_meas import read_wrdata, clock_start, settle_time, run_post  # noqa: E402
 
 
 def main():
@@ -32,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"post_powerup: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "post_powerup")

@@ -8,7 +8,7 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, crossings, steps, MeasureError  # noqa: E402
+from ilixor_meas import read_wrdata, crossings, steps, MeasureError, run_post  # noqa: E402
 
 
 def main():
@@ -33,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"post_push: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "post_push")

@@ -11,7 +11,7 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, tone_phasors, margins, frequency, MeasureError  # noqa: E402
+from ilixor_meas import read_wrdata, tone_phasors, margins, frequency, MeasureError, run_post  # noqa: E402
 
 TONES = np.array([1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60]) * 1e6
 WINDOW = (1.5e-6, 2.5e-6)
@@ -52,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"post_regpm: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "post_regpm")

@@ -2,10 +2,11 @@
 import os
 import sys
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, frequency, MeasureError  # noqa: E402
+from ilixor_meas import read_wrdata, frequency, run_post  # noqa: E402
 
-run = os.environ.get("SIGNOFF_DIR", ".")
-try:
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
     for tag, vr in (("0p5", 0.5), ("1p1", 1.1)):
         d = read_wrdata(os.path.join(run, f"ring_{tag}.dat"), ["v(tap)", "i(vrail)"])
         t, v, i = d["time"], d["v(tap)"], d["i(vrail)"]
@@ -14,6 +15,7 @@ try:
         ia = -i[t >= t0].mean()
         print(f"ring_f_{tag}_mhz = {f / 1e6:.4g}")
         print(f"ring_i_{tag}_ua = {ia * 1e6:.4g}")
-except MeasureError as e:
-    print(f"post_ring: {e}", file=sys.stderr)
-    sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_post(main, "post_ring")

@@ -2,7 +2,7 @@
 
 Prints (locked names): f_lo_mhz, f_hi_mhz, kvco_ratio, idd_400_ua, and per step div_err_pct,
 div_duty_pct, ring_duty_pct (the last only where the ring runs inside 200-400 MHz). Also, unlocked:
-per step the ring frequency, rail - vctrl and the supply current.
+per step the ring frequency, rail - vctrl and the macro's own supply current (i(vim), macro.inc).
 div_err_pct is |f(clk_out) - f(ring)/2| / (f(ring)/2) in %, and 100 where clk_out is not a
 full-swing clock in the window (below 10% and above 90% of vdd every period); div_duty_pct is then
 printed as 0. A ring that cannot be measured at a step voids the run (exit 1).
@@ -12,7 +12,7 @@ import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
 from ilixor_meas import (read_wrdata, frequency, duty, swing_ok, kvco_ratio, steps,  # noqa: E402
-                         MeasureError)
+                         MeasureError, run_post)
 
 SETTLE = 300e-9      # loop filter and regulator settling after a 50 mV step (D12)
 MIN_STEP = 400e-9    # intervals of the stepped source shorter than this are its edges
@@ -23,7 +23,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     d = read_wrdata(os.path.join(run, "tune.dat"),
                     ["v(vc_src)", "v(vctrl_m)", "v(clk_out)", "v(xdut.xm.tap)", "v(xdut.rail)",
-                     "i(vsup)", "v(vdd_m)", "v(xdut.xm.xcore.gate)", "v(xdut.xm.xcore.xota.d1)",
+                     "i(vim)", "v(vdd_m)", "v(xdut.xm.xcore.gate)", "v(xdut.xm.xcore.xota.d1)",
                      "v(xdut.xm.itail)"])
     t = d["time"]
     st = [s for s in steps(t, d["v(vc_src)"]) if s[1] - s[0] >= MIN_STEP]
@@ -37,7 +37,7 @@ def main():
         vdd = d["v(vdd_m)"][m].mean()
         f_ring = frequency(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) / 1e6
         r_duty = duty(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) * 100
-        i_step = -d["i(vsup)"][m].mean() * 1e6
+        i_step = d["i(vim)"][m].mean() * 1e6   # the macro alone (macro.inc)
         try:
             if not swing_ok(t, d["v(clk_out)"], 0.1 * vdd, 0.9 * vdd, a, t1):
                 raise MeasureError("clk_out does not reach 10%/90% of vdd every period")
@@ -77,8 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"post_tune: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "post_tune")

@@ -21,8 +21,8 @@ VC vc_src 0 PWL(0 0.5 5.000u 0.5 5.001u 0.55 7.000u 0.55 7.001u 0.60 8.200u 0.60
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vsup) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota.d1) v(xdut.xm.itail)
+save v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota.d1) v(xdut.xm.itail)
 tran 20p 14.4u 0 50p
-wrdata tune.dat v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vsup) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota.d1) v(xdut.xm.itail)
+wrdata tune.dat v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota.d1) v(xdut.xm.itail)
 .endc
 .end

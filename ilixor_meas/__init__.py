@@ -8,7 +8,8 @@ from .trace import MeasureError, read_wrdata
 from .wave import (crossings, frequency, duty, swing_ok, settle_time, kvco_ratio, steps,
                    clock_start)
 from .loop import tone_phasors, margins
+from .post import run_post
 
 __all__ = ["MeasureError", "read_wrdata", "crossings", "frequency", "duty", "swing_ok",
            "settle_time", "kvco_ratio", "steps", "clock_start",
-           "tone_phasors", "margins"]
+           "tone_phasors", "margins", "run_post"]

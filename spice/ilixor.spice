@@ -20,7 +20,7 @@ XEI3 en_i enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.
 XEI4 en_i enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XREF  vdd vss en_i enb pbias pcas ncas ilixor_bias_ref
 XTREE vdd vss enb pbias pcas ncas itail rail ilixor_bias_tree
-XCORE vdd vss vctrl en_i enb itail rail tap fb ilixor_core_fb
+XCORE vdd vss vctrl en_i enb itail rail tap fb ilixor_core
 XBUF  vdd vss en_i enb tap bufo ilixor_buf
 XDIV  vdd vss en_i bufo clk_out ilixor_div2
 * estimated wire loads of the schematic (routing between blocks, ~0.1 fF/um of metal 1-2)

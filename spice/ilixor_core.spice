@@ -10,18 +10,19 @@
 * an nfet switch driven by enb (one inverter later), so the pass is off with or before the pull-down (review D4).
 * Wire loads: plain capacitors marked "estimated wire load"; they go once the core is drawn and extracted.
 *
-* ilixor_core_fb is the whole core with the OTA + input brought out (fb), so that a bench can break the loop
-* with a 0 V probe between rail and fb; ilixor_core ties fb to the rail.
+* The OTA + input is the port fb: the top level ties it to the rail (ilixor), or brings it out so that a bench
+* can break the loop with a 0 V probe between rail and fb (ilixor_lb).
 *
 * Ports: vdd, vss supplies; vctrl control voltage (0.5-1.1 V, one OTA gate); en, enb enable and its complement;
 * itail OTA tail node (the bias tree sinks 6 uA from it); rail regulated ring supply (the bias tree's 20 uA
-* bleeder sink is tied to it at the top level); tap ring output to the buffer; fb (ilixor_core_fb only) OTA + input.
+* bleeder sink is tied to it at the top level); tap ring output to the buffer; fb the OTA + input (= rail in use).
 
-.subckt ilixor_core_fb vdd vss vctrl en enb itail rail tap fb
+.subckt ilixor_core vdd vss vctrl en enb itail rail tap fb
 * OTA: + input = fb (= rail), - input = vctrl, output = pass gate; tail boost for ~0.3 us after en rises
 XOTA vdd vss fb vctrl gate itail en enb ilixor_ota
 * pass device: pfet_01v8 L 0.17, 2 x W 700 (1400 fingers of 1 um; one instance is limited to W 1 mm by the
-* model). Headroom (D8): 148 uA (sf_cold ring at 1.1 V plus bleeder) at Vsg 0.77 V with vdd 1.62 V. L 0.17, not
+* model). Headroom (D8): at sf_cold, vctrl 1.1 V, vdd 1.62 V it carries the ring's ~134 uA plus the bleeder at
+* Vsg 0.759 V, 41 mV under the 0.8 V aim (tune bench, pass_vsg_v). L 0.17, not
 * 0.15-0.16: at ff_hot/fs_hot with a 0.5 V rail (Vsd 1.5 V) drain-induced leakage lets the light load sit at
 * Vsg < 0.2 V, the OTA output device leaves saturation and the DC loop gain drops below 30 dB; L 0.18 would need
 * 2 mm of width and lowers the light-load phase margin through the larger gate capacitance.
@@ -31,7 +32,8 @@ XMP rail gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.17 W=700 nf=700 ad='int((nf+1)
 * Rz ~10.9 kOhm (11 um of 0.35 um poly): above 1/gm_pass,min (~3.8 kOhm) so the Miller zero is in the left half
 * plane at every load and adds phase at light load; kept below ~12 kOhm for >= 10 dB gain margin at heavy load
 XRZ gate ncc vss sky130_fd_pr__res_high_po W=0.35 L=11 mult=1 m=1
-* Cc 2.9 pF (38 x 38 um): phase margin >= 60 deg at the light-load corner with the OTA at 7.5 uA
+* Cc 2.9 pF (38 x 38 um): with the 20 uA bleeder, regpm reads 59.9 deg at the light-load cross corner (ss, res and
+* cap low, vctrl 0.5 V: signoff/cross.toml) and >= 68 deg at the locked corners
 XCC ncc rail sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 * Cdec 6.0 pF (4 x 27.3 x 27.3 um, 3000 um2): one stage's charge < 1% of the rail (review D11)
 XCD1 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
@@ -69,8 +71,4 @@ CWE en vss 8f
 CWB enb vss 8f
 * estimated wire load
 CWP tap vss 5f
-.ends ilixor_core_fb
-
-.subckt ilixor_core vdd vss vctrl en enb itail rail tap
-XC vdd vss vctrl en enb itail rail tap rail ilixor_core_fb
 .ends ilixor_core

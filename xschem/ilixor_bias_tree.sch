@@ -17,9 +17,10 @@ sunk from the ring rail (0.5-1.1 V); its units sit at the diode's Vds, so the co
 20 uA, not the plan's 10: at vctrl 0.5 V with the passives low (highest OTA gm) the regulator's
 margin was 42 deg with 10 uA; the bleeder sets gm_pass at the light load (docs/failures.md).
 Gate areas are kept small so the mirror gates, each charged from 2 uA, slew up in ~50 ns.
-Outputs follow the reference (PTAT over R): itail 4.97-7.69 uA, ibleed 8.36-13.3 uA over the
-five corners (tt 6.01, 10.24) with ten bleeder units (twice that now); ~4.1 uA for the tree
-itself at tt.
+Outputs follow the reference (PTAT over R): itail 4.97-7.69 uA over the five corners (tt 6.01),
+and with the ten bleeder units first drawn ibleed 8.36-13.3 uA (tt 10.24), in the block's own
+runs; the twenty units now copy the same diode, so about twice that (not rerun on the block
+alone); ~4.1 uA for the tree itself at tt.
 en = 0 (enb = 1): ngt, ngb to vss (ncas by the reference), so every output carries ~0 current.} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -570 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=vss}

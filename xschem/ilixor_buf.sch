@@ -395,7 +395,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MPO L=0.15 W=0.84 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPO/MNO output inverter: ~0.1-0.2 ns edges into the div2 clock gate (~3 fF).} 40 2640 0 0 0.2 0.2 {}
+T {MPO/MNO output inverter into the div2 clock gates (MP2, MP3, MN3, MN4 of ilixor_div2, ~6-7 fF); its edges are not measured on their own.} 40 2640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2630 0 1 {name=l181 lab=out}
 C {lab_pin.sym} -20 2600 0 0 {name=l182 lab=o2}
 C {lab_pin.sym} 20 2570 0 1 {name=l183 lab=vdd}

@@ -6,13 +6,15 @@ S {}
 E {}
 T {ilixor_div2: true-single-phase-clock divide-by-2 with enable.
 A positive-edge TSPC flip-flop (three stages: p-latch, precharged n-stage, n-latch) whose inverting
-output d feeds its own input, so it toggles on every rising clk edge: q = clk / 2 at 50% duty
-whatever the duty of clk. clk comes from ilixor_buf (full swing in the vdd domain).
+output d feeds its own input, so it toggles on every rising clk edge: q = clk / 2, whatever the duty
+of clk. d falls one stage after the clock edge but rises two stages after it (n2 must fall first),
+so q's high time is longer by that stage delay: 50.0-52.7% duty over the corners, most at the top
+of the band (tune bench). clk comes from ilixor_buf (full swing in the vdd domain).
 en = 0: MPR presets d high (q low) and MN6 opens the only path that pulls d low: q is held low
 with no static current, and the first rising clk edge after en sets q high.
 Devices: pfet_01v8 / nfet_01v8 at L 0.15 (logic in the vdd domain; speed, not matching).
-Dynamic nodes n1, n2, d hold for at most half a clk period: at the slowest ring (~7 MHz, 70 ns)
-their leakage moves them by millivolts.} -400 -460 0 0 0.3 0.3 {}
+Dynamic nodes n1, n2, d hold for at most half a clk period: the divider still counts right at the
+slowest ring, 5.6 MHz at 0.5 V, ss_cold (~90 ns half period; tune bench, div_err_pct).} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -200 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -600 -170 0 1 {name=p2 lab=vss}
 C {ipin.sym} -600 -140 0 0 {name=p3 lab=en}
@@ -121,7 +123,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1120 780 0 0 {name=MPO L=0.15 W=1.26 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPO, MNO: output inverter into clk_out (one clkbuf_4 input, ~2.5 fF, plus 20 fF of wire and the port's routing): ~30 fF with edges ~100 ps; pfet twice the nfet for even edges.} 1160 820 0 0 0.2 0.2 {}
+T {MPO, MNO: output inverter into clk_out (one clkbuf_4 input, ~2.5 fF, plus 20 fF of wire and the port's routing, ~30 fF); pfet twice the nfet for even edges. Its edges are not measured on their own; the tune bench checks full swing every period.} 1160 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 750 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1100 780 0 0 {name=l46 lab=d}
 C {lab_pin.sym} 1140 810 0 1 {name=l47 lab=q}
