@@ -37,7 +37,7 @@ OTA gate. The output, clk_out, is the ring divided by two: 100-200 MHz at even d
 ## Results
 
 Schematic simulations (no layout is drawn yet): every figure below is from the CI run of commit
-fe59257 on 2026-12-24 (`.ci/run` on a clean clone), copied from signoff's spec/table.md of
+1d65515 on 2026-12-25 (`.ci/run` on a clean clone), copied from signoff's spec/table.md of
 signoff/ilixor.toml, with the rows of the project's own signoff/hot.toml and signoff/cross.toml
 below it. "Worst" is over the five locked corners (and the control points or samples that a row
 names). Verdicts of that run: ilixor SIGNOFF OPEN (pushing unmet, the model not built: both on
@@ -48,12 +48,12 @@ signoff/pending), hot SIGNOFF PASS, cross SIGNOFF PASS. Nothing here is signed o
 | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 64.073 | MHz | ff_hot | 5.6329 | 64.073 | met on the schematic |
 | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 439.54 | MHz | ss_cold | 439.54 | 657.09 | met on the schematic |
 | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.06 |  | tt | 1.018 | 1.06 | met on the schematic |
-| Supply current with the ring at 400 MHz | at most 250 | 178.99 | uA | tt | 178.99 | 178.99 | met on the schematic |
-| Divided output against half the ring frequency, full swing, typical | at most 1 | 0.006157 | % | tt | 1.74e-05 | 0.006157 | met on the schematic |
-| Divided output against half the ring frequency, full swing | at most 1 | 0.04474 | % | sf_cold | 8.209e-07 | 0.04474 | met on the schematic |
+| Supply current with the ring at 400 MHz | at most 250 | 175.4 | uA | tt | 175.4 | 175.4 | met on the schematic |
+| Divided output against half the ring frequency, full swing, typical | at most 1 | 0.006156 | % | tt | 1.74e-05 | 0.006156 | met on the schematic |
+| Divided output against half the ring frequency, full swing | at most 1 | 0.04553 | % | sf_cold | 6.613e-06 | 0.04553 | met on the schematic |
 | Duty cycle of the divided output | at least 45, at most 55 | 52.66 | % | fs_hot | 50.02 | 52.66 | met on the schematic |
-| Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.91 | % | fs_hot | 47.51 | 52.91 | met on the schematic (stretch) |
-| Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.0074198 |  | tt, sigma/mean of 30 samples | 0.0074198 | 0.0074198 | met on the schematic |
+| Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.91 | % | fs_hot | 47.5 | 52.91 | met on the schematic (stretch) |
+| Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.0074219 |  | tt, sigma/mean of 30 samples | 0.0074219 | 0.0074219 | met on the schematic |
 | Rail regulator loop phase margin with the ring running as its load | at least 50 | 68.11 | deg | ss_cold vctrl=0.5 | 68.11 | 109.4 | met on the schematic |
 | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 35.22 | % | sf_cold | 17.72 | 35.22 | missed on the schematic |
 | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 840.3 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 840.3 | met on the schematic |
@@ -61,7 +61,7 @@ signoff/pending), hot SIGNOFF PASS, cross SIGNOFF PASS. Nothing here is signed o
 | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 635.2 | ns | sf_cold vctrl=0.5 | 67.55 | 635.2 | met on the schematic |
 | Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 |  | dBc/Hz |  |  |  | not measured (stretch) |
 | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 |  | % |  |  |  | not measured |
-| Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 446.29 | MHz | ss_hot | 446.29 | 479.52 | met on the schematic |
+| Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 446.31 | MHz | ss_hot | 446.31 | 479.57 | met on the schematic |
 | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 59.86 | deg | ss_cold_rlow vctrl=0.5 | 59.86 | 63.42 | met on the schematic |
 
 Unmet: supply pushing, 17.7-35.2% against 3% (docs/attempts/pushing.md). Not built yet: the

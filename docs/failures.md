@@ -96,7 +96,8 @@ are not kept.
   signoff/cross.toml regpm`); ss_cold itself read 50.2 deg. Cause: the light load is the
   bleeder, and gm_pass there stayed near 3 gm1. Fix: bleeder 20 uA (twenty units in
   ilixor_bias_tree): 59.9 and 63.4 deg at the cross corners, 68.1 deg at ss_cold, for 10 uA more
-  supply current (idd_400_ua 169 -> 179 uA at tt).
+  supply current (idd_400_ua 169 -> 179 uA at tt, read then with the bench's kit cells on the
+  same supply; 175.4 uA for the macro alone, as the benches now read it).
 - **Start-up at vctrl 0.5 V, ss_cold, 100 ns supply ramp: 1072 ns** against 1000 (powerup bench,
   10 uA bleeder). During the ramp the reference is not yet running (~90 ns), the pass gate is held
   to the rail by Cc while vdd rises, so the pass device turns on and the rail overshoots to
