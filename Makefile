@@ -1,21 +1,34 @@
 # Ilixor: build, characterise and sign off.
 #   make          netlist the xschem leaves into build/
+#   make layout   draw the core (build/layout/ilixor_core.gds) from layout/ilixor_core.tcl
+#   make png      the layout picture doc/ilixor_core.png (committed) from that GDS
 #   make sim      run the tune bench at the typical corner and print its figures
 #   make test     pytest, then signoff run on every configuration in signoff/, then the pending list
 #   make ring-corners   the ring alone at 0.5 and 1.1 V rail, at every locked corner (record)
 #   make regstep        the regulator's 20 mV control-step response at every locked corner (record)
+#   make crossings      each block's shortest bench at the crossings of benches/crossings.toml (record)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES   := ilixor_xor ilixor_bias_ref ilixor_bias_tree ilixor_ota ilixor_buf ilixor_div2
-NETLISTS := $(LEAVES:%=build/%.spice)
+LEAVES   := ilixor_en ilixor_xor ilixor_bias_ref ilixor_bias_tree ilixor_ota ilixor_buf ilixor_div2
+NETLISTS := $(LEAVES:%=build/%.spice) build/ilixor_core.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt ss_cold sf_cold ff_hot fs_hot
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all sim test pytest signoff ring-corners regstep clean
+.PHONY: all layout png sim test pytest signoff ring-corners regstep crossings clean
 
-all: $(NETLISTS)
+all: $(NETLISTS) build/layout/ilixor_core.gds
+
+layout: build/layout/ilixor_core.gds
+
+# Magic reads any .mag of a generated cell's name from its working folder, so it runs in an
+# empty one.
+build/layout/ilixor_core.gds: layout/ilixor_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ilixor_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/ilixor_core.tcl (build/layout/magic.log)"; exit 1; }
 
 # xschem needs a ~/.xschem folder, and many runs in one second can cut a netlist short:
 # one run at a time, undo kept in memory.
@@ -23,6 +36,13 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# The core's schematic for LVS and --schematic runs: its children, then the core itself.
+build/ilixor_core.spice: build/ilixor_ota.spice build/ilixor_xor.spice spice/ilixor_ring.spice spice/ilixor_core.spice
+	cat $^ > $@
+
+png: build/layout/ilixor_core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/ilixor_core.png
 
 sim: all
 	signoff sim signoff/ilixor.toml tune --corner tt
@@ -44,6 +64,16 @@ ring-corners: all
 
 regstep: all
 	@for c in $(CORNERS); do signoff sim signoff/ilixor.toml regstep --corner $$c --at vctrl=0.5,0.8,1.1; done
+
+CROSSINGS := ss_hot,sf_hot,ff_lv_hot,fs_lv_hot,ff_cold,fs_cold,ss_cold_rlow,sf_cold_rlow,ff_hot_rhigh,fs_hot_rhigh,tt_lv,tt_hv
+# The ring alone has its rail from a source and never reads vdd, so it runs a corner at a time,
+# and the two typical supplies are one run for it.
+RING_CROSSINGS := ss_hot sf_hot ff_lv_hot fs_lv_hot ff_cold fs_cold ss_cold_rlow sf_cold_rlow ff_hot_rhigh fs_hot_rhigh tt_lv
+crossings: all
+	for c in $(RING_CROSSINGS); do signoff sim benches/crossings.toml ring --corner $$c --out build/crossings/ring_$$c || exit 1; done
+	signoff sim benches/crossings.toml regpm --corner $(CROSSINGS) --at vctrl=0.5,1.1 -j 4 --out build/crossings/regpm
+	signoff sim benches/crossings.toml powerup --corner $(CROSSINGS) --at vctrl=0.5,1.1 --at tramp=1e-7 -j 4 --out build/crossings/powerup
+	signoff sim benches/crossings.toml divided --corner $(CROSSINGS) --at vctrl=0.5,1.1 -j 4 --out build/crossings/divided
 
 clean:
 	rm -rf build

@@ -1,25 +1,34 @@
-* enable: vdd settled; en low at start, high at 0.2 us, low for 50 ns at 2.7 us, high until
-* 5.25 us, low for 2 us, high at 7.25 us to the end (9.75 us). Each high lasts 2.5 us: five
-* divided periods of the slowest ring (~5 MHz at 0.5 V, ss_cold) after its start. vctrl at {vctrl} (0.5 or 1.1 V).
-* t_start_ns after each en rise: to a full-swing, steady divided output that holds until en
-* falls again (D3, D4). The power-down current is the macro's mean supply current (i(vim)) over
-* the last 1 us of the 2 us power-down (printed, not a locked row).
+* enable: vdd settled; en low at start, high at 0.2 us, low for 50 ns, high again, low for 2 us,
+* high again to the end. Each high interval lasts {thigh}: 2.5 us at 1.62 V, five divided periods
+* of the slowest ring (~6 MHz at 0.5 V, ss_cold) after its start, and 1.2 us at 1.8 V and above,
+* where that ring runs at 17 MHz or more. vctrl at {vctrl} (0.5 or 1.1 V).
+* The post script prints t_start_ns after each en rise, to a full-swing, steady divided output
+* that holds until en falls again, and pd_ua, the macro's mean supply current (i(vim)) over the
+* last 1 us of the 2 us power-down.
 .param vctrl = 0.5
+.param thigh = {vdd < 1.7 ? 2.5u : 1.2u}
+.param r1 = 0.2u
+.param f1 = {r1 + thigh}
+.param r2 = {f1 + 50n}
+.param f2 = {r2 + thigh}
+.param r3 = {f2 + 2u}
+.param tstop = {r3 + thigh}
 .include $ROOT/benches/macro.inc
 VSUP vdd_src 0 {vdd}
 RSUP vdd_src vdd_m 1
 * en_n drives the kit inverter whose output is en: en_n high = en low. 1 ns edges.
-VEN en_n 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0 2.7u 0 2.701u {vdd} 2.75u {vdd} 2.751u 0
-+ 5.25u 0 5.251u {vdd} 7.25u {vdd} 7.251u 0 9.75u 0)
+VEN en_n 0 PWL(0 {vdd} {r1} {vdd} {r1 + 1n} 0 {f1} 0 {f1 + 1n} {vdd} {r2} {vdd} {r2 + 1n} 0
++ {f2} 0 {f2 + 1n} {vdd} {r3} {vdd} {r3 + 1n} 0 {tstop} 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
 .options num_threads=1
+.csparam tstop = {tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(en_m) v(clk_out) v(vdd_m) i(vim)
-tran 50p 9.75u 0 100p
+tran 50p $&tstop 0 100p
 wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vim)
 .endc
 .end

@@ -1,7 +1,8 @@
-"""Post script of the fixed-control benches (mismatch, fhi): the ring frequency in MHz.
+"""Post script of the fixed-control benches (mismatch, fhi, core): the ring frequency in MHz.
 
-Usage: python3 benches/post_fixed.py FIGURE. Reads fixed.dat (benches/fixed.inc) and prints
-FIGURE = the ring frequency over 0.9-1.2 us, at half the mean rail of that window.
+Usage: python3 benches/post_fixed.py FIGURE [TAP RAIL]. Reads fixed.dat and prints FIGURE = the
+ring frequency over 0.9-1.2 us, at half the mean rail of that window. TAP and RAIL name the
+saved vectors, by default those of the whole macro (benches/fixed.inc).
 """
 import os
 import sys
@@ -12,14 +13,15 @@ WINDOW = (0.9e-6, 1.2e-6)
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise MeasureError("usage: post_fixed.py FIGURE")
+    if len(sys.argv) not in (2, 4):
+        raise MeasureError("usage: post_fixed.py FIGURE [TAP RAIL]")
+    tap, rail = [n.lower() for n in sys.argv[2:4]] if len(sys.argv) == 4 else ("v(xdut.xm.tap)", "v(xdut.rail)")
     run = os.environ.get("SIGNOFF_DIR", ".")
-    d = read_wrdata(os.path.join(run, "fixed.dat"), ["v(xdut.xm.tap)", "v(xdut.rail)"])
+    d = read_wrdata(os.path.join(run, "fixed.dat"), [tap, rail])
     t = d["time"]
     m = (t >= WINDOW[0]) & (t <= WINDOW[1])
-    vrail = d["v(xdut.rail)"][m].mean()
-    f = frequency(t, d["v(xdut.xm.tap)"], vrail / 2, *WINDOW)
+    vrail = d[rail][m].mean()
+    f = frequency(t, d[tap], vrail / 2, *WINDOW)
     print(f"{sys.argv[1]} = {f / 1e6:.5g}")
 
 

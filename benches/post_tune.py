@@ -11,7 +11,7 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import (read_wrdata, frequency, duty, swing_ok, kvco_ratio, steps,  # noqa: E402
+from ilixor_meas import (read_wrdata, frequency, duty, divided, kvco_ratio, steps,  # noqa: E402
                          MeasureError, run_post)
 
 SETTLE = 300e-9      # loop filter and regulator settling after a 50 mV step (D12)
@@ -23,7 +23,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     d = read_wrdata(os.path.join(run, "tune.dat"),
                     ["v(vc_src)", "v(vctrl_m)", "v(clk_out)", "v(xdut.xm.tap)", "v(xdut.rail)",
-                     "i(vim)", "v(vdd_m)", "v(xdut.xm.xcore.gate)", "v(xdut.xm.xcore.xota.d1)",
+                     "i(vim)", "v(vdd_m)", "v(xdut.xm.xcore.gate)", "v(xdut.xm.xcore.xota_d1)",
                      "v(xdut.xm.itail)"])
     t = d["time"]
     st = [s for s in steps(t, d["v(vc_src)"]) if s[1] - s[0] >= MIN_STEP]
@@ -39,11 +39,7 @@ def main():
         r_duty = duty(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) * 100
         i_step = d["i(vim)"][m].mean() * 1e6   # the macro alone (macro.inc)
         try:
-            if not swing_ok(t, d["v(clk_out)"], 0.1 * vdd, 0.9 * vdd, a, t1):
-                raise MeasureError("clk_out does not reach 10%/90% of vdd every period")
-            f_div = frequency(t, d["v(clk_out)"], vdd / 2, a, t1, min_periods=4) / 1e6
-            d_div = duty(t, d["v(clk_out)"], vdd / 2, a, t1, min_periods=4) * 100
-            err = abs(f_div - f_ring / 2) / (f_ring / 2) * 100
+            err, d_div = divided(t, d["v(clk_out)"], vdd, f_ring * 1e6, a, t1)
         except MeasureError as e:
             print(f"post_tune: vctrl {v:.2f} V: clk_out is not a full-swing clock ({e})",
                   file=sys.stderr)
@@ -56,7 +52,7 @@ def main():
         print(f"pass_vsg_v = {vsg:.4g}")
         print(f"pass_vsg_margin_mv = {(0.8 - vsg) * 1e3:.4g}")
         vtail = d["v(xdut.xm.itail)"][m].mean()
-        print(f"pair_vds_mv = {(d['v(xdut.xm.xcore.xota.d1)'][m].mean() - vtail) * 1e3:.4g}")
+        print(f"pair_vds_mv = {(d['v(xdut.xm.xcore.xota_d1)'][m].mean() - vtail) * 1e3:.4g}")
         print(f"tail_v_mv = {vtail * 1e3:.4g}")
         print(f"div_err_pct = {err:.4g}")
         print(f"div_duty_pct = {d_div:.4g}")

@@ -1,6 +1,7 @@
 * powerup: vdd ramps from 0 to {vdd} in {tramp} (100 ns or 10 us), en held high, vctrl at
-* {vctrl} (0.5 or 1.1 V) through the bench's loop filter. The run goes on 3 us after the ramp
-* (five divided periods of the slowest ring, ~5 MHz at 0.5 V, ss_cold, after its start).
+* {vctrl} (0.5 or 1.1 V) through the bench's loop filter. The run goes on 3 us after the ramp at
+* 1.62 V (five divided periods of the slowest ring, ~6 MHz at 0.5 V, ss_cold, after its start)
+* and 1.5 us at 1.8 V and above, where that ring runs at 17 MHz or more.
 * t_start_ns: ramp end to a full-swing, steady divided output (0 if already there, D3);
 * t_ref_ns: ramp end to the reference current within 10% of its settled value (read as the
 * voltage across the reference's resistor, node xref.rs to vss, which carries that current).
@@ -15,7 +16,7 @@ CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
 .options num_threads=1
 * the run's length, for the control block (a .param can't be read there directly)
-.csparam tstop = {10n + tramp + 3u}
+.csparam tstop = {10n + tramp + (vdd < 1.7 ? 3u : 1.5u)}
 .control
 set wr_singlescale
 set wr_vecnames

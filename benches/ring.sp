@@ -1,4 +1,6 @@
 * ring: the ring alone on a rail from a voltage source, at 0.5 and 1.1 V (frequency plan record)
+* the ring and its cell as netlisted, outside any listed cell
+.include $ROOT/build/ilixor_xor.spice
 .include $ROOT/spice/ilixor_ring.spice
 Vrail rail 0 0.5
 XR rail 0 tap ilixor_ring

@@ -5,11 +5,11 @@ give a figure (a missing, garbled or truncated trace, too few periods, a conditi
 settles); no function returns a zero or a default in place of a measurement.
 """
 from .trace import MeasureError, read_wrdata
-from .wave import (crossings, frequency, duty, swing_ok, settle_time, kvco_ratio, steps,
-                   clock_start)
+from .wave import (crossings, frequency, duty, swing_ok, divided, settle_time, kvco_ratio,
+                   steps, clock_start)
 from .loop import tone_phasors, margins
 from .post import run_post
 
-__all__ = ["MeasureError", "read_wrdata", "crossings", "frequency", "duty", "swing_ok",
+__all__ = ["MeasureError", "read_wrdata", "crossings", "frequency", "duty", "swing_ok", "divided",
            "settle_time", "kvco_ratio", "steps", "clock_start",
            "tone_phasors", "margins", "run_post"]

@@ -70,6 +70,19 @@ def swing_ok(t, v, low, high, t_from=None, t_to=None):
     return True
 
 
+def divided(t, clk, vdd, f_ring, t_from, t_to):
+    """Divider check over a window: (error of f(clk) against f_ring / 2 in %, duty of clk in %).
+
+    clk must be a full-swing clock (below 10% and above 90% of vdd every period) with at least
+    four whole periods in the window, or MeasureError.
+    """
+    if not swing_ok(t, clk, 0.1 * vdd, 0.9 * vdd, t_from, t_to):
+        raise MeasureError("clk_out does not reach 10%/90% of vdd every period")
+    f_div = frequency(t, clk, vdd / 2, t_from, t_to, min_periods=4)
+    d_div = duty(t, clk, vdd / 2, t_from, t_to, min_periods=4)
+    return abs(f_div - f_ring / 2) / (f_ring / 2) * 100, d_div * 100
+
+
 def settle_time(t, ok, t_ref):
     """max(0, last moment the condition fails - t_ref); the condition must hold at the end.
 

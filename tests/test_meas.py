@@ -7,7 +7,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from ilixor_meas import (MeasureError, read_wrdata, frequency, duty, settle_time,  # noqa: E402
-                         kvco_ratio, swing_ok, steps, clock_start)
+                         kvco_ratio, swing_ok, steps, clock_start, divided)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 F, D, VDD = 100e6, 0.30, 1.8
@@ -34,6 +34,25 @@ def test_swapped_edges_give_complement_duty():
 def test_half_swing_is_not_full_swing():
     t, v = load("square.dat")
     assert not swing_ok(t, 0.5 * v, 0.1 * VDD, 0.9 * VDD)
+
+
+def test_divided_against_twice_its_frequency():
+    t, v = load("square.dat")
+    err, d = divided(t, v, VDD, 2 * F, 0, t[-1])
+    assert err == pytest.approx(0, abs=0.1)
+    assert d == pytest.approx(100 * D, rel=1e-3)
+
+
+def test_undivided_clock_is_a_factor_two_off():
+    t, v = load("square.dat")
+    err, _ = divided(t, v, VDD, F, 0, t[-1])
+    assert err == pytest.approx(100, rel=1e-3)
+
+
+def test_divided_needs_full_swing():
+    t, v = load("square.dat")
+    with pytest.raises(MeasureError, match="10%/90%"):
+        divided(t, 0.5 * v, VDD, 2 * F, 0, t[-1])
 
 
 def test_truncated_trace_fails():

@@ -4,19 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {ilixor_bias_ref: beta-multiplier (constant-gm) current reference on res_high_po.
-MN2 (8 unit devices) against MN1 (1 unit), both in weak inversion with the bulk on vss:
-I R = Ut ln 8 (+ a moderate-inversion excess): 1.02 uA at tt, 0.85 ss_cold, 1.32 ff_hot.
-The current is PTAT over R on purpose: the OTA input pair, also in weak inversion, gets
-gm = I/(n Ut), which then tracks 1/R only. Both branches carry full cascodes (low-voltage,
-gates pcas and ncas from two ~2.5 uA legs), so the mirror devices see equal Vds and the
-copies move ~0.1% over vdd 1.62-1.98 V. Whole cell ~6.9 uA at tt.
-Start-up: su = NOR(sx, enb) drives the injector MS1 (pbias -> nbias). sx starts at vss
-(supply ramp: CSX; en rise: reset by MNR while en = 0); once the reference runs the sense
-copy MPS charges sx, su falls and sx rests at vdd: the start-up then draws no current.
-en = 0: pbias, pcas to vdd; nbias, ncas, sx, su to vss.
-Outputs: pbias and pcas, the gates of a cascoded PMOS copy (1 uA per MP unit), and ncas,
-the gate of an NMOS cascode of unit W 2 L 0.5 at 1 uA (it holds the unit below at 0.17-0.3 V).} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -570 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -510 0 0 {name=p3 lab=en}
@@ -24,13 +11,13 @@ C {ipin.sym} -400 -480 0 0 {name=p4 lab=enb}
 C {opin.sym} -400 -450 0 0 {name=p5 lab=pbias}
 C {opin.sym} -400 -420 0 0 {name=p6 lab=pcas}
 C {opin.sym} -400 -390 0 0 {name=p7 lab=ncas}
+T {BETA MULTIPLIER} -20 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MP1, MP2: the 1:1 PMOS mirror, W 4 L 1 (0.25 uA/sq): Vsg ~1.1 V at sf_cold, so pbias
-stays at 0.49 V with vdd 1.62 V, enough for MNC2 + MN2 + R below. Small, so pbias
-slews fast at start-up; this costs matching (see the tree's copies).} 40 -364 0 0 0.2 0.2 {}
+T {W 4 L 1: Vsg ~1.1 V at sf_cold leaves pbias at 0.49 V with vdd 1.62 V, enough for MNC2, MN2
+and R below. Small, so pbias slews fast at start-up, at some cost in matching.} 40 -364 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -370 0 1 {name=l2 lab=p1}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=pbias}
@@ -39,7 +26,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP2 L=1 W=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MP2: matched to MP1 (separate instance).} 440 -364 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -430 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 420 -370 0 1 {name=l6 lab=p2}
 C {lab_pin.sym} 380 -400 0 0 {name=l7 lab=pbias}
@@ -48,8 +34,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPC1, MPC2: PMOS cascodes; hold MP1 and MP2 at the same Vsd
-(0.17-0.24 V over the corners), so the mirror ratio does not move with vdd.} 40 -214 0 0 0.2 0.2 {}
+T {Cascodes on both sides, so the mirror ratio does not move with vdd (~0.1% over vdd
+1.62-1.98 V).} 40 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -280 0 1 {name=l9 lab=p1}
 C {lab_pin.sym} 20 -220 0 1 {name=l10 lab=nbias}
 C {lab_pin.sym} -20 -250 0 0 {name=l11 lab=pcas}
@@ -58,7 +44,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MPC2 L=0.5 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPC2: pbias is taken at its drain (low-voltage cascode diode).} 440 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -280 0 1 {name=l13 lab=p2}
 C {lab_pin.sym} 420 -220 0 1 {name=l14 lab=pbias}
 C {lab_pin.sym} 380 -250 0 0 {name=l15 lab=pcas}
@@ -67,8 +52,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNC1 L=0.5 W=2 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNC1: NMOS cascode of MN1; nbias is taken at its drain,
-so MN1 runs at Vds 0.17-0.28 V like MN2.} 40 -64 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l17 lab=nbias}
 C {lab_pin.sym} 20 -70 0 1 {name=l18 lab=n1}
 C {lab_pin.sym} -20 -100 0 0 {name=l19 lab=ncas}
@@ -77,8 +60,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNC2 L=0.5 W=16 nf=4 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNC2: 8x MNC1 in W at the same current: its Vgs is ~I R lower, so n2 - rs = n1
-and MN2 sees the same Vds as MN1; MN2 is kept off the pbias swing with vdd.} 440 -64 0 0 0.2 0.2 {}
+T {8x MNC1 in W at the same current: its Vgs is ~I R lower, so MN2 sees the same Vds as MN1.} 440 -64 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -130 0 1 {name=l21 lab=pbias}
 C {lab_pin.sym} 420 -70 0 1 {name=l22 lab=n2}
 C {lab_pin.sym} 380 -100 0 0 {name=l23 lab=ncas}
@@ -87,7 +69,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN1 L=1 W=10 nf=2 mult=1 model=nfe
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN1: unit device, W 10 L 1 at 1 uA: 0.1 uA/sq, weak inversion at every corner.} 40 86 0 0 0.2 0.2 {}
+T {W 10 L 1 at 1 uA: weak inversion at every corner.} 40 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 20 0 1 {name=l25 lab=n1}
 C {lab_pin.sym} 20 80 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -20 50 0 0 {name=l27 lab=nbias}
@@ -96,8 +78,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MN2a L=1 W=10 nf=2 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2a: one of eight unit devices (K = 8), separate
-instances so each carries its own mismatch draw.} 440 86 0 0 0.2 0.2 {}
+T {Eight separate units, not m = 8, so each carries its own mismatch draw.} 440 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 20 0 1 {name=l29 lab=n2}
 C {lab_pin.sym} 420 80 0 1 {name=l30 lab=rs}
 C {lab_pin.sym} 380 50 0 0 {name=l31 lab=nbias}
@@ -106,7 +87,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 650 50 0 0 {name=MN2b L=1 W=10 nf=2 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2b: unit 2 of 8.} 690 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 20 0 1 {name=l33 lab=n2}
 C {lab_pin.sym} 670 80 0 1 {name=l34 lab=rs}
 C {lab_pin.sym} 630 50 0 0 {name=l35 lab=nbias}
@@ -115,7 +95,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 50 0 0 {name=MN2c L=1 W=10 nf=2 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2c: unit 3 of 8.} 940 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 20 0 1 {name=l37 lab=n2}
 C {lab_pin.sym} 920 80 0 1 {name=l38 lab=rs}
 C {lab_pin.sym} 880 50 0 0 {name=l39 lab=nbias}
@@ -124,7 +103,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1150 50 0 0 {name=MN2d L=1 W=10 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2d: unit 4 of 8.} 1190 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 20 0 1 {name=l41 lab=n2}
 C {lab_pin.sym} 1170 80 0 1 {name=l42 lab=rs}
 C {lab_pin.sym} 1130 50 0 0 {name=l43 lab=nbias}
@@ -133,7 +111,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 50 0 0 {name=MN2e L=1 W=10 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2e: unit 5 of 8.} 1440 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 20 0 1 {name=l45 lab=n2}
 C {lab_pin.sym} 1420 80 0 1 {name=l46 lab=rs}
 C {lab_pin.sym} 1380 50 0 0 {name=l47 lab=nbias}
@@ -142,7 +119,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1650 50 0 0 {name=MN2f L=1 W=10 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2f: unit 6 of 8.} 1690 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1670 20 0 1 {name=l49 lab=n2}
 C {lab_pin.sym} 1670 80 0 1 {name=l50 lab=rs}
 C {lab_pin.sym} 1630 50 0 0 {name=l51 lab=nbias}
@@ -151,7 +127,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1900 50 0 0 {name=MN2g L=1 W=10 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2g: unit 7 of 8.} 1940 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 20 0 1 {name=l53 lab=n2}
 C {lab_pin.sym} 1920 80 0 1 {name=l54 lab=rs}
 C {lab_pin.sym} 1880 50 0 0 {name=l55 lab=nbias}
@@ -160,40 +135,35 @@ C {sky130_fd_pr/nfet_01v8.sym} 2150 50 0 0 {name=MN2h L=1 W=10 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2h: unit 8 of 8.} 2190 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2170 20 0 1 {name=l57 lab=n2}
 C {lab_pin.sym} 2170 80 0 1 {name=l58 lab=rs}
 C {lab_pin.sym} 2130 50 0 0 {name=l59 lab=nbias}
 C {lab_pin.sym} 2170 50 0 1 {name=l60 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=R1 W=1 L=51.5 model=res_high_po spiceprefix=X mult=1}
-T {R1-R4: res_high_po W 1, L 51.5 each: 4 x ~17.1 kohm = 68.5 kohm; I R = 70 mV
-(Ut ln 8 = 54 mV plus the moderate-inversion excess) for 1.02 uA at tt.
-Four strips as drawn; W 1 keeps the CD part of the spread small.} 440 286 0 0 0.2 0.2 {}
+T {4 x ~17.1 kohm = 68.5 kohm: I R = 70 mV (Ut ln 8 = 54 mV plus the moderate-inversion excess)
+for 1.02 uA at tt. W 1 keeps the CD part of the spread small.} 440 286 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 220 0 1 {name=l61 lab=rs}
 C {lab_pin.sym} 400 280 0 1 {name=l62 lab=r1}
 C {lab_pin.sym} 380 250 0 0 {name=l63 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 650 250 0 0 {name=R2 W=1 L=51.5 model=res_high_po spiceprefix=X mult=1}
-T {R2: strip 2 of 4.} 690 286 0 0 0.2 0.2 {}
 C {lab_pin.sym} 650 220 0 1 {name=l64 lab=r1}
 C {lab_pin.sym} 650 280 0 1 {name=l65 lab=r2}
 C {lab_pin.sym} 630 250 0 0 {name=l66 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=R3 W=1 L=51.5 model=res_high_po spiceprefix=X mult=1}
-T {R3: strip 3 of 4.} 940 286 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 220 0 1 {name=l67 lab=r2}
 C {lab_pin.sym} 900 280 0 1 {name=l68 lab=r3}
 C {lab_pin.sym} 880 250 0 0 {name=l69 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1150 250 0 0 {name=R4 W=1 L=51.5 model=res_high_po spiceprefix=X mult=1}
-T {R4: strip 4 of 4.} 1190 286 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1150 220 0 1 {name=l70 lab=r3}
 C {lab_pin.sym} 1150 280 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1130 250 0 0 {name=l72 lab=vss}
+T {CASCODE BIAS} -920 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -400 0 0 {name=MP3 L=1 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MP3: 3 MP units in W (~2.5 uA: it sits at a larger Vsd than MP) feeding the ncas
-diode; this much so the cascode gates settle inside the start-up time (their loop
-through MN3 was the slowest one at 0.5 uA).} -460 -364 0 0 0.2 0.2 {}
+T {3 MP units (~2.5 uA at its larger Vsd), so the cascode gates settle inside the start-up
+time.} -460 -364 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 -430 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} -480 -370 0 1 {name=l74 lab=ncas}
 C {lab_pin.sym} -520 -400 0 0 {name=l75 lab=pbias}
@@ -202,8 +172,8 @@ C {sky130_fd_pr/nfet_01v8.sym} -500 -100 0 0 {name=MNB L=2 W=0.42 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB: ncas diode, W/L 0.21 at ~2.5 uA: ~0.2 V above the cascodes' Vgs, which leaves
-MN1, MN2 (and the tree's units) 0.17-0.3 V of Vds over the corners.} -460 -64 0 0 0.2 0.2 {}
+T {W/L 0.21 at ~2.5 uA: ~0.2 V above the cascodes' Vgs, which leaves MN1, MN2 and the tree's
+units 0.17-0.3 V of Vds.} -460 -64 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 -130 0 1 {name=l77 lab=ncas}
 C {lab_pin.sym} -480 -70 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} -520 -100 0 0 {name=l79 lab=ncas}
@@ -212,9 +182,8 @@ C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=MN3 L=2 W=0.42 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN3: mirror of MNB (same size), the same current drawn from the pcas diode. Driving it from ncas,
-not nbias, ties both cascode legs to pbias: with pbias low, pcas is low too, so the
-state "pbias low, PMOS cascodes shut" (found in simulation) cannot hold.} -860 -64 0 0 0.2 0.2 {}
+T {Driven from ncas, not nbias, so both cascode legs follow pbias and the state with pbias low
+and the PMOS cascodes shut cannot hold.} -860 -64 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 -130 0 1 {name=l81 lab=pcas}
 C {lab_pin.sym} -880 -70 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} -920 -100 0 0 {name=l83 lab=ncas}
@@ -223,19 +192,18 @@ C {sky130_fd_pr/pfet_01v8.sym} -900 -400 0 0 {name=MPB L=0.67 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPB: pcas diode, W/L 0.627 at ~2.5 uA: Vsg ~0.2 V above the cascodes',
-so MP1, MP2 get 0.17-0.24 V of Vsd.} -860 -364 0 0 0.2 0.2 {}
+T {W/L 0.627 at ~2.5 uA: Vsg ~0.2 V above the cascodes', so MP1, MP2 get 0.17-0.24 V of Vsd.} -860 -364 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 -430 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -880 -370 0 1 {name=l86 lab=pcas}
 C {lab_pin.sym} -920 -400 0 0 {name=l87 lab=pcas}
 C {lab_pin.sym} -880 -400 0 1 {name=l88 lab=vdd}
+T {START-UP} -1320 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 300 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS1: start-up injector, pbias -> nbias while su is high: pulls the PMOS gates down
-and lifts the NMOS gates out of the zero-current state. Its gate sits at vss
-once the reference runs (Vgs = -nbias): no start-up current in steady state.} -460 336 0 0 0.2 0.2 {}
+T {Its gate rests at vss once the reference runs (Vgs = -nbias), so the injector draws nothing
+in steady state.} -460 336 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 270 0 1 {name=l89 lab=pbias}
 C {lab_pin.sym} -480 330 0 1 {name=l90 lab=nbias}
 C {lab_pin.sym} -520 300 0 0 {name=l91 lab=su}
@@ -244,8 +212,8 @@ C {sky130_fd_pr/nfet_01v8.sym} -300 450 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS2, MS3: while su is high they force the cascode gates fully on (pcas to vss, ncas
-to su - Vth), so the start-up does not wait for the legs to slew them.} -260 486 0 0 0.2 0.2 {}
+T {MS2, MS3 force the cascode gates on while su is high, so start-up does not wait for the legs
+to slew them.} -260 486 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 420 0 1 {name=l93 lab=pcas}
 C {lab_pin.sym} -280 480 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} -320 450 0 0 {name=l95 lab=su}
@@ -254,7 +222,6 @@ C {sky130_fd_pr/nfet_01v8.sym} -300 600 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MS3: source follower lifting ncas.} -260 636 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 570 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -280 630 0 1 {name=l98 lab=ncas}
 C {lab_pin.sym} -320 600 0 0 {name=l99 lab=su}
@@ -263,10 +230,8 @@ C {sky130_fd_pr/pfet_01v8.sym} -900 150 0 0 {name=MPS L=1 W=3 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPS, MPSC: cascoded sense copy of MP (W 3 L 1, ~0.75 x I) that charges sx once current
-really flows in the cascoded branches; then it rests in triode at Vsd ~0 and carries
-no current (pA). Small, so its drain junction couples little of a supply ramp onto sx;
-a larger copy released the injector before the legs settled and slowed the start.} -860 186 0 0 0.2 0.2 {}
+T {W 3 L 1 (~0.75 x I): small, so it couples little of a supply ramp onto sx and does not
+release the injector before the legs settle.} -860 186 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 120 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} -880 180 0 1 {name=l102 lab=sp}
 C {lab_pin.sym} -920 150 0 0 {name=l103 lab=pbias}
@@ -275,22 +240,20 @@ C {sky130_fd_pr/pfet_01v8.sym} -900 300 0 0 {name=MPSC L=0.5 W=3 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPSC: cascode of the sense copy.} -860 336 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 270 0 1 {name=l105 lab=sp}
 C {lab_pin.sym} -880 330 0 1 {name=l106 lab=sx}
 C {lab_pin.sym} -920 300 0 0 {name=l107 lab=pcas}
 C {lab_pin.sym} -880 300 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 450 0 0 {name=CSX model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-T {CSX: cap_mim_m3_1 3 x 3 um (~18 fF) holds sx at vss through a supply ramp (it starts at 0 with
-everything else) against the coupling through MPS and the NOR, and sets the
-injector's on-time (CSX x vdd/2 / I(MPS), some 20-40 ns).} -660 486 0 0 0.2 0.2 {}
+T {3 x 3 um (~18 fF) holds sx at vss through a supply ramp and sets the injector's on-time,
+some 20-40 ns.} -660 486 0 0 0.2 0.2 {}
 C {lab_pin.sym} -700 420 0 1 {name=l109 lab=sx}
 C {lab_pin.sym} -700 480 0 1 {name=l110 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -900 600 0 0 {name=MNR L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNR: resets sx while en = 0, so each en rise starts with the injector on.} -860 636 0 0 0.2 0.2 {}
+T {resets sx while en = 0, so each en rise starts with the injector on} -860 636 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 570 0 1 {name=l111 lab=sx}
 C {lab_pin.sym} -880 630 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} -920 600 0 0 {name=l113 lab=enb}
@@ -299,8 +262,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -1300 250 0 0 {name=MPN1 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPN1, MPN2, MNN1, MNN2: su = NOR(sx, enb). L 0.5 for low leakage;
-its inputs rest at the rails, so it draws no static current.} -1260 286 0 0 0.2 0.2 {}
+T {su = NOR(sx, enb), L 0.5 for low leakage} -1260 286 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1280 220 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} -1280 280 0 1 {name=l116 lab=nr1}
 C {lab_pin.sym} -1320 250 0 0 {name=l117 lab=enb}
@@ -309,7 +271,6 @@ C {sky130_fd_pr/pfet_01v8.sym} -1300 400 0 0 {name=MPN2 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPN2: NOR pull-up, series.} -1260 436 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1280 370 0 1 {name=l119 lab=nr1}
 C {lab_pin.sym} -1280 430 0 1 {name=l120 lab=su}
 C {lab_pin.sym} -1320 400 0 0 {name=l121 lab=sx}
@@ -318,7 +279,6 @@ C {sky130_fd_pr/nfet_01v8.sym} -1300 600 0 0 {name=MNN1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNN1: NOR pull-down from sx.} -1260 636 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1280 570 0 1 {name=l123 lab=su}
 C {lab_pin.sym} -1280 630 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} -1320 600 0 0 {name=l125 lab=sx}
@@ -327,16 +287,15 @@ C {sky130_fd_pr/nfet_01v8.sym} -1000 750 0 0 {name=MNN2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNN2: holds su (injector) low while en = 0.} -960 786 0 0 0.2 0.2 {}
 C {lab_pin.sym} -980 720 0 1 {name=l127 lab=su}
 C {lab_pin.sym} -980 780 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} -1020 750 0 0 {name=l129 lab=enb}
 C {lab_pin.sym} -980 750 0 1 {name=l130 lab=vss}
+T {POWER-DOWN} -1320 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 -400 0 0 {name=MPD1 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPD1, MPD2: en = 0 pulls pbias and pcas to vdd (PMOS copies off, no floating gate).} -1260 -364 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1280 -430 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} -1280 -370 0 1 {name=l132 lab=pbias}
 C {lab_pin.sym} -1320 -400 0 0 {name=l133 lab=en}
@@ -345,7 +304,6 @@ C {sky130_fd_pr/pfet_01v8.sym} -1300 -250 0 0 {name=MPD2 L=0.5 W=0.84 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPD2: pcas to vdd.} -1260 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1280 -280 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} -1280 -220 0 1 {name=l136 lab=pcas}
 C {lab_pin.sym} -1320 -250 0 0 {name=l137 lab=en}
@@ -354,7 +312,6 @@ C {sky130_fd_pr/nfet_01v8.sym} -1300 -100 0 0 {name=MND1 L=0.5 W=0.84 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MND1, MND2: en = 0 pulls nbias and ncas to vss.} -1260 -64 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1280 -130 0 1 {name=l139 lab=nbias}
 C {lab_pin.sym} -1280 -70 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} -1320 -100 0 0 {name=l141 lab=enb}
@@ -363,7 +320,6 @@ C {sky130_fd_pr/nfet_01v8.sym} -1300 50 0 0 {name=MND2 L=0.5 W=0.84 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MND2: ncas to vss.} -1260 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1280 20 0 1 {name=l143 lab=ncas}
 C {lab_pin.sym} -1280 80 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} -1320 50 0 0 {name=l145 lab=enb}

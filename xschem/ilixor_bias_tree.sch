@@ -4,24 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {ilixor_bias_tree: cascoded mirrors from ilixor_bias_ref (pbias, pcas: 1 uA per MP unit at tt).
-Two cascoded PMOS copies feed two wide-swing cascoded diodes; ncas comes from the reference,
-whose NMOS cascodes have the same unit (W 2 L 0.5 at 1 uA), so the units here sit at the same
-0.17-0.3 V of Vds as the reference's, and the reference's start-up lifts this ncas too.
-itail: 2 uA into the diode MNTD1-2 (ngt), six plain units MNT1-6 = 6 uA. No cascode on this
-output: the OTA tail node goes down to 0.1 V, where one device in weak/moderate inversion
-still saturates (4-5 Ut) and two stacked ones do not. Against 0.15 V it is -4% at 0.1 V and
-+11% at 0.8 V (DIBL of L 1.5; L 4 would halve the rise at 4x the gate area and start-up time).
-ibleed: 2 uA into the diode MNBD1-2 (ngb), twenty units MNB1-20 under one cascode MNBC = 20 uA,
-sunk from the ring rail (0.5-1.1 V); its units sit at the diode's Vds, so the copy is exact.
-20 uA, not the plan's 10: at vctrl 0.5 V with the passives low (highest OTA gm) the regulator's
-margin was 42 deg with 10 uA; the bleeder sets gm_pass at the light load (docs/failures.md).
-Gate areas are kept small so the mirror gates, each charged from 2 uA, slew up in ~50 ns.
-Outputs follow the reference (PTAT over R): itail 4.97-7.69 uA over the five corners (tt 6.01),
-and with the ten bleeder units first drawn ibleed 8.36-13.3 uA (tt 10.24), in the block's own
-runs; the twenty units now copy the same diode, so about twice that (not rerun on the block
-alone); ~4.1 uA for the tree itself at tt.
-en = 0 (enb = 1): ngt, ngb to vss (ncas by the reference), so every output carries ~0 current.} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -570 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -510 0 0 {name=p3 lab=enb}
@@ -30,11 +12,12 @@ C {ipin.sym} -400 -450 0 0 {name=p5 lab=pcas}
 C {ipin.sym} -400 -420 0 0 {name=p6 lab=ncas}
 C {iopin.sym} -400 -390 0 0 {name=p7 lab=itail}
 C {iopin.sym} -400 -360 0 0 {name=p8 lab=ibleed}
+T {TAIL SINK} -20 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPT1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPT1, MPT2 (+ cascodes MPTC1, MPTC2): two copies of the reference's MP unit, 2 uA into the tail diode.} 40 -364 0 0 0.2 0.2 {}
+T {2 MP units, 2 uA into the tail diode} 40 -364 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -370 0 1 {name=l2 lab=t1}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=pbias}
@@ -43,7 +26,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 250 -400 0 0 {name=MPT2 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPT2: copy 2 of 2.} 290 -364 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 -430 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 270 -370 0 1 {name=l6 lab=t2}
 C {lab_pin.sym} 230 -400 0 0 {name=l7 lab=pbias}
@@ -52,7 +34,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MPTC1 L=0.5 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPTC1: cascode, as in the reference.} 40 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -280 0 1 {name=l9 lab=t1}
 C {lab_pin.sym} 20 -220 0 1 {name=l10 lab=ngt}
 C {lab_pin.sym} -20 -250 0 0 {name=l11 lab=pcas}
@@ -61,7 +42,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 250 -250 0 0 {name=MPTC2 L=0.5 W=4 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPTC2: cascode.} 290 -214 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 -280 0 1 {name=l13 lab=t2}
 C {lab_pin.sym} 270 -220 0 1 {name=l14 lab=ngt}
 C {lab_pin.sym} 230 -250 0 0 {name=l15 lab=pcas}
@@ -70,8 +50,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNTC L=0.5 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNTC: cascode of the tail diode (wide swing): ngt is taken at its drain, so the
-diode units run at Vds = ncas - Vgs ~0.2-0.3 V, inside the tail node's 0.1-0.8 V.} 40 -64 0 0 0.2 0.2 {}
+T {Wide-swing cascode at the density of the reference's, so ncas holds the diode units at the
+reference's Vds, inside the tail node's 0.1-0.8 V.} 40 -64 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l17 lab=ngt}
 C {lab_pin.sym} 20 -70 0 1 {name=l18 lab=td}
 C {lab_pin.sym} -20 -100 0 0 {name=l19 lab=ncas}
@@ -80,8 +60,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MNTD1 L=1.5 W=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNTD1, MNTD2: the diode, 2 units at 1 uA each. Unit W 4 L 1.5: 0.4 uA/sq, weak-moderate
-inversion, so a copy still saturates at 0.1 V; L 1.5 bounds the DIBL rise toward 0.8 V.} 40 86 0 0 0.2 0.2 {}
+T {W 4 L 1.5: weak-moderate inversion at 1 uA, so a copy still saturates at 0.1 V. L 1.5 bounds
+the DIBL rise toward 0.8 V.} 40 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 20 0 1 {name=l21 lab=td}
 C {lab_pin.sym} 20 80 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 50 0 0 {name=l23 lab=ngt}
@@ -90,7 +70,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 250 50 0 0 {name=MNTD2 L=1.5 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNTD2: diode unit 2 of 2.} 290 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 20 0 1 {name=l25 lab=td}
 C {lab_pin.sym} 270 80 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 230 50 0 0 {name=l27 lab=ngt}
@@ -99,8 +78,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=MNT1 L=1.5 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNT1-MNT6: the OTA tail sink, 6 units = 3 x the diode = 6 uA at tt; separate
-instances, each with its own mismatch draw.} 640 86 0 0 0.2 0.2 {}
+T {6 uA with no cascode: the OTA tail node goes down to 0.1 V, where one device still saturates
+and two stacked ones do not. Separate units for separate mismatch draws.} 640 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 20 0 1 {name=l29 lab=itail}
 C {lab_pin.sym} 620 80 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 580 50 0 0 {name=l31 lab=ngt}
@@ -109,7 +88,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 850 50 0 0 {name=MNT2 L=1.5 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNT2: tail unit 2 of 6.} 890 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 870 20 0 1 {name=l33 lab=itail}
 C {lab_pin.sym} 870 80 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 830 50 0 0 {name=l35 lab=ngt}
@@ -118,7 +96,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=MNT3 L=1.5 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNT3: tail unit 3 of 6.} 1140 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 20 0 1 {name=l37 lab=itail}
 C {lab_pin.sym} 1120 80 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1080 50 0 0 {name=l39 lab=ngt}
@@ -127,7 +104,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1350 50 0 0 {name=MNT4 L=1.5 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNT4: tail unit 4 of 6.} 1390 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1370 20 0 1 {name=l41 lab=itail}
 C {lab_pin.sym} 1370 80 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1330 50 0 0 {name=l43 lab=ngt}
@@ -136,7 +112,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 50 0 0 {name=MNT5 L=1.5 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNT5: tail unit 5 of 6.} 1640 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 20 0 1 {name=l45 lab=itail}
 C {lab_pin.sym} 1620 80 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1580 50 0 0 {name=l47 lab=ngt}
@@ -145,16 +120,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 1850 50 0 0 {name=MNT6 L=1.5 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNT6: tail unit 6 of 6.} 1890 86 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1870 20 0 1 {name=l49 lab=itail}
 C {lab_pin.sym} 1870 80 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1830 50 0 0 {name=l51 lab=ngt}
 C {lab_pin.sym} 1870 50 0 1 {name=l52 lab=vss}
+T {RAIL BLEEDER} -20 320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPB1, MPB2 (+ MPBC1, MPBC2): two MP copies, 2 uA into the bleeder diode.} 40 436 0 0 0.2 0.2 {}
+T {2 MP units, 2 uA into the bleeder diode} 40 436 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l54 lab=b1}
 C {lab_pin.sym} -20 400 0 0 {name=l55 lab=pbias}
@@ -163,7 +138,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 250 400 0 0 {name=MPB2 L=1 W=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPB2: copy 2 of 2.} 290 436 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 270 430 0 1 {name=l58 lab=b2}
 C {lab_pin.sym} 230 400 0 0 {name=l59 lab=pbias}
@@ -172,7 +146,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MPBC1 L=0.5 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPBC1: cascode.} 40 586 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 520 0 1 {name=l61 lab=b1}
 C {lab_pin.sym} 20 580 0 1 {name=l62 lab=ngb}
 C {lab_pin.sym} -20 550 0 0 {name=l63 lab=pcas}
@@ -181,7 +154,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 250 550 0 0 {name=MPBC2 L=0.5 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPBC2: cascode.} 290 586 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 520 0 1 {name=l65 lab=b2}
 C {lab_pin.sym} 270 580 0 1 {name=l66 lab=ngb}
 C {lab_pin.sym} 230 550 0 0 {name=l67 lab=pcas}
@@ -190,7 +162,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNBDC L=0.5 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNBDC: cascode of the bleeder diode (wide swing), same density as MNBC.} 40 736 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 670 0 1 {name=l69 lab=ngb}
 C {lab_pin.sym} 20 730 0 1 {name=l70 lab=bd}
 C {lab_pin.sym} -20 700 0 0 {name=l71 lab=ncas}
@@ -199,8 +170,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MNBD1 L=1 W=4 nf=1 mult=1 model=n
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNBD1, MNBD2: bleeder diode, 2 units at 1 uA. Unit W 4 L 1 (4 um2, for matching);
-L need not be long: the units below MNBC see the same Vds as this diode.} 40 886 0 0 0.2 0.2 {}
+T {W 4 L 1 for matching. L need not be long because the units below MNBC see the same Vds as
+this diode.} 40 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 820 0 1 {name=l73 lab=bd}
 C {lab_pin.sym} 20 880 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} -20 850 0 0 {name=l75 lab=ngb}
@@ -209,7 +180,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 250 850 0 0 {name=MNBD2 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNBD2: diode unit 2 of 2.} 290 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 820 0 1 {name=l77 lab=bd}
 C {lab_pin.sym} 270 880 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 230 850 0 0 {name=l79 lab=ngb}
@@ -218,7 +188,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 850 0 0 {name=MNB1 L=1 W=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB1-MNB20: the rail bleeder, 20 units = 20 uA at tt (units 11-20 in the row below).} 740 886 0 0 0.2 0.2 {}
+T {20 uA from the rail: the bleeder sets the pass device's gm at light load and with it the
+regulator's phase margin at vctrl 0.5 V. Units 11-20 in the row below.} 740 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 820 0 1 {name=l81 lab=b0}
 C {lab_pin.sym} 720 880 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 680 850 0 0 {name=l83 lab=ngb}
@@ -227,7 +198,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 950 850 0 0 {name=MNB2 L=1 W=4 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB2: bleeder unit 2 of 20.} 990 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 970 820 0 1 {name=l85 lab=b0}
 C {lab_pin.sym} 970 880 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 930 850 0 0 {name=l87 lab=ngb}
@@ -236,7 +206,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 850 0 0 {name=MNB3 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB3: bleeder unit 3 of 20.} 1240 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 820 0 1 {name=l89 lab=b0}
 C {lab_pin.sym} 1220 880 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1180 850 0 0 {name=l91 lab=ngb}
@@ -245,7 +214,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1450 850 0 0 {name=MNB4 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB4: bleeder unit 4 of 20.} 1490 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1470 820 0 1 {name=l93 lab=b0}
 C {lab_pin.sym} 1470 880 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1430 850 0 0 {name=l95 lab=ngb}
@@ -254,7 +222,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 850 0 0 {name=MNB5 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB5: bleeder unit 5 of 20.} 1740 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 820 0 1 {name=l97 lab=b0}
 C {lab_pin.sym} 1720 880 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1680 850 0 0 {name=l99 lab=ngb}
@@ -263,7 +230,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1950 850 0 0 {name=MNB6 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB6: bleeder unit 6 of 20.} 1990 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1970 820 0 1 {name=l101 lab=b0}
 C {lab_pin.sym} 1970 880 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1930 850 0 0 {name=l103 lab=ngb}
@@ -272,7 +238,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 850 0 0 {name=MNB7 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB7: bleeder unit 7 of 20.} 2240 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 820 0 1 {name=l105 lab=b0}
 C {lab_pin.sym} 2220 880 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 2180 850 0 0 {name=l107 lab=ngb}
@@ -281,7 +246,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2450 850 0 0 {name=MNB8 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB8: bleeder unit 8 of 20.} 2490 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2470 820 0 1 {name=l109 lab=b0}
 C {lab_pin.sym} 2470 880 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 2430 850 0 0 {name=l111 lab=ngb}
@@ -290,7 +254,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2700 850 0 0 {name=MNB9 L=1 W=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB9: bleeder unit 9 of 20.} 2740 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2720 820 0 1 {name=l113 lab=b0}
 C {lab_pin.sym} 2720 880 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 2680 850 0 0 {name=l115 lab=ngb}
@@ -299,7 +262,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2950 850 0 0 {name=MNB10 L=1 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB10: bleeder unit 10 of 20.} 2990 886 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2970 820 0 1 {name=l117 lab=b0}
 C {lab_pin.sym} 2970 880 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 2930 850 0 0 {name=l119 lab=ngb}
@@ -308,18 +270,18 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNBC L=0.5 W=40 nf=20 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNBC: bleeder cascode, 10x MNBDC at 10x its current: same Vgs, so b0 = bd.
-Compliance ~0.3-0.35 V (rail >= 0.5 V); it keeps the units off the rail swing.} 640 736 0 0 0.2 0.2 {}
+T {10x MNBDC at 10x its current: same Vgs, so b0 = bd. Compliance ~0.3-0.35 V, under the 0.5 V
+minimum rail.} 640 736 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 670 0 1 {name=l121 lab=ibleed}
 C {lab_pin.sym} 620 730 0 1 {name=l122 lab=b0}
 C {lab_pin.sym} 580 700 0 0 {name=l123 lab=ncas}
 C {lab_pin.sym} 620 700 0 1 {name=l124 lab=vss}
+T {POWER-DOWN} -520 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 200 0 0 {name=MNPD1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNPD1, MNPD2: en = 0 pulls ngt and ngb to vss (the reference pulls ncas down):
-every sink off, no floating gate.} -460 236 0 0 0.2 0.2 {}
+T {ncas is pulled down in the reference} -460 236 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 170 0 1 {name=l125 lab=ngt}
 C {lab_pin.sym} -480 230 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} -520 200 0 0 {name=l127 lab=enb}
@@ -328,7 +290,6 @@ C {sky130_fd_pr/nfet_01v8.sym} -500 350 0 0 {name=MNPD2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNPD2: ngb to vss.} -460 386 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 320 0 1 {name=l129 lab=ngb}
 C {lab_pin.sym} -480 380 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} -520 350 0 0 {name=l131 lab=enb}
@@ -337,7 +298,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 710 1150 0 0 {name=MNB11 L=1 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB11: bleeder unit 11 of 20.} 750 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 730 1120 0 1 {name=lb11a lab=b0}
 C {lab_pin.sym} 730 1180 0 1 {name=lb11b lab=vss}
 C {lab_pin.sym} 690 1150 0 0 {name=lb11c lab=ngb}
@@ -346,7 +306,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 960 1150 0 0 {name=MNB12 L=1 W=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB12: bleeder unit 12 of 20.} 1000 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 1120 0 1 {name=lb12a lab=b0}
 C {lab_pin.sym} 980 1180 0 1 {name=lb12b lab=vss}
 C {lab_pin.sym} 940 1150 0 0 {name=lb12c lab=ngb}
@@ -355,7 +314,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1210 1150 0 0 {name=MNB13 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB13: bleeder unit 13 of 20.} 1250 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1230 1120 0 1 {name=lb13a lab=b0}
 C {lab_pin.sym} 1230 1180 0 1 {name=lb13b lab=vss}
 C {lab_pin.sym} 1190 1150 0 0 {name=lb13c lab=ngb}
@@ -364,7 +322,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1460 1150 0 0 {name=MNB14 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB14: bleeder unit 14 of 20.} 1500 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 1120 0 1 {name=lb14a lab=b0}
 C {lab_pin.sym} 1480 1180 0 1 {name=lb14b lab=vss}
 C {lab_pin.sym} 1440 1150 0 0 {name=lb14c lab=ngb}
@@ -373,7 +330,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1710 1150 0 0 {name=MNB15 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB15: bleeder unit 15 of 20.} 1750 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1730 1120 0 1 {name=lb15a lab=b0}
 C {lab_pin.sym} 1730 1180 0 1 {name=lb15b lab=vss}
 C {lab_pin.sym} 1690 1150 0 0 {name=lb15c lab=ngb}
@@ -382,7 +338,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1960 1150 0 0 {name=MNB16 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB16: bleeder unit 16 of 20.} 2000 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1980 1120 0 1 {name=lb16a lab=b0}
 C {lab_pin.sym} 1980 1180 0 1 {name=lb16b lab=vss}
 C {lab_pin.sym} 1940 1150 0 0 {name=lb16c lab=ngb}
@@ -391,7 +346,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2210 1150 0 0 {name=MNB17 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB17: bleeder unit 17 of 20.} 2250 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2230 1120 0 1 {name=lb17a lab=b0}
 C {lab_pin.sym} 2230 1180 0 1 {name=lb17b lab=vss}
 C {lab_pin.sym} 2190 1150 0 0 {name=lb17c lab=ngb}
@@ -400,7 +354,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2460 1150 0 0 {name=MNB18 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB18: bleeder unit 18 of 20.} 2500 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2480 1120 0 1 {name=lb18a lab=b0}
 C {lab_pin.sym} 2480 1180 0 1 {name=lb18b lab=vss}
 C {lab_pin.sym} 2440 1150 0 0 {name=lb18c lab=ngb}
@@ -409,7 +362,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2710 1150 0 0 {name=MNB19 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB19: bleeder unit 19 of 20.} 2750 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2730 1120 0 1 {name=lb19a lab=b0}
 C {lab_pin.sym} 2730 1180 0 1 {name=lb19b lab=vss}
 C {lab_pin.sym} 2690 1150 0 0 {name=lb19c lab=ngb}
@@ -418,7 +370,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2960 1150 0 0 {name=MNB20 L=1 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNB20: bleeder unit 20 of 20.} 3000 1186 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 1120 0 1 {name=lb20a lab=b0}
 C {lab_pin.sym} 2980 1180 0 1 {name=lb20b lab=vss}
 C {lab_pin.sym} 2940 1150 0 0 {name=lb20c lab=ngb}

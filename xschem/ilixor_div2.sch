@@ -4,27 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {ilixor_div2: true-single-phase-clock divide-by-2 with enable.
-A positive-edge TSPC flip-flop (three stages: p-latch, precharged n-stage, n-latch) whose inverting
-output d feeds its own input, so it toggles on every rising clk edge: q = clk / 2, whatever the duty
-of clk. d falls one stage after the clock edge but rises two stages after it (n2 must fall first),
-so q's high time is longer by that stage delay: 50.0-52.7% duty over the corners, most at the top
-of the band (tune bench). clk comes from ilixor_buf (full swing in the vdd domain).
-en = 0: MPR presets d high (q low) and MN6 opens the only path that pulls d low: q is held low
-with no static current, and the first rising clk edge after en sets q high.
-Devices: pfet_01v8 / nfet_01v8 at L 0.15 (logic in the vdd domain; speed, not matching).
-Dynamic nodes n1, n2, d hold for at most half a clk period: the divider still counts right at the
-slowest ring, 5.6 MHz at 0.5 V, ss_cold (~90 ns half period; tune bench, div_err_pct).} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -200 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -600 -170 0 1 {name=p2 lab=vss}
 C {ipin.sym} -600 -140 0 0 {name=p3 lab=en}
 C {ipin.sym} -600 -110 0 0 {name=p4 lab=clk}
 C {opin.sym} -600 -80 0 0 {name=p5 lab=q}
+T {P-LATCH} -20 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MP1, MP2: stage 1 pull-up stack (p-latch, transparent while clk is low); W 0.84, twice the nfet, because two pfets in series must charge n1 within half a period at 300 MHz ring (fs/ff).} 40 40 0 0 0.2 0.2 {}
+T {W 0.84, twice the nfet: the two-pfet stack must charge n1 within half a clk period.} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=x1}
@@ -33,7 +23,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MP2: clocked device of the stack (see MP1).} 600 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -30 0 1 {name=l5 lab=x1}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 580 30 0 1 {name=l7 lab=n1}
@@ -42,16 +31,17 @@ C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN1: stage 1 pull-down, kit minimum width: one device against the two-pfet stack.} 1160 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 -30 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 1100 0 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 1140 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=l12 lab=vss}
+T {PRECHARGE STAGE} -20 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MP3: stage 2 precharge of n2 while clk is low; W 0.84 to recharge n2 within the low half period.} 40 300 0 0 0.2 0.2 {}
+T {n1, n2 and d are dynamic for up to half a clk period. The divider still counts right at the
+slowest ring (5.6 MHz at 0.5 V, ss_cold).} 40 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 20 290 0 1 {name=l15 lab=n2}
@@ -60,7 +50,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 560 260 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN2, MN3: stage 2 evaluation stack (clk high); W 0.84 each so the stack discharges n2 early in the high half period, before stage 3 reads it.} 600 300 0 0 0.2 0.2 {}
+T {W 0.84 each, so the stack discharges n2 early in the high half period, before stage 3 reads
+it.} 600 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 230 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} 540 260 0 0 {name=l18 lab=n1}
 C {lab_pin.sym} 580 290 0 1 {name=l19 lab=x2}
@@ -69,16 +60,17 @@ C {sky130_fd_pr/nfet_01v8.sym} 1120 260 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN3: clocked foot of stage 2 (see MN2).} 1160 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 230 0 1 {name=l21 lab=x2}
 C {lab_pin.sym} 1100 260 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 1140 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1140 260 0 1 {name=l24 lab=vss}
+T {N-LATCH} -20 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MP4: stage 3 pull-up of d when n2 falls (clk high); W 0.84: d drives MP1, MN1 and the output inverter.} 40 560 0 0 0.2 0.2 {}
+T {d rises two stages after the clk edge but falls after one, so q is high one stage delay
+longer (duty up to 52.7%).} 40 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 490 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l26 lab=n2}
 C {lab_pin.sym} 20 550 0 1 {name=l27 lab=d}
@@ -87,7 +79,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 560 520 0 0 {name=MN4 L=0.15 W=1.26 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN4, MN5, MN6: stage 3 pull-down stack of d (clk, n2, en); three in series, so W 1.26 each to match MP4's pull-up.} 600 560 0 0 0.2 0.2 {}
+T {three in series, so W 1.26 each to match the MP4 pull-up} 600 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 490 0 1 {name=l29 lab=d}
 C {lab_pin.sym} 540 520 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} 580 550 0 1 {name=l31 lab=x3}
@@ -96,7 +88,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1120 520 0 0 {name=MN5 L=0.15 W=1.26 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN5: data device of stage 3 (see MN4).} 1160 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 490 0 1 {name=l33 lab=x3}
 C {lab_pin.sym} 1100 520 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 1140 550 0 1 {name=l35 lab=x4}
@@ -105,25 +96,27 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MN6 L=0.15 W=1.26 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MN6: en foot of stage 3: while en = 0 nothing pulls d low, so the preset holds it with no current (see MN4 for W).} 40 820 0 0 0.2 0.2 {}
+T {with en = 0 nothing pulls d low, so the preset holds it with no current} 40 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 750 0 1 {name=l37 lab=x4}
 C {lab_pin.sym} -20 780 0 0 {name=l38 lab=en}
 C {lab_pin.sym} 20 810 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 780 0 1 {name=l40 lab=vss}
+T {PRESET} 540 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 780 0 0 {name=MPR L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPR: preset of d to vdd while en = 0 (q low); minimum width: it only has to win against leakage, and off it loads d by ~1 fF.} 600 820 0 0 0.2 0.2 {}
+T {Minimum width: it only has to win against leakage, and off it loads d by ~1 fF.} 600 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 750 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 540 780 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 580 810 0 1 {name=l43 lab=d}
 C {lab_pin.sym} 580 780 0 1 {name=l44 lab=vdd}
+T {OUTPUT INVERTER} 1100 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 780 0 0 {name=MPO L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPO, MNO: output inverter into clk_out (one clkbuf_4 input, ~2.5 fF, plus 20 fF of wire and the port's routing, ~30 fF); pfet twice the nfet for even edges. Its edges are not measured on their own; the tune bench checks full swing every period.} 1160 820 0 0 0.2 0.2 {}
+T {pfet about twice the nfet for even edges into ~30 fF (clkbuf_4 input and the port's routing)} 1160 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 750 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1100 780 0 0 {name=l46 lab=d}
 C {lab_pin.sym} 1140 810 0 1 {name=l47 lab=q}
@@ -132,7 +125,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNO L=0.15 W=0.64 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MNO: output inverter pull-down (see MPO).} 40 1080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1010 0 1 {name=l49 lab=q}
 C {lab_pin.sym} -20 1040 0 0 {name=l50 lab=d}
 C {lab_pin.sym} 20 1070 0 1 {name=l51 lab=vss}

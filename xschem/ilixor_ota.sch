@@ -4,38 +4,33 @@ K {}
 V {}
 S {}
 E {}
-T {ilixor_ota: five-transistor rail-regulator OTA, NMOS lvt input pair, pfet_01v8_lvt mirror load,
-with an en-driven one-shot tail boost for start-up (D10).
-inp = rail (+), inn = vctrl (-): the pfet pass device inverts, so out rises when the rail rises.
-itail: the bias tree sinks 6 uA (tt) from the tail node; the tree needs >= 100 mV on it.
-Boost: the falling enb edge pulls kb low through CK; kb recovers to vdd through RK (tau ~ 0.4 us);
-while kb is low MPS feeds RB into the diode MD and MB mirrors about (vdd - Vgs)/RB into the tail (30-50 uA peak, fading over 0.3-0.5 us).
-No static current from the boost once kb is back at vdd; MKR resets kb while en = 0.} -700 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M1 L=0.5 W=480 nf=48 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {INPUT PAIR} -420 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M1 L=0.5 W=480 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M1 (+, rail). W 480 L 0.5: weak inversion at 3 uA so that Vgs <= 0.40 V at ss_cold and the tail keeps
->= 100 mV at vctrl 0.5 V (D8); W L = 240 um2 each for ~0.5 mV offset sigma. Common centroid with M2.} -350 -40 0 0 0.2 0.2 {}
+T {W 480 L 0.5: weak inversion at 3 uA keeps Vgs <= 0.40 V at ss_cold, so the tail keeps
+>= 100 mV at vctrl 0.5 V. Common centroid with M2 for ~0.5 mV offset sigma.} -350 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 -30 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -420 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} -380 30 0 1 {name=l3 lab=itail}
 C {lab_pin.sym} -380 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.5 W=480 nf=48 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.5 W=480 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M2 (-, vctrl). Same as M1 (separate instance: matched pair).} 450 -40 0 0 0.2 0.2 {}
+T {vctrl on the - input because the PMOS pass device inverts: out rises when the rail rises.} 450 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=itail}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+T {MIRROR LOAD} -420 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M3 L=2 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M3 diode. pfet_01v8_lvt W 48 L 2: Vsg ~0.70 V at sf_cold leaves M1 >= 0.2 V of Vds at vctrl 1.1 V (D8);
-L 2 for output resistance, W 48 for Vdsat ~0.1 V (M4 still saturated with out 0.17 V below vdd at ff_hot).} -350 -340 0 0 0.2 0.2 {}
+T {W 48 L 2: L for output resistance, W for Vdsat ~0.1 V, so M4 stays saturated with out 0.17 V
+below vdd (ff_hot). Vsg ~0.70 V (sf_cold) leaves M1 >= 0.2 V of Vds at vctrl 1.1 V.} -350 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 -330 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -380 -270 0 1 {name=l10 lab=d1}
 C {lab_pin.sym} -420 -300 0 0 {name=l11 lab=d1}
@@ -44,13 +39,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M4 L=2 W=48 nf=8 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M4 mirror output. Same as M3 (separate instance: matched pair).} 450 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -330 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 420 -270 0 1 {name=l14 lab=out}
 C {lab_pin.sym} 380 -300 0 0 {name=l15 lab=d1}
 C {lab_pin.sym} 420 -300 0 1 {name=l16 lab=vdd}
+T {TAIL BOOST} -420 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=CK model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {CK 0.97 pF: couples the falling enb edge onto kb (kb jumps to ~0 V).} -350 360 0 0 0.2 0.2 {}
+T {CK 0.97 pF: the falling enb edge pulls kb to ~0 V.} -350 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 370 0 1 {name=l17 lab=kb}
 C {lab_pin.sym} -400 430 0 1 {name=l18 lab=enb}
 C {sky130_fd_pr/res_high_po.sym} -400 650 0 0 {name=RK
@@ -59,7 +54,7 @@ L=500
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {RK ~450 kOhm (500 um of 0.35 um poly): tau = RK CK ~0.4 us; MPS stays on for ~0.25 us at ss_cold.} -350 610 0 0 0.2 0.2 {}
+T {~450 kOhm: tau = RK CK ~0.4 us, so MPS stays on for ~0.25 us at ss_cold.} -350 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 620 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -400 680 0 1 {name=l20 lab=kb}
 C {lab_pin.sym} -420 650 0 0 {name=l21 lab=vss}
@@ -67,7 +62,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -100 400 0 0 {name=MKR L=0.15 W=0.42 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MKR: holds kb at vdd while en = 0 (re-arms the one-shot within ns).} -50 360 0 0 0.2 0.2 {}
+T {re-arms the one-shot while en = 0} -50 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 370 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} -80 430 0 1 {name=l23 lab=kb}
 C {lab_pin.sym} -120 400 0 0 {name=l24 lab=en}
@@ -76,7 +71,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPS L=0.15 W=1 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MPS: boost switch. pfet_01v8 (not lvt): an lvt device leaks ~0.5 uA at Vsg = 0 at fs_hot; this one < 20 nA.} 250 360 0 0 0.2 0.2 {}
+T {pfet_01v8, not lvt: an lvt switch leaks ~0.5 uA at Vsg = 0 (fs_hot), this one < 20 nA.} 250 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 370 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 220 430 0 1 {name=l27 lab=bp}
 C {lab_pin.sym} 180 400 0 0 {name=l28 lab=kb}
@@ -87,69 +82,28 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {RB ~28 kOhm: sets the boost, (vdd - Vgs(MD))/RB: 29 uA peak at ss_cold, 50 uA at ff_hot.} 250 610 0 0 0.2 0.2 {}
+T {~28 kOhm sets the boost peak, (vdd - Vgs(MD))/RB, 29-50 uA over the corners.} 250 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 620 0 1 {name=l30 lab=bp}
 C {lab_pin.sym} 200 680 0 1 {name=l31 lab=bd}
 C {lab_pin.sym} 180 650 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 650 0 0 {name=MD L=0.5 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 650 0 0 {name=MD L=0.5 W=50 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MD: diode of the boost mirror.} 550 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 620 0 1 {name=l33 lab=bd}
 C {lab_pin.sym} 480 650 0 0 {name=l34 lab=bd}
 C {lab_pin.sym} 520 680 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 520 650 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 650 0 0 {name=MB L=0.5 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 650 0 0 {name=MB L=0.5 W=50 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {MB: boost sink on the tail. W 50 L 0.5 (W/L 100): near weak inversion, so it still sinks most of its
-current with only ~50 mV on the tail (vctrl 0.5 V, ss_cold). Off (nA) once bd has decayed.} 850 610 0 0 0.2 0.2 {}
+T {W 50 L 0.5: near weak inversion, so it still sinks most of its current with ~50 mV on the
+tail (vctrl 0.5 V, ss_cold). Off (nA) once bd has decayed.} 850 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 620 0 1 {name=l37 lab=itail}
 C {lab_pin.sym} 780 650 0 0 {name=l38 lab=bd}
 C {lab_pin.sym} 820 680 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 820 650 0 1 {name=l40 lab=vss}
-C {capa.sym} -100 -150 0 0 {name=CW1
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-T {estimated wire load} -80 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} -100 -180 0 1 {name=l41 lab=d1}
-C {lab_pin.sym} -100 -120 0 1 {name=l42 lab=vss}
-C {capa.sym} 100 150 0 0 {name=CW2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {estimated wire load} 120 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 100 120 0 1 {name=l43 lab=itail}
-C {lab_pin.sym} 100 180 0 1 {name=l44 lab=vss}
-C {capa.sym} -100 250 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-T {estimated wire load} -80 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} -100 220 0 1 {name=l45 lab=kb}
-C {lab_pin.sym} -100 280 0 1 {name=l46 lab=vss}
-C {capa.sym} 350 550 0 0 {name=CW4
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-T {estimated wire load} 370 540 0 0 0.15 0.15 {}
-C {lab_pin.sym} 350 520 0 1 {name=l47 lab=bp}
-C {lab_pin.sym} 350 580 0 1 {name=l48 lab=vss}
-C {capa.sym} 650 550 0 0 {name=CW5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-T {estimated wire load} 670 540 0 0 0.15 0.15 {}
-C {lab_pin.sym} 650 520 0 1 {name=l49 lab=bd}
-C {lab_pin.sym} 650 580 0 1 {name=l50 lab=vss}
 C {iopin.sym} -900 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -900 -470 0 1 {name=p2 lab=vss}
 C {ipin.sym} -900 -440 0 0 {name=p3 lab=inp}

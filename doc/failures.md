@@ -14,7 +14,7 @@ Each entry: what failed, why, and what changed. Runs are schematic simulations u
   nfet_01v8_lvt Vth is 0.54 V at L 0.35 (reverse short-channel effect: longer L lowers it only to
   0.49 V) and about 0.6 V at ss_cold, above the 0.5 V rail, so N1 works below threshold; its current
   and its load both scale with W, so width does not help. Not fixed: recorded in
-  docs/ring-corners.md; the buffer is sized to pass the slow ring instead.
+  doc/ring-corners.md; the buffer is sized to pass the slow ring instead.
 
 ## Reference and bias tree (ilixor_bias_ref, ilixor_bias_tree)
 
@@ -61,7 +61,7 @@ are not kept.
   ~0.3 us after en rises (a MIM-coupled one-shot in ilixor_ota); rail within 5% of vctrl in
   <= 250 ns after en at every corner in the block runs.
 - **Supply pushing unmet.** A 100 mV, 10 ns supply edge lifts the rail 40-60 mV for tens of ring
-  periods: 17-29% against the row's 3%. Three attempts are recorded in docs/attempts/pushing.md;
+  periods: 17-29% against the row's 3%. Three attempts are recorded in doc/attempts/pushing.md;
   the row stays open (signoff/pending).
 
 ## Buffer and divider (ilixor_buf, ilixor_div2)
@@ -83,7 +83,7 @@ are not kept.
 - **Dummy loads lowered the top of the band.** Copying the buffer's input network onto stages 1-4
   (equal loads) added ~5 fF a stage and the ring alone fell to 429 MHz at 1.1 V, ss_cold, under
   the plan's 440 MHz. Fix: the load MIM from 2.0 x 2.0 to 1.7 x 1.7 um: 454 MHz
-  (docs/ring-corners.md).
+  (doc/ring-corners.md).
 - **Probe names.** The rail is a port of ilixor_lb (the loop-break view), so inside ilixor it is
   named xdut.rail, not xdut.xm.rail: the first tt runs of tune, powerup and push stopped on "no
   such vector". Fixed in the decks.
@@ -104,4 +104,64 @@ are not kept.
   0.85 V; only the bleeder and a nearly stopped ring discharge it, and the loop then undershoots
   to 0.25 V before it settles (rail within 5% of vctrl after 780 ns). Fix: the 20 uA bleeder
   discharges the overshoot twice as fast: 840 ns (rail 606 ns). The overshoot itself has the same
-  cause as the pushing miss and stays until the compensation changes (docs/attempts/pushing.md).
+  cause as the pushing miss and stays until the compensation changes (doc/attempts/pushing.md).
+- **Start-up after a fast supply ramp: 840 ns at vctrl 0.5 V, ss_cold, against a 700 ns aim.**
+  The waveforms showed that the OTA's tail boost does fire on a ramp with en held high: the en
+  buffer comes alive near 1.2 V, enb falls and kicks the one-shot. The cause was earlier in the
+  ramp. Below ~1.2 V the en inverters trail vdd, the gate switch is too weak to hold the pass
+  gate, and the gate follows vdd only by the divider Cgs / (Cgs + Cgd + Cc), about a quarter; the
+  pass device conducts and the rail follows vdd up to 0.85 V. Fix: a power-on hold in ilixor_en
+  (93 kOhm and 0.53 pF, two inverters, a NAND with en) keeps the core, buffer and divider in
+  power-down until ~25 ns after a 100 ns ramp, while the reference and bias tree start on the
+  port's own en. The core then starts exactly as after an en rise, boost included: 590.8 ns on the
+  schematic, 661.8 ns extracted (`signoff sim signoff/ilixor.toml powerup --corner ss_cold`).
+  A first try gated the reference too and was slower (1173 ns): the bias had to start with the
+  core, and the slow RC edge let the one-shot's reset device absorb half of the kick.
+- **The rail rises before the reference on a slow ramp.** With the 10 us ramp at ss_cold the core
+  is released near 0.8 V, but the reference only starts near 1.35 V; until then the OTA has no tail
+  current and the rail follows vdd to 0.62 V. The loop pulls it back once the bias arrives and the
+  clock is steady 367 ns after the ramp ends (schematic run above; the row counts from ramp end).
+  Not mended: within the limit, and a hold on the bias would add the reference's start-up to every
+  en rise.
+
+## Drawn core (layout/ilixor_core.tcl) and its extraction
+
+- **The extracted ring was 17% slow.** The first extraction put 10.5-12.2 fF of wiring on each
+  stage output, which the schematic never had, and the core alone read 357 MHz at 1.1 V, ss_cold
+  (366 at ss, 70 C) against 400 (core.toml, core bench). Fix, in the order the plan gives:
+  the 1.7 um load MIM went out (on the ring alone with 11 fF of wiring this alone left 431 MHz at
+  ss_cold, too thin), N1 and P2 went up by a quarter (10 and 5 um), and the ring row was redrawn at
+  a 4.1 um pitch, which the MIM had held at 9.7 um: 8.1-9.6 fF a stage, and the core alone gives
+  465 MHz at ss_cold. The cost is supply current, 199.3 uA at 400 MHz, tt (was 175.4).
+- **Wide pass-device fingers carry less current.** The plan cut the pass device from 1400 fingers
+  of 1 um to tens of wide ones, so that the extraction stays small. In this kit a pfet_01v8 of
+  1 um fingers carries 2.25 times the current of 20 um fingers at the same total width and Vsg
+  (68 against 30 uA per 700 um at sf, 0 C, Vsg 0.77 V, scratch DC run): narrow fingers have a lower
+  threshold. With 40 fingers of 35 um the pass device needs Vsg 0.839 V at sf_cold with the
+  1.1 V rail, 39 mV over the plan's 0.8 V aim, and the rail sits 5.2 mV under vctrl there (tune,
+  extracted). Not mended: doubling the width would double the gate capacitance in the loop, and
+  the band top keeps 20% of margin at that corner.
+- **The first extracted tune took 17 minutes at tt.** The core had 246 MOS instances, 96 of them
+  the input pair's 10 um fingers. Fix: the input pair at
+  16 fingers of 30 um, the boost mirror at 2 of 25 um and the pass device at 40 of 35 um (all in
+  the kit's widest model bin, as before), 144 MOS instances, and the tune bench's low steps
+  shortened where the ring is fast: 9.0 minutes at tt.
+- **The buffer-input dummy's nfet was wired as a junction, not a gate.** `XMN g vss vss vss` put
+  its drain on the dummy's gate node, so the dummy never copied the buffer's nfet gate area. Found
+  while drawing the ring; now `XMN vss g vss vss`.
+- **MIM clearance sets pitches.** Magic keeps met3 of another net 1.34 um from any MIM edge
+  (capm.11): it set the old ring pitch with two MIMs side by side and the position of the boost
+  in the OTA piece.
+- **The divider fails on the schematic ring at the fast crossings.** At fs, 1.62 V, 70 C and at ss
+  with low passives, 1.1 V, the schematic ring runs at 674 and 556 MHz and the divided output
+  missed periods at the first (div_err_pct 6.2%; powerup read no steady clock at both). The
+  schematic ring has no wiring; the extracted core runs at 591 and 472 MHz there and the divider
+  counts right (doc/crossings.md). The divider's limit at fs, 1.62 V, 70 C lies between those
+  two figures, about 12% above the extracted ring's top.
+
+## Benches
+
+- **The divider check read Hz against MHz.** When the divider check moved into ilixor_meas as
+  `divided`, the tune post script still passed the ring frequency in MHz and every step read
+  div_err_pct = 1e8. Seen in the first extracted tune at tt and fixed before any row used it;
+  pytest now holds `divided` to a clock at exactly twice and once its frequency.
