@@ -1,5 +1,5 @@
 # Ilixor: build, characterise and sign off.
-#   make          netlist the xschem leaves into build/
+#   make          netlist the xschem leaves and draw the core into build/
 #   make layout   draw the core (build/layout/ilixor_core.gds) from layout/ilixor_core.tcl
 #   make png      the layout picture doc/ilixor_core.png (committed) from that GDS
 #   make sim      run the tune bench at the typical corner and print its figures

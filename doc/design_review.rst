@@ -1,35 +1,283 @@
-Second design review: cases held against the plan
-=================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, each checked with the shortest
-simulation that shows it. The project's full review table, with the first review's findings
-D1-D12, is docs/review.md (rows R1 and R2 there are these two cases).
+Every finding of the design reviews has a row here: the review of the plan (D1-D12), the cases
+held against the second plan (R1, R2) and the review of the first cut (F1-F8). Each row gives the
+failing case, its severity, the fix or the reason for none, the test or run that covers it, its
+figure and its status. Unless a row names another run, figures come from the CI run described
+under `CI run`_ below, in which every macro row runs with the core extracted from
+layout/ilixor_core.tcl and the other blocks as schematics.
 
-R1. Top of the band at slow process, 70 C, once the core is extracted
----------------------------------------------------------------------
+Severity: *high* breaks a locked row or voids its figure; *medium* leaves a row met for the wrong
+reason or without margin; *low* costs time or clarity only.
 
-The locked slow corners (ss_cold, sf_cold) run at 0 C, and the plan's 440 MHz guard on the ring
-alone was meant to cover both the hot side of the slow corners and the capacitance that
-extraction adds. Nothing held f(1.1 V) >= 400 MHz at slow process and 70 C, so a part could pass
-every row and still miss the band hot.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 5 24 20 17 8
 
-Held by: signoff/hot.toml, the project's own configuration, with the row band_high_hot
-(fhi.f_hi_mhz >= 400 MHz) on the whole macro at ss and sf, 1.62 V, 70 C, res and cap high
-(bench benches/fhi.sp: ring frequency at vctrl 1.1 V). Schematic now: 446.3 MHz at ss_hot and
-479.5 MHz at sf_hot (CI run of commit fe59257, SIGNOFF PASS on signoff/hot.toml). The
-extracted core is not drawn yet; when it is, the same row runs on it (signoff/pending:
-core_layout).
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - figure
+     - status
+   * - D1
+     - regpm linearised the ring at its DC point, where it draws nanoamps, so the second pole sat
+       30-50 times too low
+     - high
+     - loop gain measured in transient with the ring running: 16 tones of 1 mV, 1-60 MHz, in
+       series between rail and the OTA's + input, Fourier over whole periods; `.ac` printed apart
+     - regpm at vctrl 0.5, 0.8, 1.1 V at every corner; the bench fails a run whose ring stalls;
+       `make regstep` for the step response (a record)
+     - pm_deg 67.6-108.8 deg over five corners and three controls (least ss_cold, 0.5 V), gain margin >= 13.5 dB; at the stalled DC point pm_ac_deg >= 62.5 deg (printed, judged by nothing). Step run (`make regstep`, extracted core, 2026-12-25): overshoot <= 0.15% and settling to 10% in 76-176 ns wherever the step holds 20 ring periods; at 0.5 V, ss_cold and sf_cold it holds 7-8 and those two runs fail by design
+     - met
+   * - D2
+     - at vctrl 0.5 V a plain Miller Cc of about 1 pF left ~42 deg at tt and near 0 at ss_cold
+     - high
+     - Cc 2.9 pF (four 19 um MIM units) with Rz 10.9 kOhm, rail bleeder 20 uA
+     - regpm at 0.5 V at every corner; signoff/cross.toml row reg_pm_cross (ss and sf, 1.62 V,
+       0 C, res and cap low)
+     - pm_deg at 0.5 V: ss_cold 67.6, sf_cold 69.2 deg; cross corners 60.3 (ss) and 62.4 (sf) deg
+     - met
+   * - D3
+     - start-up figures negative or void when the clock runs before the ramp ends
+     - high
+     - every time figure is max(0, last failure - reference) and the condition must hold to the
+       end of the run, else an error
+     - pytest (settles before, after, never); powerup with the 10 us ramp
+     - pytest 33 cases pass; 10 us ramp: t_ref_ns 0 at every corner, t_start_ns 0 at 1.1 V and 34-211 ns at 0.5 V
+     - met
+   * - D4
+     - power-down left the pass gate floating, the pass device fighting the rail pull-down
+     - high
+     - en = 0 pulls the pass gate and the Cc node to vdd, the rail to vss
+     - enable: en low for 50 ns and for 2 us between three rises; pd_ua printed
+     - t_start_ns after the three rises at most 699 ns (ss_cold, 0.5 V); pd_ua 0.023-0.033 uA at tt and cold, 0.33-0.78 uA at fs_hot and ff_hot; clk_out under 0.06 mV while en is low
+     - met
+   * - D5
+     - pushing had no step at tt and the wrong sign at the fast corners
+     - medium
+     - tt steps up then down, slow corners up, fast corners down, all inside 1.62-1.98 V
+     - push, both steps printed at tt
+     - tt +99.9 mV 25.95%, -99.8 mV 22.35%; ss_cold 34.78, sf_cold 35.78 (up); ff_hot 17.84, fs_hot 20.68% (down)
+     - the bench answers the finding; the row is unmet (F1)
+   * - D6
+     - a model compared with its own fit reads ~0% by construction
+     - high
+     - parameters from block runs, comparison with the whole macro at held-out points
+     - model bench
+     - none
+     - not built (signoff/pending: model, model_fit)
+   * - D7
+     - the ring nearly stops at 0.5 V at the slow cold corners
+     - medium
+     - the 30 MHz floor is out of reach with lvt NMOS under a 0.5 V rail (doc/ring-corners.md);
+       buffer, divider and start-up benches are sized for the slow ring instead
+     - `make ring-corners` (schematic ring alone); tune reads div_err_pct at 0.5 V at ss_cold
+       and sf_cold
+     - ring alone 7.6 MHz at ss_cold; whole macro f_lo 5.78 MHz at ss_cold, 7.11 at sf_cold; div_err_pct at the 0.5 V step 0.0002 and 0.0004%
+     - floor not met (recorded); the divider counts right at the slow ring
+   * - D8
+     - OTA and pass-device headroom at vctrl 1.1 V, 1.62 V, cold
+     - high
+     - pfet_01v8_lvt L 2 mirror; pass device 1400 um at L 0.17. Its 35 um fingers need more Vsg
+       than the 1 um fingers of the first cut (doc/failures.md)
+     - tune prints rail - vctrl, pass_vsg_v, the pair's Vds and the tail voltage at every step
+     - at 1.1 V, pass_vsg_v 0.839 at sf_cold and 0.810 at ss_cold; rail - vctrl -5.2 to +0.4 mV over every step and corner; pair Vds >= 283 mV; tail node >= 111 mV
+     - met on the rows; the plan's Vsg aim of 0.8 V is missed by 39 mV at sf_cold
+   * - D9
+     - the corners missed the kit's PMOS extremes (sf, fs)
+     - high
+     - the five locked corners tt, ss_cold, sf_cold, ff_hot, fs_hot in every row
+     - every row
+     - all rows run at the five corners
+     - met
+   * - D10
+     - start-up slew through Cc at vctrl 1.1 V broke the 1 us total
+     - high
+     - OTA tail boost for ~0.3 us after the core is enabled; power-on hold (F3)
+     - powerup prints t_rail_ns beside t_start_ns
+     - 100 ns ramp: t_rail_ns <= 222 ns at every corner; t_start_ns at most 661.8 ns (ss_cold, 0.5 V)
+     - met
+   * - D11
+     - phase-noise stretch out of reach with a minimum ring
+     - low
+     - ring sized for ~60 fF a stage; the binding current row wins
+     - tune idd_400_ua; the pnoise estimate is later work
+     - idd_400_ua 199.3 uA at tt
+     - current met; estimate not built (signoff/pending)
+   * - D12
+     - 25 control steps of ~1 us each would take 5-20 minutes a corner
+     - low
+     - 13 steps of 50 mV, a filter that settles a step in 300 ns
+     - CI time of each bench below
+     - see `CI time of each bench`_
+     - see F4
+   * - R1
+     - nothing held f(1.1 V) >= 400 MHz at slow process and 70 C with the extracted core
+     - high
+     - signoff/hot.toml, row band_high_hot, at ss and sf, 1.62 V, 70 C, now on the extracted core
+     - fhi bench
+     - 469.2 MHz at ss_hot, 500.0 at sf_hot
+     - met, extracted
+   * - R2
+     - Cc passes a fast supply edge to the rail, and push_pct had no read time
+     - high
+     - push_pct is the largest single-period change from the edge onward
+     - push
+     - tt +99.9 mV 25.95%, -99.8 mV 22.35%; ss_cold 34.78, sf_cold 35.78 (up); ff_hot 17.84, fs_hot 20.68% (down)
+     - definition in place; the row is unmet (F1)
+   * - F1
+     - pushing is structural: Cc holds the gate to the rail, the pass device's Cgd leaves a quarter
+       of the edge on Vsg, and its gds moves the current 10% for 100 mV
+     - high
+     - none yet: the structural fix (a cascode with its gate on vdd, compensation off the pass gate,
+       a larger Cdec) comes after the whole specification is built; the core script keeps the pass
+       device, Cc and Cdec as parameters for it
+     - push at every corner; three attempts in doc/attempts/pushing.md
+     - tt +99.9 mV 25.95%, -99.8 mV 22.35%; ss_cold 34.78, sf_cold 35.78 (up); ff_hot 17.84, fs_hot 20.68% (down)
+     - unmet, on signoff/pending
+   * - F2
+     - extraction has only ~9% on the band top
+     - high
+     - it took 17%: the first extraction read 357 MHz at ss_cold (core alone). The load MIM went
+       out, N1 and P2 went up by a quarter and the ring row was redrawn at a 4.1 um pitch (8.1-9.6
+       fF of wiring a stage)
+     - core.toml row core_band_high; band_high and band_high_hot on the extracted core
+     - core alone 465.1-657.5 MHz (least ss_cold); band_high 464.5 MHz at ss_cold; band_high_hot 469.2 MHz at ss_hot
+     - met, extracted
+   * - F3
+     - start-up at ss_cold, 0.5 V, 100 ns ramp took 840 ns, leaning on the bleeder
+     - medium
+     - the boost did fire near the ramp's end; the rail overshot because the pass gate trailed vdd.
+       A power-on hold in ilixor_en keeps the core in power-down until ~25 ns after a fast ramp,
+       the bias starts first, and the core then starts as after an en rise, boost included
+     - powerup and enable at every corner, extracted; crossings (doc/crossings.md)
+     - powerup at most 661.8 ns (ss_cold, 0.5 V, 100 ns ramp); enable at most 699 ns (ss_cold, 0.5 V); crossing sf_cold_rlow 768.9 ns
+     - met at the five locked corners; the crossing sf_cold_rlow is over the aim and under the limit (recorded)
+   * - F4
+     - CI time with the extracted core and the faults; 1,400 pass fingers would simulate as 1,400
+       devices
+     - medium
+     - pass device 40 fingers of 35 um, input pair 16 fingers of 30 um, boost mirror 2 of 25 um:
+       144 MOS instances in the extracted core (246 in the first extraction); tune's low steps
+       shortened at 1.8 V and above, powerup and enable likewise; faults aimed at one short run
+       each
+     - the first extracted tune at tt: 17 min, then 9.0 min; CI time of each bench below
+     - CI 41.2 min on eight cores, 260 CPU-minutes (43.5 and 249 in the run of 91d2143, whose divider fault reran tune at tt, 7.5 min alone at the end)
+     - the 30 minute aim is missed (below)
+   * - F5
+     - model_fit could pass without measuring anything, and a circuit fault in a drawn block moves
+       nothing
+     - high
+     - circuit faults in blocks that stay schematic: fault_circuit_2 in the bias tree, the divider
+       fault in ilixor_div2; the model's own fault comes with the model
+     - [[fault]] entries in signoff/cross.toml and signoff/ilixor.toml
+     - fault_circuit_2: reg_pm_cross reads 0.6 and 2.6 deg; fault_divider: div_err_pct 100% (the output follows the ring); both caught in CI
+     - met for the two faults built; model later
+   * - F6
+     - a layout fault can crash a bench that probes an unlabelled inner net
+     - high
+     - the probed inner nets are labelled in the core's top cell under their extracted names
+       (gate, xota_d1); fault_layout draws the buffer-input dummies' MIM 1.8 x 1.6 um and is
+       caught by the core's LVS
+     - [[fault]] fault_layout in signoff/core.toml
+     - LVS: dummy MIM area 2.88 um2 in the layout against 3.24 in the schematic; caught in CI
+     - met
+   * - F7
+     - a fifth buffer-input dummy beside the real buffer breaks LVS
+     - medium
+     - the fifth slot is drawn empty; the buffer loads tap outside the core
+     - core.toml lvs
+     - LVS match
+     - met
+   * - F8
+     - route loads outside the core vanish with its wire estimates
+     - medium
+     - the routes from the core to other blocks (tap, vctrl, fb) are estimated at the top level
+       (ilixor_lb); benches/core.sp loads tap with ilixor_buf and 5 fF and sinks the bleeder from
+       the rail through a mirror
+     - core_band_high against band_high at ss_cold
+     - ss_cold: core alone 465.1 MHz, whole macro 464.5 MHz
+     - met
 
-R2. The Miller capacitor passes a fast supply step to the rail; push_pct had no read time
-------------------------------------------------------------------------------------------
+CI time of each bench
+---------------------
 
-Cc ties the pass gate to the rail, so a fast vdd rise appears across the pass device's source and
-gate and lifts the rail for tens of nanoseconds before the loop answers. A figure read after the
-loop settles hides this; one read from the edge shows it.
+Time of each ngspice run (one thread each, up to eight at once), read from the run folders of
+the CI run of commit 0ae861e. Every macro run simulates the extracted core.
 
-Held by: push_pct is the largest change of any single ring period from the supply edge onward,
-against the mean before the edge (benches/post_push.py). With that definition the first cut
-misses the row: 22.2% (down-step) and 25.5% (up-step) at tt, 17.7-35.2% over the five corners
-(schematic, CI run of commit fe59257), against 3%. Three compensation attempts are recorded in
-docs/attempts/pushing.md; none held both the margin and the rail. The row stays open in
-signoff/pending (ilixor:spec:pushing) with its best figure.
+.. list-table::
+   :header-rows: 1
+
+   * - bench (configuration)
+     - runs
+     - total, min
+     - longest run, min
+   * - tune (ilixor)
+     - 5
+     - 43.3
+     - 10.3
+   * - powerup (ilixor)
+     - 20
+     - 59.0
+     - 6.6
+   * - enable (ilixor)
+     - 10
+     - 38.3
+     - 6.8
+   * - push (ilixor)
+     - 5
+     - 38.1
+     - 7.8
+   * - regpm (ilixor)
+     - 15
+     - 34.7
+     - 3.1
+   * - mismatch (ilixor)
+     - 30
+     - 29.5
+     - 1.0
+   * - fhi (hot)
+     - 2
+     - 2.1
+     - 1.0
+   * - regpm (cross), and again for fault_circuit_2
+     - 2 + 2
+     - 2.7
+     - 1.4
+   * - divided (divider), and again for fault_divider
+     - 2 + 2
+     - 3.2
+     - 1.6
+   * - core (core)
+     - 5
+     - 3.0
+     - 0.6
+
+The whole `.ci/run` took 41.2 minutes, 260 CPU-minutes, of which signoff's spec check on
+signoff/ilixor.toml took 1971 s. The schematic runs of the first cut took 23-28 minutes and
+160-185 CPU-minutes. The extracted core costs more than its device count: the first extraction
+had 246 MOS instances and an extracted tune at tt took 17 minutes against 6.2 on the schematic.
+
+Trimmed, because nothing reads it: the pass device, input pair and boost mirror were redrawn with
+fewer, wider fingers in the same model bin (144 MOS instances); tune's four lowest steps, the time
+powerup runs after the ramp and enable's high intervals are shorter at 1.8 V and above, where the
+slowest ring runs at 17 MHz or more; the divider fault runs two short runs instead of a tune.
+Extracted tune at tt: 9.0 minutes.
+
+Not trimmed, because a figure would move: the mismatch window (the ring is still 0.1% off its
+final frequency 0.3 us earlier, scratch read of the CI's mismatch traces), the push bench's
+settling time before its first edge, and the powerup bench's 10 us ramp, which a locked row
+names. The aim of 30 minutes on eight cores is missed by about 11 minutes; on two cores CI would
+take some two hours.
+
+CI run
+------
+
+`.ci/run` on a clean clone of commit 0ae861e with an empty HOME, 2026-12-25: exit 0. Verdicts:
+core SIGNOFF PASS (DRC, LVS, extraction, core_band_high, fault_layout), cross SIGNOFF PASS
+(reg_pm_cross, fault_circuit_2), divider SIGNOFF PASS (divided_top, fault_divider), hot SIGNOFF
+PASS (band_high_hot), ilixor SIGNOFF OPEN (pushing unmet and model_fit not built, both on
+signoff/pending). The figures of the locked rows are the same as in the run of commit 91d2143.

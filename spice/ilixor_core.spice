@@ -3,7 +3,7 @@
 * REGULATOR
 * fb is the OTA's + input; the top level ties it to the rail, regpm opens it there
 XOTA vdd vss fb vctrl gate itail en enb ilixor_ota
-* pass device: 40 fingers of 35 um at L 0.17, Vsg 0.82 V at sf_cold with the 1.1 V rail;
+* pass device: 40 fingers of 35 um at L 0.17, Vsg 0.84 V at sf_cold with the 1.1 V rail;
 * L 0.17 keeps drain leakage at a 0.5 V rail, fast and hot, under the bleeder
 XMP rail gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.17 W=700 nf=20 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
@@ -17,7 +17,7 @@ XCC1 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 XCC2 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 XCC3 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 XCC4 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
-* Cdec 6 pF: a stage's charge moves the rail under 1%
+* Cdec 6 pF: about ninety times the load of one ring stage
 XCD1 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD2 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD3 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1

@@ -157,7 +157,8 @@ are not kept.
   missed periods at the first (div_err_pct 6.2%; powerup read no steady clock at both). The
   schematic ring has no wiring; the extracted core runs at 591 and 472 MHz there and the divider
   counts right (doc/crossings.md). The divider's limit at fs, 1.62 V, 70 C lies between those
-  two figures, about 12% above the extracted ring's top.
+  two figures, about 12% above the extracted ring's top. Kept as a row: signoff/divider.toml
+  (divided_top, at fs and ff, 1.62 V, 70 C, vctrl 1.1 V), which the divider fault also fails.
 
 ## Benches
 

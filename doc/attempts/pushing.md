@@ -36,3 +36,9 @@ capacitive division that keeps 50 deg of margin holds the rail within 12 mV of a
 What is left to try: indirect (cascode-node) compensation, which frees the pass gate from the rail
 so that a gate-to-vdd capacitor no longer costs margin; a faster loop (more OTA current, against
 the current budget); a larger Cdec with the ring's own charge (area). These are later work.
+
+With the core drawn and extracted (CI runs of commits 91d2143 and 0ae861e, extracted core,
+other blocks schematic) the figures are: tt 25.95% on the +99.9 mV step and 22.35% on the
+-99.8 mV step, ss_cold 34.78%, sf_cold 35.78% (up), ff_hot 17.84%, fs_hot 20.68% (down). The
+wider pass-device fingers and the larger ring moved them by under 1 percentage point; the cause
+is unchanged.

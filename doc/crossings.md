@@ -1,0 +1,64 @@
+# Crossings
+
+The five locked corners hold process, supply, temperature and passives together: slow with
+1.62 V, 0 C and high passives, fast with 1.98 V, 70 C and low passives. We ran each block's
+shortest bench once more at the crossings that the specification's ranges allow, to find a block
+that works only because its neighbours move with it. These runs are a record and gate nothing in
+CI.
+
+## Run
+
+`make crossings` (benches/crossings.toml, twelve corners), 2026-12-25, on commit 91d2143's
+circuit. Every macro bench ran with the core extracted from layout/ilixor_core.tcl and the other
+blocks as schematics. The ring-alone bench has no core in it and is always a schematic; its rail
+is a voltage source, so tt_lv stands for both typical supplies.
+
+| corner | process | vdd | temp | passives | crosses |
+|---|---|---|---|---|---|
+| ss_hot, sf_hot | ss, sf | 1.62 V | 70 C | high | slow at the hot end |
+| ff_lv_hot, fs_lv_hot | ff, fs | 1.62 V | 70 C | low | fast and hot at low supply |
+| ff_cold, fs_cold | ff, fs | 1.98 V | 0 C | low | the ring's top frequency into the buffer and divider |
+| ss_cold_rlow, sf_cold_rlow | ss, sf | 1.62 V | 0 C | low | slow MOS against low passives |
+| ff_hot_rhigh, fs_hot_rhigh | ff, fs | 1.98 V | 70 C | high | fast MOS against high passives |
+| tt_lv, tt_hv | tt | 1.62, 1.98 V | 27 C | typical | typical at both supply ends |
+
+Benches: ring (the ring alone, at 0.5 and 1.1 V rail), regpm (regulator margin with the ring
+running), powerup (100 ns supply ramp, start-up and reference), divided (ring, buffer and divider
+at a fixed control, error of the divided output against half the ring frequency).
+
+## Results
+
+| corner | ring alone f(0.5 V) / f(1.1 V), MHz | margin at 0.5 / 1.1 V, deg | t_start at 0.5 / 1.1 V, ns | t_ref, ns | divided at 0.5 V: f_ring MHz, error % | divided at 1.1 V: f_ring MHz, error %, duty % |
+|---|---|---|---|---|---|---|
+| ss_hot | 24.9 / 566.1 | 76.2 / 106.4 | 238.8 / 201.5 | 33.4 | 20.1, 0.0009 | 469.3, 0.00002, 52.7 |
+| sf_hot | 36.2 / 605.6 | 79.2 / 107.4 | 160.9 / 170.4 | 32.7 | 29.3, 0.0004 | 500.0, 0.00002, 51.7 |
+| ff_lv_hot | 77.6 / 774.1 | 78.3 / 101.3 | 126.3 / 40.8 | 0 | 62.7, 0.00003 | 656.9, 0.0003, 52.2 |
+| fs_lv_hot | 35.4 / 697.5 | 72.3 / 99.4 | 56.3 / 71.0 | 0 | 28.6, 0.0002 | 591.4, 0.0001, 53.5 |
+| ff_cold | 37.6 / 818.2 | 71.8 / 102.3 | 249.0 / 14.9 | 0 | 30.0, 0.0002 | 690.8, 0.00003, 51.6 |
+| fs_cold | 12.6 / 743.5 | 62.1 / 100.6 | 107.1 / 36.6 | 0 | 9.7, 0.0008 | 627.1, 0.0005, 52.4 |
+| ss_cold_rlow | 8.2 / 577.3 | 60.3 / 99.4 | 622.0 / 19.6 | 91.3 | 6.1, 0.00007 | 472.5, 0.00006, 52.3 |
+| sf_cold_rlow | 10.2 / 603.1 | 62.4 / 101.1 | 768.9 / 12.7 | 76.4 | 7.5, 0.00008 | 490.5, 0.0004, 51.2 |
+| ff_hot_rhigh | 73.3 / 763.2 | 87.2 / 108.6 | 188.4 / 150.3 | 21.5 | 60.6, 0.0002 | 647.7, 0.001, 51.7 |
+| fs_hot_rhigh | 33.5 / 688.1 | 80.8 / 106.8 | 221.3 / 165.6 | 17.9 | 27.5, 0.002 | 583.1, 0.00007, 52.6 |
+| tt_lv | 27.9 / 683.9 | 72.5 / 104.8 | 89.0 / 144.4 | 0 | 22.2, 0.0001 | 571.4, 0.0001, 52.4 |
+| tt_hv | (as tt_lv) | 72.8 / 105.1 | 103.2 / 90.3 | 16.9 | 22.3, 0.0003 | 571.4, 0.00002, 51.9 |
+
+Every block works at every crossing, and each figure meets the row it would fall under (band,
+margin, start-up, reference, divider, duty).
+
+## Notes
+
+- The least margin is at slow MOS with low passives, 60.3 deg at ss and 62.4 at sf, vctrl 0.5 V.
+  signoff/cross.toml keeps that case as a row in CI (reg_pm_cross).
+- The band top at the hot side of the slow corners, 469 MHz at ss_hot on the whole macro, is
+  kept in CI by signoff/hot.toml (band_high_hot).
+- Start-up at sf_cold_rlow, vctrl 0.5 V, takes 768.9 ns, over the 700 ns aim of the drawn core
+  (the limit is 1000). The rail needs 511 ns there against 222 ns at the locked ss_cold. It is
+  recorded, not mended.
+- A first run of the same record with the core as a schematic (ring nodes with no wiring) read
+  the divided output 6.2% off at fs_lv_hot, 1.1 V, where that ring ran at 674 MHz, and powerup
+  saw no steady clock at fs_lv_hot and ss_cold_rlow at 1.1 V. The drawn ring runs at 591 and
+  472 MHz there and the divider counts right, so the divider's limit at fs, 1.62 V, 70 C lies
+  between 591 and 674 MHz: about 12% above the ring's top there.
+- The ring-alone column is a schematic without wiring and reads about 18% above the drawn ring
+  (doc/ring-corners.md).
