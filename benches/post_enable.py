@@ -2,8 +2,8 @@
 
 Each en-high interval runs from an en rise to the next fall (or the end); t_start is measured by
 ilixor_meas.clock_start on clk_out inside that interval, so the clock must be full swing and steady
-until en falls (D3). Also prints pd_ua, the supply current over the last 1 us of the longest
-en-low interval (D4, not a locked row), and clk_out's highest level while en is low.
+until en falls. Also prints pd_ua, the supply current over the last 1 us of the longest
+en-low interval (not a locked row), and clk_out's highest level while en is low.
 """
 import os
 import sys

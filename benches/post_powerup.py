@@ -2,8 +2,8 @@
 
 The reference moment is the end of the supply ramp, read from v(vdd_src). t_ref_ns: the last
 moment the voltage across the reference's resistor (so its current) is outside 10% of its value
-at the end of the run, less the ramp end, and 0 if earlier (D3). Also prints t_rail_ns, the
-rail's settling within 5% of vctrl (D10).
+at the end of the run, less the ramp end, and 0 if earlier. Also prints t_rail_ns, the
+rail's settling within 5% of vctrl.
 """
 import os
 import sys

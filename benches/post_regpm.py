@@ -23,7 +23,7 @@ def main():
     t = d["time"]
     m = (t >= WINDOW[0]) & (t <= WINDOW[1])
     vrail = d["v(rail_b)"][m].mean()
-    # the loop must be measured with the ring running (D1): frequency() fails on a stalled ring;
+    # the loop must be measured with the ring running: frequency() fails on a stalled ring;
     # three periods in the 1 us window (the slowest ring, ~5 MHz at 0.5 V, ss_cold, gives four)
     f_ring = frequency(t, d["v(xdut.tap)"], vrail / 2, *WINDOW, min_periods=3)
     print(f"f_ring_mhz = {f_ring / 1e6:.5g}")
@@ -39,7 +39,7 @@ def main():
     else:
         print("post_regpm: the phase stays above -180 deg up to 60 MHz: no gain margin read",
               file=sys.stderr)
-    # .ac at the DC point, printed apart (D1); its failure voids nothing above
+    # .ac at the DC point, printed apart; its failure voids nothing above
     try:
         a = read_wrdata(os.path.join(run, "regac.dat"), ["tmag", "tph"])
         f = a["time"]               # the scale column (frequency)

@@ -4,7 +4,7 @@ The rail is averaged over each ring period (rising edges of the tap at half the 
 removes the ring's own ripple; overshoot_pct is the largest excursion of that average beyond its
 final value (the mean over the last 300 ns before the next step), in % of the step, and 0 when it
 does not pass the final value. settle_ns: the last moment the average is more than 10% of the step
-from its final value, less the step's edge (D3's rule). A ring with fewer than 20 periods in a step
+from its final value, less the step's edge (the start-up benches' rule). A ring with fewer than 20 periods in a step
 voids the run (it cannot resolve the loop's answer).
 """
 import os

@@ -14,7 +14,7 @@ sys.path.insert(0, os.getcwd())
 from ilixor_meas import (read_wrdata, frequency, duty, divided, kvco_ratio, steps,  # noqa: E402
                          MeasureError, run_post)
 
-SETTLE = 300e-9      # loop filter and regulator settling after a 50 mV step (D12)
+SETTLE = 300e-9      # loop filter and regulator settling after a 50 mV step
 MIN_STEP = 400e-9    # intervals of the stepped source shorter than this are its edges
 BAND = (200.0, 400.0)
 

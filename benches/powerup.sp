@@ -2,7 +2,7 @@
 * {vctrl} (0.5 or 1.1 V) through the bench's loop filter. The run goes on 3 us after the ramp at
 * 1.62 V (five divided periods of the slowest ring, ~6 MHz at 0.5 V, ss_cold, after its start)
 * and 1.5 us at 1.8 V and above, where that ring runs at 17 MHz or more.
-* t_start_ns: ramp end to a full-swing, steady divided output (0 if already there, D3);
+* t_start_ns: ramp end to a full-swing, steady divided output (0 if already there);
 * t_ref_ns: ramp end to the reference current within 10% of its settled value (read as the
 * voltage across the reference's resistor, node xref.rs to vss, which carries that current).
 .param tramp = 1e-7

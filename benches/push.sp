@@ -1,4 +1,4 @@
-* push: supply pushing at mid-band (vctrl 0.8 V), 100 mV supply steps with 10 ns edges (D5)
+* push: supply pushing at mid-band (vctrl 0.8 V), 100 mV supply steps with 10 ns edges
 * tt (1.8 V): up to 1.9 V at 2.0 us, back down to 1.8 V at 3.0 us (both ways);
 * slow corners (1.62 V): up to 1.72 V only; fast corners (1.98 V): down to 1.88 V only.
 * Every step stays inside 1.62-1.98 V. The post script reads each step's edge from v(vdd_src)

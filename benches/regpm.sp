@@ -1,12 +1,12 @@
-* regpm: the rail regulator's loop gain with the ring running (D1), at vctrl = {vctrl}.
+* regpm: the rail regulator's loop gain with the ring running, at vctrl = {vctrl}.
 * The macro is instantiated as ilixor_lb, whose OTA + input (fb) is brought out beside the rail;
 * a chain of 16 series sources between rail and fb (a bench probe, 0 V at DC) injects 1 mV tones
 * at 1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50 and 60 MHz, Schroeder phases (low crest
 * factor), from t = 0. The loop settles for 1.5 us; the post script takes the Fourier transform of
 * rail and fb over the 1 us window from 1.5 to 2.5 us (whole periods of every tone) and gives
 * T(f) = -V(rail) / V(fb), so pm_deg and gm_db at the crossover. It also reads the ring's
-* frequency over the window: a ring that does not run voids the run (D1).
-* Then .ac at the DC operating point (the ring stalled at mid-rail: D1 says why this is printed
+* frequency over the window: a ring that does not run voids the run.
+* Then .ac at the DC operating point (the ring stalled at mid-rail, so this is printed
 * apart and judged by nothing) on the first source's AC 1: pm_ac_deg and t0_ac_db.
 .param vctrl = 0.8
 .include $ROOT/benches/harness.inc

@@ -1,4 +1,4 @@
-* regstep: the regulator's answer to a small control step, to set beside regpm's margin (D1).
+* regstep: the regulator's answer to a small control step, to set beside regpm's margin.
 * The whole macro at vctrl = {vctrl}; vdd settled; en rises at 20 ns. vctrl comes from a source
 * with 1 ns edges through a 100 ohm / 10 pF filter (tau 1 ns, far faster than the loop, whose
 * crossover is 3-5 MHz), so that the rail shows the loop's own step response: +20 mV at 2.0 us,

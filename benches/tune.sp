@@ -14,8 +14,9 @@ CF vctrl_m 0 10p
 * STEP LENGTHS
 * The low steps are long for the slow corners (1.62 V), whose ring runs at ~6 MHz at 0.5 V:
 * 0.5 V holds 5.0 us (start-up, then a 3 us window), 0.55 V 2.0 us, 0.60 V 1.2 us, 0.65 V
-* 0.8 us. At 1.8 V and above the ring runs at 17 MHz or more at 0.5 V, so those steps are cut to
-* 1.6, 0.8, 0.6 and 0.6 us. From 0.70 V every step holds 0.6 us.
+* 0.8 us. At 1.8 V and above (tt, ff_hot, fs_hot) the ring runs at 17 MHz or more at 0.5 V, so
+* those steps are cut to 1.6, 0.8, 0.6 and 0.6 us. From 0.70 V every step holds 0.6 us. A slow
+* corner at a high supply would leave too few periods in the short windows and void the run.
 .param slow = {vdd < 1.7 ? 1 : 0}
 .param e1 = {slow ? 5.0u : 1.6u}
 .param e2 = {e1 + (slow ? 2.0u : 0.8u)}

@@ -151,7 +151,7 @@ reason or without margin; *low* costs time or clarity only.
      - start-up at ss_cold, 0.5 V, 100 ns ramp took 840 ns, leaning on the bleeder
      - medium
      - the boost did fire near the ramp's end; the rail overshot because the pass gate trailed vdd.
-       A power-on hold in ilixor_en keeps the core in power-down until ~25 ns after a fast ramp,
+       A power-on hold in ilixor_en keeps the core in power-down until the end of a fast ramp,
        the bias starts first, and the core then starts as after an en rise, boost included
      - powerup and enable at every corner, extracted; crossings (doc/crossings.md)
      - powerup at most 661.8 ns (ss_cold, 0.5 V, 100 ns ramp); enable at most 699 ns (ss_cold, 0.5 V); crossing sf_cold_rlow 768.9 ns

@@ -52,8 +52,8 @@ L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {RP, CP: ~93 kOhm x 0.53 pF, so por trails a 100 ns supply ramp by ~1 V and trips ~25 ns after it,
-but follows a 10 us ramp within 10 mV} -60 270 0 0 0.2 0.2 {}
+T {RP, CP: ~93 kOhm x 0.53 pF, so por trails a 100 ns supply ramp by ~0.8 V at its end and the core
+is released within 30 ns of it; a 10 us ramp it follows within 10 mV} -60 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 330 0 1 {name=l17 lab=por}
 C {lab_pin.sym} -100 270 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} -120 300 0 0 {name=l19 lab=vss}

@@ -23,8 +23,9 @@ OTA gate. The output, clk_out, is the ring divided by two: 100-200 MHz at even d
 ```
 
 en enters through ilixor_en, which buffers it for the reference and the bias tree and holds the
-core, buffer and divider in power-down until about 25 ns after a fast supply ramp, so that the
-core starts the same way after a ramp as after an en rise.
+core, buffer and divider in power-down until the end of a fast supply ramp (26 ns before to 4 ns
+after a 100 ns ramp ends, ff_hot to ss_cold), so that the core starts the same way after a ramp as
+after an en rise.
 
 | block | file | view |
 |---|---|---|

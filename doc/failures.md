@@ -112,7 +112,8 @@ are not kept.
   gate, and the gate follows vdd only by the divider Cgs / (Cgs + Cgd + Cc), about a quarter; the
   pass device conducts and the rail follows vdd up to 0.85 V. Fix: a power-on hold in ilixor_en
   (93 kOhm and 0.53 pF, two inverters, a NAND with en) keeps the core, buffer and divider in
-  power-down until ~25 ns after a 100 ns ramp, while the reference and bias tree start on the
+  power-down until the end of a 100 ns ramp (released 26 ns before it ends at ff_hot, 4 ns after
+  at ss_cold; por trails vdd by 0.75-0.82 V there), while the reference and bias tree start on the
   port's own en. The core then starts exactly as after an en rise, boost included: 590.8 ns on the
   schematic, 661.8 ns extracted (`signoff sim signoff/ilixor.toml powerup --corner ss_cold`).
   A first try gated the reference too and was slower (1173 ns): the bias had to start with the
