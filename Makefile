@@ -3,10 +3,14 @@
 #   make layout   draw the core (build/layout/ilixor_core.gds) from layout/ilixor_core.tcl
 #   make png      the layout picture doc/ilixor_core.png (committed) from that GDS
 #   make sim      run the tune bench at the typical corner and print its figures
-#   make test     pytest, then signoff run on every configuration in signoff/, then the pending list
+#   make test     pytest, the model's Icarus testbench, then signoff run on every configuration in
+#                 signoff/, then the pending list
 #   make ring-corners   the ring alone at 0.5 and 1.1 V rail, at every locked corner (record)
 #   make regstep        the regulator's 20 mV control-step response at every locked corner (record)
 #   make crossings      each block's shortest bench at the crossings of benches/crossings.toml (record)
+#   make kvco-record    the model swept in 1 mV steps at every locked corner: doc/kvco-record.md (record)
+#   make plots          the datasheet's plots (doc/ilixor_*.png) from a run folder (PLOTS_FROM)
+#   make porting        the published ring's sizes on the kit beside the ilixor ring, rail 0.5-1.8 V at tt (record)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -16,8 +20,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS  := tt ss_cold sf_cold ff_hot fs_hot
 PYTHON   ?= python3
 PYTHON_EXE ?= python3
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all layout png sim test pytest signoff ring-corners regstep crossings clean
+.PHONY: all layout png sim test pytest model-test signoff ring-corners regstep crossings porting plots kvco-record clean
 
 all: $(NETLISTS) build/layout/ilixor_core.gds
 
@@ -57,7 +63,13 @@ signoff: all
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
-test: pytest signoff
+# The real-number model's own testbench; $fatal makes vvp exit non-zero on a failed check.
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/ilixor_vco_tb.vvp model/ilixor_vco.sv model/ilixor_vco_tb.sv
+	vvp -n build/model/ilixor_vco_tb.vvp
+
+test: pytest model-test signoff
 
 ring-corners: all
 	@for c in $(CORNERS); do signoff sim signoff/ilixor.toml ring --corner $$c; done
@@ -74,6 +86,27 @@ crossings: all
 	signoff sim benches/crossings.toml regpm --corner $(CROSSINGS) --at vctrl=0.5,1.1 -j 4 --out build/crossings/regpm
 	signoff sim benches/crossings.toml powerup --corner $(CROSSINGS) --at vctrl=0.5,1.1 --at tramp=1e-7 -j 4 --out build/crossings/powerup
 	signoff sim benches/crossings.toml divided --corner $(CROSSINGS) --at vctrl=0.5,1.1 -j 4 --out build/crossings/divided
+
+# The model bench at the five corners, then the model alone in 1 mV steps with each corner's
+# parameters; doc/kvco-record.md and its plot are written by model/kvco_record.py.
+KVCO_RUN := build/kvco-record
+kvco-record: all
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	rm -rf $(KVCO_RUN)
+	signoff sim signoff/ilixor.toml model --corner $(subst $(space),$(comma),$(CORNERS)) -j 5 --out $(KVCO_RUN)
+	$(PYTHON) model/kvco_record.py $(KVCO_RUN) doc
+
+# The datasheet's plots (doc/ilixor_*.png, committed) from the whole run's folder, or from one or
+# more `signoff sim` folders: make plots PLOTS_FROM="build/signoff/ilixor.sim.tune"
+PLOTS_FROM ?= build/signoff/ilixor
+PLOTS_ARGS ?=
+plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(PLOTS_FROM) $(PLOTS_ARGS)
+
+# doc/porting.md holds this run's figures, typed in by hand.
+porting: all
+	signoff sim signoff/ilixor.toml porting --corner tt
 
 clean:
 	rm -rf build

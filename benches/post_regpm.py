@@ -4,7 +4,9 @@ regpm.dat holds v(rail_b), v(fb_b) and the ring's tap over the run; the ring mus
 window (its frequency is printed); the tones of regpm.sp are read over the
 whole-period window 1.5-2.5 us, T(f) = -V(rail) / V(fb), and margins() gives the crossover, the
 phase margin (pm_deg, the locked figure) and the gain margin (gm_db, printed where the phase
-reaches -180 within the tones). Also printed: t_1m_db, the loop gain at the lowest tone.
+reaches -180 within the tones). Also printed: t_1m_db, the loop gain at the lowest tone, and for
+each tone in rising order lg_f_mhz, lg_db and lg_deg (phase unwrapped from the lowest tone, as
+margins() reads it), unlocked, for the datasheet's loop-gain plot.
 regac.dat holds |T| and its phase from the .ac at the DC point: pm_ac_deg, t0_ac_db (unlocked).
 """
 import os
@@ -39,6 +41,14 @@ def main():
     else:
         print("post_regpm: the phase stays above -180 deg up to 60 MHz: no gain margin read",
               file=sys.stderr)
+
+    # per-tone loop gain
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    for f, gain, deg in zip(TONES, loop, phase):
+        print(f"lg_f_mhz = {f / 1e6:.4g}")
+        print(f"lg_db = {20 * np.log10(abs(gain)):.4g}")
+        print(f"lg_deg = {deg:.4g}")
+
     # .ac at the DC point, printed apart; its failure voids nothing above
     try:
         a = read_wrdata(os.path.join(run, "regac.dat"), ["tmag", "tph"])

@@ -65,10 +65,16 @@ reason or without margin; *low* costs time or clarity only.
    * - D6
      - a model compared with its own fit reads ~0% by construction
      - high
-     - parameters from block runs, comparison with the whole macro at held-out points
-     - model bench
-     - none
-     - not built (signoff/pending: model, model_fit)
+     - parameters from block runs of the drawn core alone (bench mirrors, tap into ilixor_buf) at
+       0.65-1.05 V in 0.1 V steps, 0.85 and 0.95 V at a second vdd and 0.75-0.95 V at the other
+       end of 0-70 C; the model in Icarus against the whole macro at the midpoints 0.70-1.00 V
+       and at 0.90 V on the second vdd; the log names both sets of points
+     - model bench (benches/model.py) at the five corners, signoff/ilixor.toml; fault_circuit_1
+       in signoff/model.toml
+     - fit_err_pct 0.16-1.51% (sf_cold), three or two macro points in the band a corner; the
+       equation itself misses its own fit points by up to 0.97% at sf_cold; with
+       fault_circuit_1 27.1% (sf_cold) and 72.1% (tt), scratch runs before CI
+     - met, extracted
    * - D7
      - the ring nearly stops at 0.5 V at the slow cold corners
      - medium
@@ -104,9 +110,10 @@ reason or without margin; *low* costs time or clarity only.
      - phase-noise stretch out of reach with a minimum ring
      - low
      - ring sized for ~60 fF a stage; the binding current row wins
-     - tune idd_400_ua; the pnoise estimate is later work
-     - idd_400_ua 199.3 uA at tt
-     - current met; estimate not built (signoff/pending)
+     - tune idd_400_ua; pnoise bench (benches/pnoise.sp), an estimate from .noise of one stage
+     - idd_400_ua 199.3 uA at tt; pn_1m_dbc -101.1 to -104.3 dBc/Hz (estimate, schematic stage
+       with 9 fF of estimated wiring), figure of merit 162.4-164.8 dB
+     - met; the phase-noise figure is an estimate
    * - D12
      - 25 control steps of ~1 us each would take 5-20 minutes a corner
      - low

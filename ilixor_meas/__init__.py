@@ -1,4 +1,5 @@
-"""Ilixor measurement: frequency, duty, KVCO ratio, settling time and loop gain from ngspice traces.
+"""Ilixor measurement: frequency, duty, KVCO ratio, settling time, loop gain and the ring phase-noise
+estimate from ngspice traces.
 
 Product code used by the benches' post scripts. Every function raises MeasureError when it cannot
 give a figure (a missing, garbled or truncated trace, too few periods, a condition that never
@@ -8,8 +9,10 @@ from .trace import MeasureError, read_wrdata
 from .wave import (crossings, frequency, duty, swing_ok, divided, settle_time, kvco_ratio,
                    steps, clock_start)
 from .loop import tone_phasors, margins
+from .noise import density_at, flicker_corner, edge_density, ring_kappa, phase_noise_dbc
 from .post import run_post
 
 __all__ = ["MeasureError", "read_wrdata", "crossings", "frequency", "duty", "swing_ok", "divided",
            "settle_time", "kvco_ratio", "steps", "clock_start",
-           "tone_phasors", "margins", "run_post"]
+           "tone_phasors", "margins", "density_at", "flicker_corner", "edge_density", "ring_kappa",
+           "phase_noise_dbc", "run_post"]

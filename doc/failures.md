@@ -167,3 +167,13 @@ are not kept.
   `divided`, the tune post script still passed the ring frequency in MHz and every step read
   div_err_pct = 1e8. Seen in the first extracted tune at tt and fixed before any row used it;
   pytest now holds `divided` to a clock at exactly twice and once its frequency.
+- **The model's supply term came out with the wrong sign.** The first model bench stepped the
+  core through the fit points upward and then stepped back down to two points at the
+  off-nominal vdd. A step down, or a supply step, throws the pass gate toward vdd, and the OTA's
+  6 uA tail slews it back through Cc, so 250 ns later the rail still sat 6.5 mV above vctrl (tt)
+  and the fit read -20% a volt of vdd. Fix: every point is reached by a step up, the off-nominal
+  supply comes first in the core run, and a step down or a supply step settles 600 ns; the term
+  now reads +0.5 to +1.3% a volt.
+- **The model bench's window was too short at the slow corners.** 80 ns held three periods of
+  the 50 MHz ring at 0.65 V, ss_cold, and the run was void. The window is now 100 ns; a point
+  of the macro outside the band is read from one whole period and judged by nothing.
