@@ -59,8 +59,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole even when one fails; the pending list is printed either way.
+# signoff/ilixor.toml is the long run: it starts first, in the background, and the smaller
+# configurations run beside it, one after the other; its log is printed when all have ended.
+MAIN_CONFIG := signoff/ilixor.toml
 signoff: all
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	@rc=0; mkdir -p build; rm -f build/signoff-main.rc; \
+	( signoff run $(MAIN_CONFIG) > build/signoff-main.log 2>&1; echo $$? > build/signoff-main.rc ) & \
+	for c in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	wait; echo "== signoff run $(MAIN_CONFIG)"; cat build/signoff-main.log; \
+	test "$$(cat build/signoff-main.rc 2>/dev/null)" = 0 || rc=1; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
 # The real-number model's own testbench; $fatal makes vvp exit non-zero on a failed check.

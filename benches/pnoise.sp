@@ -8,10 +8,15 @@
 .include $ROOT/spice/ilixor_ring.spice
 
 * RING ON A RAIL SOURCE
-* finds the rail for 300 MHz and the input level at each output crossing there
+* finds the rail for 300 MHz and the input level at each output crossing there; the tap drives
+* the buffer itself, on the corner's vdd and enabled, as in the macro
 VRING ring_rail 0 0.8
 XR ring_rail 0 tap ilixor_ring
-XDT tap ring_rail 0 ilixor_ring_dummy
+VSUP vdd 0 {vdd}
+VEN en 0 {vdd}
+VENB enb 0 0
+XRB vdd 0 en enb tap bufo ilixor_buf
+CBUFO bufo 0 3f
 * the schematic has no wiring: 9 fF on each stage output, the middle of the 8.1-9.6 fF that the
 * core's extraction gives
 CWR1 xr.n1 0 9f

@@ -41,7 +41,13 @@ class Run:
         head = RUN_LINE.match(lines[0]) if lines else None
         if not head:
             raise PlotError(f"{deck}: first line is not '* run at CORNER, V, C'")
-        self.corner = head[1]
+        # a whole run names the process in run.sp and the corner in the point's folder
+        # (ss_cold_tramp_1e-07_vctrl_1.1), a sim run the corner in both
+        point = os.path.basename(os.path.normpath(path))
+        named = [c for c in CORNERS if point == c or point.startswith(c + "_")]
+        if len(named) != 1:
+            raise PlotError(f"{path}: the folder names no one corner of {', '.join(CORNERS)}")
+        self.corner = named[0]
 
         # the last .param wins, as in ngspice
         self.params = {}
