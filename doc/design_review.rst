@@ -73,7 +73,7 @@ reason or without margin; *low* costs time or clarity only.
        in signoff/model.toml
      - fit_err_pct 0.16-1.51% (sf_cold), three or two macro points in the band a corner; the
        equation itself misses its own fit points by up to 0.97% at sf_cold; with
-       fault_circuit_1 27.1% (sf_cold) and 72.1% (tt), scratch runs before CI
+       fault_circuit_1 72.05% at tt (its fault run in CI) and 27.1% at sf_cold (scratch run)
      - met, extracted
    * - D7
      - the ring nearly stops at 0.5 V at the slow cold corners
@@ -172,17 +172,22 @@ reason or without margin; *low* costs time or clarity only.
        shortened at 1.8 V and above, powerup and enable likewise; faults aimed at one short run
        each
      - the first extracted tune at tt: 17 min, then 9.0 min; CI time of each bench below
-     - CI 41.2 min on eight cores, 260 CPU-minutes (43.5 and 249 in the run of 91d2143, whose divider fault reran tune at tt, 7.5 min alone at the end)
+     - CI 50.0 min on eight cores, some 436 minutes of ngspice and model runs, with the model
+       and phase-noise benches and fault_circuit_1 (41.2 min before them, in the run of 0ae861e)
      - the 30 minute aim is missed (below)
    * - F5
      - model_fit could pass without measuring anything, and a circuit fault in a drawn block moves
        nothing
      - high
-     - circuit faults in blocks that stay schematic: fault_circuit_2 in the bias tree, the divider
-       fault in ilixor_div2; the model's own fault comes with the model
-     - [[fault]] entries in signoff/cross.toml and signoff/ilixor.toml
-     - fault_circuit_2: reg_pm_cross reads 0.6 and 2.6 deg; fault_divider: div_err_pct 100% (the output follows the ring); both caught in CI
-     - met for the two faults built; model later
+     - the model's parameters come from block runs of the core alone on bench mirrors and are
+       compared with the whole macro at points not fitted on; circuit faults in blocks that stay
+       schematic: fault_circuit_1 (the OTA-tail copies of the bias tree drawn 0.42 um wide),
+       fault_circuit_2 in the bias tree's bleeder, the divider fault in ilixor_div2
+     - [[fault]] entries in signoff/model.toml, signoff/cross.toml and signoff/divider.toml
+     - fault_circuit_1: the macro's rail 10-148 mV under vctrl at the read time, fit_err_pct
+       72.05% at tt against 0.31% without it; fault_circuit_2: reg_pm_cross reads 0.6
+       and 2.6 deg; fault_divider: div_err_pct 100%; all caught in CI
+     - met
    * - F6
      - a layout fault can crash a bench that probes an unlabelled inner net
      - high
@@ -212,8 +217,11 @@ reason or without margin; *low* costs time or clarity only.
 CI time of each bench
 ---------------------
 
-Time of each ngspice run (one thread each, up to eight at once), read from the run folders of
-the CI run of commit 0ae861e. Every macro run simulates the extracted core.
+Wall time of each run (one ngspice thread each), read from the file times of its run folder in
+the CI run of commit e7630dc. Every macro run simulates the extracted core. `make test` runs
+signoff/ilixor.toml in the background beside the other configurations, so for its first 25
+minutes up to sixteen runs shared the eight cores, and a run's wall time there is up to twice its
+CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -224,67 +232,86 @@ the CI run of commit 0ae861e. Every macro run simulates the extracted core.
      - longest run, min
    * - tune (ilixor)
      - 5
-     - 43.3
-     - 10.3
+     - 73.2
+     - 17.1
    * - powerup (ilixor)
      - 20
-     - 59.0
-     - 6.6
+     - 78.7
+     - 8.1
    * - enable (ilixor)
      - 10
-     - 38.3
-     - 6.8
+     - 40.9
+     - 7.1
    * - push (ilixor)
      - 5
-     - 38.1
-     - 7.8
+     - 50.4
+     - 10.5
    * - regpm (ilixor)
      - 15
-     - 34.7
-     - 3.1
+     - 45.9
+     - 4.1
    * - mismatch (ilixor)
      - 30
-     - 29.5
-     - 1.0
+     - 53.6
+     - 2.4
+   * - model (ilixor): three core runs, one macro run and Icarus a corner
+     - 5
+     - 30.3
+     - 6.6
+   * - pnoise (ilixor)
+     - 5
+     - 3.3
+     - 0.7
+   * - model (model), and again for fault_circuit_1
+     - 1 + 1
+     - 7.5 + 7.2
+     - 7.5
    * - fhi (hot)
      - 2
-     - 2.1
-     - 1.0
+     - 3.7
+     - 1.8
    * - regpm (cross), and again for fault_circuit_2
      - 2 + 2
-     - 2.7
-     - 1.4
+     - 4.9 + 7.9
+     - 2.8
    * - divided (divider), and again for fault_divider
      - 2 + 2
-     - 3.2
-     - 1.6
-   * - core (core)
-     - 5
-     - 3.0
-     - 0.6
+     - 5.6 + 8.4
+     - 2.9
+   * - core (core), and the LVS of fault_layout
+     - 5 + 1
+     - 7.2 + 0.1
+     - 1.5
 
-The whole `.ci/run` took 41.2 minutes, 260 CPU-minutes, of which signoff's spec check on
-signoff/ilixor.toml took 1971 s. The schematic runs of the first cut took 23-28 minutes and
-160-185 CPU-minutes. The extracted core costs more than its device count: the first extraction
-had 246 MOS instances and an extracted tune at tt took 17 minutes against 6.2 on the schematic.
+The whole `.ci/run` took 50.0 minutes; signoff's spec check on signoff/ilixor.toml took 2992 s of
+it, and the other five configurations ran beside it and were done after 25 minutes. In the run of
+commit 0ae861e, before the model and phase-noise benches, CI took 41.2 minutes and 260
+CPU-minutes, and the runs were not crowded: tune took 43.3 minutes over five runs there. The
+schematic runs of the first cut took 23-28 minutes and 160-185 CPU-minutes. The extracted core
+costs more than its device count: the first extraction had 246 MOS instances and an extracted
+tune at tt took 17 minutes against 6.2 on the schematic.
 
 Trimmed, because nothing reads it: the pass device, input pair and boost mirror were redrawn with
 fewer, wider fingers in the same model bin (144 MOS instances); tune's four lowest steps, the time
 powerup runs after the ramp and enable's high intervals are shorter at 1.8 V and above, where the
-slowest ring runs at 17 MHz or more; the divider fault runs two short runs instead of a tune.
-Extracted tune at tt: 9.0 minutes.
+slowest ring runs at 17 MHz or more; the divider fault runs two short runs instead of a tune; the
+model bench reads its macro at four control points and its core at ten, in 400-700 ns steps.
 
 Not trimmed, because a figure would move: the mismatch window (the ring is still 0.1% off its
 final frequency 0.3 us earlier, scratch read of the CI's mismatch traces), the push bench's
 settling time before its first edge, and the powerup bench's 10 us ramp, which a locked row
-names. The aim of 30 minutes on eight cores is missed by about 11 minutes; on two cores CI would
-take some two hours.
+names. The aim of 30 minutes on eight cores is missed by 20 minutes; on two cores CI would take
+over three hours.
 
 CI run
 ------
 
-`.ci/run` on a clean clone of commit 0ae861e with an empty HOME, 2026-12-25: exit 0. Verdicts:
-core SIGNOFF PASS (DRC, LVS, extraction, core_band_high, fault_layout), cross SIGNOFF PASS
-(reg_pm_cross, fault_circuit_2), divider SIGNOFF PASS (divided_top, fault_divider), hot SIGNOFF
-PASS (band_high_hot), ilixor SIGNOFF OPEN (pushing unmet and model_fit not built, both on
-signoff/pending). The figures of the locked rows are the same as in the run of commit 91d2143.
+`.ci/run` on a clean clone of commit e7630dc with an empty HOME, 2026-12-25: exit 0, 50.0
+minutes. pytest 46 passed; the model's Icarus testbench passed. Verdicts: core SIGNOFF PASS (DRC,
+LVS, extraction, core_band_high, fault_layout), cross SIGNOFF PASS (reg_pm_cross,
+fault_circuit_2), divider SIGNOFF PASS (divided_top, fault_divider), hot SIGNOFF PASS
+(band_high_hot), model SIGNOFF PASS (model_fit_tt, fault_circuit_1), ilixor SIGNOFF OPEN (13 of
+14 spec items; pushing unmet, on signoff/pending). The locked rows' figures are the same as in
+the runs of commits 0ae861e and 942ad3b. phase_noise is measured in CI for the first time
+here: the phase-noise deck of 942ad3b did not use the corner's vdd and its row read "not
+measured".

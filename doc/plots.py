@@ -154,8 +154,11 @@ def pick(runs, corner, **params):
     return chosen[0]
 
 
+RUN_NAME = None  # --run: the name of the run in the caption, in place of its folder
+
+
 def source(runs, corners):
-    """The caption: netlist, corners, command, folder and date of the runs that a figure shows."""
+    """The caption: netlist, corners, command, folder (or run name) and date of the runs shown."""
     cores = {run.extracted for run in runs}
     netlist = "mixed netlists"
     if cores == {True}:
@@ -165,7 +168,8 @@ def source(runs, corners):
     folder = runs[0].folder
     command = "signoff run" if os.path.isfile(os.path.join(folder, "report.json")) else "signoff sim"
     date = max(run.date for run in runs)
-    return f"{netlist}, {', '.join(corners)}; {command}, {os.path.relpath(folder, ROOT)}, {date}"
+    where = RUN_NAME or os.path.relpath(folder, ROOT)
+    return f"{netlist}, {', '.join(corners)}; {command}, {where}, {date}"
 
 
 # FIGURES
@@ -319,7 +323,11 @@ def main():
     parser.add_argument("--corners", help="tune corners, with commas between them (default: the five for a "
                         "signoff run folder, those present for sim folders)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs")
+    parser.add_argument("--run", help="the run's name for the captions, such as 'CI run of <commit>' "
+                        "(default: the folder)")
     args = parser.parse_args()
+    global RUN_NAME
+    RUN_NAME = args.run
 
     folders = [os.path.abspath(folder) for folder in args.folders]
     for folder in folders:

@@ -49,84 +49,123 @@ extracted core. Picture: doc/ilixor_core.png (`make png`).
 
 ## Results
 
-Every figure below is from the CI run of commit 0ae861e on 2026-12-25 (`.ci/run` on a clean clone
+Every figure below is from the CI run of commit e7630dc on 2026-12-25 (`.ci/run` on a clean clone
 with an empty HOME), copied from signoff's spec/table.md of signoff/ilixor.toml, with the rows of
-signoff/core.toml (the core alone), cross.toml, divider.toml and hot.toml below it. The figures
-are extracted: every macro row simulates the core as extracted from its layout, with the other
-blocks (enable, reference, bias tree, buffer, divider) as schematics, which is why signoff's
-table words them "on the schematic". "Worst" is over the five locked corners (and the control
-points or samples that a row names). Verdicts of that run: core, cross, divider and hot SIGNOFF
-PASS; ilixor SIGNOFF OPEN (pushing unmet, the model not built: both on signoff/pending). Nothing
-here is signed off as a whole.
+signoff/core.toml (the core alone), cross.toml, divider.toml, hot.toml and model.toml below it.
+The figures are extracted: every macro row simulates the core as extracted from its layout, with
+the other blocks (enable, reference, bias tree, buffer, divider) as schematics, which is why
+signoff's table words them "on the schematic". The model row compares the real-number model with
+that macro, and the phase noise is an estimate from `.noise` of one schematic stage. "Worst" is
+over the five locked corners (and the control points or samples that a row names). Verdicts of
+that run: core, cross, divider, hot and model SIGNOFF PASS; ilixor SIGNOFF OPEN (pushing unmet,
+the one row on signoff/pending). Nothing here is signed off as a whole. The datasheet
+(doc/datasheet.md) gives the same rows with their margins, and the curves.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 63.01 | MHz | ff_hot | 5.7842 | 63.01 | met on the schematic |
-| Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 464.52 | MHz | ss_cold | 464.52 | 658.21 | met on the schematic |
-| Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.097 |  | sf_cold | 1.024 | 1.097 | met on the schematic |
-| Supply current with the ring at 400 MHz | at most 250 | 199.33 | uA | tt | 199.33 | 199.33 | met on the schematic |
-| Divided output against half the ring frequency, full swing, typical | at most 1 | 0.06044 | % | tt | 0.0001956 | 0.06044 | met on the schematic |
-| Divided output against half the ring frequency, full swing | at most 1 | 0.06044 | % | tt | 0.0001136 | 0.06044 | met on the schematic |
-| Duty cycle of the divided output | at least 45, at most 55 | 52.67 | % | fs_hot | 50.02 | 52.67 | met on the schematic |
-| Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.74 | % | fs_hot | 47.38 | 52.74 | met on the schematic (stretch) |
-| Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.0078079 |  | tt, sigma/mean of 30 samples | 0.0078079 | 0.0078079 | met on the schematic |
-| Rail regulator loop phase margin with the ring running as its load | at least 50 | 67.56 | deg | ss_cold vctrl=0.5 | 67.56 | 108.8 | met on the schematic |
-| Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 35.78 | % | sf_cold | 17.84 | 35.78 | missed on the schematic |
-| Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 661.8 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 661.8 | met on the schematic |
-| Supply ramp end to the reference current within 10% of its settled value | at most 1000 | 88.3 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 88.3 | met on the schematic |
-| Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 699 | ns | ss_cold vctrl=0.5 | 82.65 | 699 | met on the schematic |
-| Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 |  | % |  |  |  | not measured |
-| Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 465.12 | MHz | ss_cold | 465.12 | 657.53 | met |
-| Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 60.3 | deg | ss_cold_rlow vctrl=0.5 | 60.3 | 62.36 | met on the schematic |
-| Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003239 | % | ff_lv_hot vctrl=1.1 | 0.0001361 | 0.0003239 | met on the schematic |
-| Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.23 | MHz | ss_hot | 469.23 | 500 | met on the schematic |
+| configuration | row | limit | worst | unit | where | least | greatest | status (signoff) | figure |
+|---|---|---|---|---|---|---|---|---|---|
+| ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 63.01 | MHz | ff_hot | 5.7842 | 63.01 | met on the schematic | extracted |
+| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 464.52 | MHz | ss_cold | 464.52 | 658.21 | met on the schematic | extracted |
+| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.097 |  | sf_cold | 1.024 | 1.097 | met on the schematic | extracted |
+| ilixor | Supply current with the ring at 400 MHz | at most 250 | 199.33 | uA | tt | 199.33 | 199.33 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.06044 | % | tt | 0.0001956 | 0.06044 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.06044 | % | tt | 0.0001136 | 0.06044 | met on the schematic | extracted |
+| ilixor | Duty cycle of the divided output | at least 45, at most 55 | 52.67 | % | fs_hot | 50.02 | 52.67 | met on the schematic | extracted |
+| ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.74 | % | fs_hot | 47.38 | 52.74 | met on the schematic (stretch) | extracted |
+| ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.0078079 |  | tt, sigma/mean of 30 samples | 0.0078079 | 0.0078079 | met on the schematic | extracted |
+| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 67.56 | deg | ss_cold vctrl=0.5 | 67.56 | 108.8 | met on the schematic | extracted |
+| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 35.78 | % | sf_cold | 17.84 | 35.78 | missed on the schematic | extracted |
+| ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 661.8 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 661.8 | met on the schematic | extracted |
+| ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 | 88.3 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 88.3 | met on the schematic | extracted |
+| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 699 | ns | ss_cold vctrl=0.5 | 82.65 | 699 | met on the schematic | extracted |
+| ilixor | Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 | -101.1 | dBc/Hz | ff_hot | -104.3 | -101.1 | met on the schematic (stretch) | estimate (schematic stage) |
+| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.511 | % | sf_cold | 0.1586 | 1.511 | met on the schematic | model against extracted |
+| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 465.12 | MHz | ss_cold | 465.12 | 657.53 | met | extracted |
+| cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 60.3 | deg | ss_cold_rlow vctrl=0.5 | 60.3 | 62.36 | met on the schematic | extracted |
+| divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003239 | % | ff_lv_hot vctrl=1.1 | 0.0001361 | 0.0003239 | met on the schematic | extracted |
+| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.23 | MHz | ss_hot | 469.23 | 500 | met on the schematic | extracted |
+| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.3141 | % | tt | 0.3141 | 0.3141 | met on the schematic | model against extracted |
 
-Unmet: supply pushing, 17.8-35.8% against 3% (doc/attempts/pushing.md). Not built yet: the
-real-number model (model_fit) and its planted fault, the phase-noise estimate, the porting table,
-the 1 mV KVCO record and the datasheet (signoff/pending). Start-up is at most 661.8 ns after a
-supply ramp and 699 ns after an enable rise. The crossings of process, supply, temperature and
-passives beyond the five corners are in doc/crossings.md, the review findings with each one's run
-and figure in doc/design_review.rst, and the design failures in doc/failures.md. CI takes 41
-minutes on eight cores, over its 30 minute aim (doc/design_review.rst, F4).
+Unmet: supply pushing, 17.8-35.8% against 3% (doc/attempts/pushing.md). Start-up is at most
+661.8 ns after a supply ramp and 699 ns after an enable rise. The crossings of process, supply,
+temperature and passives beyond the five corners are in doc/crossings.md, the review findings
+with each one's run and figure in doc/design_review.rst, and the design failures in
+doc/failures.md. CI took 50 minutes on eight cores, over its 30 minute aim
+(doc/design_review.rst, F4).
+
+## Status
+
+| view | done | open |
+|---|---|---|
+| schematic | every block: seven xschem leaves and the SPICE levels above them, simulated at the five locked corners and the crossings | - |
+| layout | the core (OTA, pass device, Cc, Rz, Cdec, power-down switches, ring with dummies), one Magic script | enable buffer, reference, bias tree, buffer, divider and the top level are not drawn |
+| DRC | the core: no errors in KLayout's or Magic's rules | the blocks not drawn |
+| LVS | the core matches its schematic | the blocks not drawn |
+| extracted simulation | every macro row runs on the extracted core (capacitance only) | the other blocks are schematics with estimated wire loads; no wire resistance |
+| model | model/ilixor_vco.sv, fitted at each corner from block runs of the core; model_fit met at the five corners | no regulator settling, noise or mismatch in the model | extracted |
+| datasheet | doc/datasheet.md with its curves | - |
+
+Known issues, in plain words:
+
+- Supply pushing misses its limit at every corner (17.8-35.8% against 3%). The Miller capacitor
+  holds the pass gate to the rail, so a fast supply edge moves the rail; the fix is a change of
+  regulator structure (doc/attempts/pushing.md).
+- CI takes about 50 minutes on eight cores, over its 30 minute aim, and would take over three
+  hours on two cores.
+- The phase-noise figure is an estimate from `.noise` of one schematic stage, not a periodic
+  noise analysis.
+- The pass device needs 0.839 V of Vsg at sf_cold with a 1.1 V rail, over the 0.8 V design aim,
+  and at the crossing of sf with high resistors start-up takes 769 ns, over the 700 ns aim
+  (both within their limits; doc/failures.md, doc/crossings.md).
+- At 0.5 V control the ring runs at about 6 MHz at the slow cold corners, far below the band; the
+  buffer and divider are sized to count it.
 
 ## Use
 
 Two commands do all set-up and work on a fresh machine with the tools below:
 
     make sim      # netlist the schematics, draw the core, run the tune bench at the typical corner
-    make test     # pytest of the measurement, then `signoff run` on every configuration in signoff/
+    make test     # pytest of the measurement, the model's Icarus testbench, then `signoff run`
+                  # on every configuration in signoff/
 
 `make test` is what CI runs (`.ci/run` installs make and pytest first). Records that CI does not
-run: `make ring-corners` (doc/ring-corners.md), `make crossings` (doc/crossings.md) and
-`make regstep`, the regulator's step response (doc/design_review.rst, D1). `make layout` draws
-the core alone and `make png` renders its picture.
+run: `make ring-corners` (doc/ring-corners.md), `make crossings` (doc/crossings.md),
+`make regstep`, the regulator's step response (doc/design_review.rst, D1), `make porting`, the
+published ring's sizes on the kit (doc/porting.md), and `make kvco-record`, the model in 1 mV
+control steps at every corner (doc/kvco-record.md). `make plots` draws the datasheet's curves
+from a run folder, `make layout` draws the core alone and `make png` renders its picture.
 
 ## Tools the project needs
 
-ngspice 45, xschem, Magic, Python 3 with numpy (pytest for the tests; KLayout's Python module for
-`make png`), GNU make, the sky130A kit under `$PDK_ROOT`, and **signoff**, the project's sign-off
-command. `signoff run signoff/ilixor.toml` runs every bench at the five locked corners (tt; ss and
-sf at 1.62 V, 0 C; ff and fs at 1.98 V, 70 C) and the seeded mismatch run, and holds each figure
-to the specification's locked rows (signoff/ilixor.limits.toml, an equal copy of the locked file).
-`signoff/core.toml` signs off the drawn core on its own: DRC, LVS, extraction and the band top of
-the core alone (signoff/core.limits.toml, locked too). Two configurations of the project's own add
-rows: `signoff/hot.toml` holds the top of the band at the hot side of the slow corners (ss and sf,
-1.62 V, 70 C), and `signoff/cross.toml` the regulator's margin at the slow MOS corners with low
-passives. The last line of a run decides: **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means
-every failure is on the open list, signoff/pending, which CI prints.
+ngspice 45, xschem, Magic, Icarus Verilog (iverilog and vvp, for the model), Python 3 with numpy
+(pytest for the tests, matplotlib for `make plots` and `make kvco-record`, both installed on first
+use; KLayout's Python module for `make png`), GNU make, the sky130A kit under `$PDK_ROOT`, and
+**signoff**, the project's sign-off command. `signoff run signoff/ilixor.toml` runs every bench
+at the five locked corners (tt; ss and sf at 1.62 V, 0 C; ff and fs at 1.98 V, 70 C) and the
+seeded mismatch run, and holds each figure to the specification's locked rows
+(signoff/ilixor.limits.toml, an equal copy of the locked file). `signoff/core.toml` signs off the
+drawn core on its own: DRC, LVS, extraction and the band top of the core alone
+(signoff/core.limits.toml, locked too). The project's own configurations add rows:
+`signoff/hot.toml` holds the top of the band at the hot side of the slow corners (ss and sf,
+1.62 V, 70 C), `signoff/cross.toml` the regulator's margin at the slow MOS corners with low
+passives, `signoff/divider.toml` the divider at the fast-ring, slow-logic crossing, and
+`signoff/model.toml` the model's agreement at tt, which the planted bias-tree fault must break.
+The last line of a run decides: **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means every
+failure is on the open list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 - `xschem/` leaf schematics; `spice/` the levels above; `layout/` the core's Magic script and its
-  picture script; `build/` netlists, layout and runs (not committed)
-- `benches/` plain ngspice decks (one a bench) and their post scripts; `benches/harness.inc` is
-  what every bench puts around the macro (en through a kit inverter, clk_out into a clkbuf_4 and
-  20 fF), `benches/macro.inc` the macro with it; `benches/crossings.toml` the crossings record
+  picture script; `model/` the real-number model, its testbench, the sweep harness and the KVCO
+  record script; `build/` netlists, layout and runs (not committed)
+- `benches/` plain ngspice decks (one a bench) and their post scripts, and the model bench
+  (benches/model.py with its two deck templates); `benches/harness.inc` is what every bench puts
+  around the macro (en through a kit inverter, clk_out into a clkbuf_4 and 20 fF),
+  `benches/macro.inc` the macro with it; `benches/crossings.toml` the crossings record
 - `ilixor_meas/` the measurement (frequency, duty, divider check, KVCO ratio, settling, clock
-  start, loop gain) used by the post scripts; `tests/` its pytest cases, inputs in `tests/cases/`,
-  and the planted faults in `tests/faults/`
+  start, loop gain, phase noise from .noise) used by the post scripts; `tests/` its pytest cases,
+  inputs in `tests/cases/`, and the planted faults in `tests/faults/`
 - `signoff/` the configurations, the locked limits copies and the open list
-- `doc/` the review table (design_review.rst), design failures (failures.md), the crossings
-  (crossings.md), the ring corner record (ring-corners.md), the attempts on an unmet row
-  (attempts/) and the layout picture
+- `doc/` the datasheet (datasheet.md) with its plots and their script (plots.py), the review
+  table (design_review.rst), design failures (failures.md), the crossings (crossings.md), the
+  ring corner record (ring-corners.md), the porting record (porting.md), the KVCO record
+  (kvco-record.md), the attempts on an unmet row (attempts/) and the layout picture

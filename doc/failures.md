@@ -177,3 +177,9 @@ are not kept.
 - **The model bench's window was too short at the slow corners.** 80 ns held three periods of
   the 50 MHz ring at 0.65 V, ss_cold, and the run was void. The window is now 100 ns; a point
   of the macro outside the band is read from one whole period and judged by nothing.
+- **A tenfold bleeder moves no in-band frequency.** The first candidate for the model's planted
+  fault drew the bias tree's twenty bleeder copies 40 um wide (200 uA instead of 20). The
+  regulator still held the rail at vctrl within 6 mV wherever the ring runs in the band, and the
+  macro's clk_out moved by 0.3% at sf_cold; only at 0.70 V, outside the band, did the rail sag
+  15 mV. A bias-tree slip reaches the model's row through the regulator's speed instead: the OTA
+  tail at a tenth leaves the rail 10-148 mV behind vctrl 300 ns after a step (fault_circuit_1).

@@ -1,0 +1,222 @@
+# Ilixor: 200-400 MHz supply-regulated XOR-ring VCO
+
+Ilixor is a voltage-controlled oscillator hard macro for the clock-synthesis PLL of a
+general-purpose microcontroller, on SKY130 (sky130A). Its ring has five three-transistor XOR
+delay cells. The second input of every cell is a regulated rail, so the rail sets both the
+stage's high level and its drive. An OTA and a pfet_01v8 pass device copy the control voltage
+vctrl onto that rail, so the loop filter sees one OTA gate and nothing of the ring's current. The
+ring drives an AC-coupled, resistively self-biased buffer and a true-single-phase-clock
+divide-by-2, and clk_out runs at half the ring frequency, 100-200 MHz over the band, full swing.
+
+Every figure below names the run that made it and says what was simulated:
+
+- *extracted*: the whole macro in ngspice with the drawn core (OTA, pass device, Cc, Rz, Cdec
+  and ring) as Magic extracts it from layout/ilixor_core.tcl (capacitance only), and the other
+  blocks (enable buffer, reference, bias tree, buffer, divider) as schematics with estimated wire
+  loads;
+- *schematic*: the xschem and SPICE netlists alone;
+- *model*: the real-number SystemVerilog model in Icarus;
+- *estimate*: a figure turned out of a small-signal analysis by a stated relation.
+
+## Block diagram
+
+```
+ vdd ─────┬──────────────┬─────────────────────┬───────────────────┬───────────────┐
+          │              │                     │                   │               │
+ en ──►[bias_ref]──►[bias_tree]──itail──►[ota]──gate──►[pass pfet_01v8]          [buf]──►[div2]──► clk_out
+      beta multiplier  cascoded        5T NMOS-in  │ common source     rail     AC-coupled  TSPC /2
+      res_high_po      mirrors ──bleed─┐ ▲    ▲    └─Cc+Rz──────────────┤      self-biased + enable
+      + start-up                       │ vctrl rail ◄───────────────────┤      inverter       ▲
+                                       └──────────────────── (20 uA) ───┤ Cdec cap_mim_m3_1  │
+                                                                        ▼                    │
+                                                        [ring: 5 x 3T XOR, b = rail] ──tap───┘
+ vss ──────────────────────────────────────────────────────────────────────────────────────────────
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 1.62-1.98 V |
+| vss | supply | ground |
+| vctrl | analog input | 0.5-1.1 V from the PLL's loop filter; one OTA gate |
+| en | digital input (vdd levels) | 1 runs the macro; 0 powers it down: reference and OTA off, pass gate to vdd, rail to vss, clk_out low |
+| clk_out | digital output (vdd levels) | ring frequency / 2, full swing; rated into one sky130_fd_sc_hd__clkbuf_4 and 20 fF |
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply vdd | 1.62 | 1.98 | V |
+| junction temperature | 0 | 70 | C |
+| control vctrl | 0.5 | 1.1 | V |
+| clk_out load | | clkbuf_4 + 20 fF | |
+
+The five locked corners are tt (1.8 V, 27 C), ss and sf at 1.62 V and 0 C with resistors and
+capacitors high, and ff and fs at 1.98 V and 70 C with resistors and capacitors low.
+
+## Characteristics
+
+All figures in this table are from the CI run of commit e7630dc (`.ci/run` on a clean clone,
+2026-12-25), read from signoff's spec/table.md of each configuration. "Worst" is over the five locked
+corners and the control points, ramps or samples that the row names; the margin is the distance
+from the worst figure to the limit. The macro rows are extracted (the drawn core extracted, the
+other blocks schematic).
+
+| row | limit | worst | where | margin | source |
+|---|---|---|---|---|---|
+| ring frequency at 0.5 V control (band_low) | at most 200 MHz | 63.0 MHz | ff_hot | 137.0 MHz | extracted |
+| ring frequency at 1.1 V control (band_high) | at least 400 MHz | 464.5 MHz | ss_cold | 64.5 MHz | extracted |
+| largest over smallest KVCO in the 200-400 MHz band (kvco_ratio) | at most 3 | 1.097 | sf_cold | 1.90 | extracted |
+| supply current with the ring at 400 MHz (supply_current) | at most 250 uA | 199.3 uA | tt | 50.7 uA | extracted |
+| clk_out against half the ring frequency, full swing (divided_tt, divided) | at most 1% | 0.060% | tt | 0.94% | extracted |
+| duty cycle of clk_out (divided_duty) | 45-55% | 50.02-52.67% | fs_hot | 2.33% | extracted |
+| ring duty cycle in the band (ring_duty, stretch) | 45-55% | 47.38-52.74% | fs_hot | 2.26% | extracted |
+| mismatch sigma over mean at 0.8 V, 30 seeded samples (mismatch) | at most 0.03 | 0.0078 | tt | 0.022 | extracted |
+| regulator phase margin at 0.5, 0.8, 1.1 V (reg_pm) | at least 50 deg | 67.6 deg | ss_cold, 0.5 V | 17.6 deg | extracted |
+| supply pushing at 0.8 V for a 100 mV step (pushing) | at most 3% | 35.8% | sf_cold | **unmet**, 32.8% over | extracted |
+| supply ramp end to full-swing clk_out (startup_supply) | at most 1000 ns | 661.8 ns | ss_cold, 100 ns ramp, 0.5 V | 338 ns | extracted |
+| supply ramp end to the reference current (reference_start) | at most 1000 ns | 88.3 ns | ss_cold, 100 ns ramp, 0.5 V | 912 ns | extracted |
+| en rise to full-swing clk_out (startup_enable) | at most 1000 ns | 699 ns | ss_cold, 0.5 V | 301 ns | extracted |
+| phase noise at 1 MHz from 300 MHz (phase_noise, stretch) | at most -95 dBc/Hz | -101.1 dBc/Hz | ff_hot, fs_hot | 6.1 dB | estimate (schematic stage) |
+| model against the macro at points not fitted on (model_fit) | at most 3% | 1.51% | sf_cold | 1.49% | model against extracted |
+| core alone at 1.1 V control (core_band_high, signoff/core.toml) | at least 400 MHz | 465.1 MHz | ss_cold | 65.1 MHz | extracted |
+| regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 60.3 deg | ss, 1.62 V, 0 C, res and cap low, 0.5 V | 10.3 deg | extracted |
+| clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.0003% | ff, 1.62 V, 70 C | 1.0% | extracted |
+| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 469.2 MHz | ss, 1.62 V, 70 C | 69.2 MHz | extracted |
+| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.31% | tt | 2.69% | model against extracted |
+
+The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml). Each
+configuration's planted fault was caught in the same run: fault_layout (core LVS),
+fault_circuit_2 (reg_pm_cross), fault_divider (divided_top) and fault_circuit_1 (model_fit_tt).
+Supply pushing is the one unmet row; it needs a change of regulator structure (a cascode with
+its gate on vdd and compensation off the pass gate), and its three attempts are recorded in
+doc/attempts/pushing.md.
+
+The same run gives, beside the rows: 22.2-571.4 MHz over 0.5-1.1 V at tt, the band between 0.75
+and 0.95 V there, and KVCO of 957-1075 MHz/V inside the band at tt (tune bench, 50 mV steps).
+
+## Curves
+
+Ring frequency against control at the five corners, extracted (tune bench), and its slope:
+
+![ring frequency against control](ilixor_tune.png)
+
+![KVCO against control](ilixor_kvco.png)
+
+Start-up after a 100 ns supply ramp with en held high, tt, vctrl 1.1 V, extracted (powerup bench):
+
+![start-up waveform](ilixor_startup.png)
+
+Regulator loop gain with the ring running as its load, tt, extracted (regpm bench, sixteen
+injected tones):
+
+![regulator loop gain](ilixor_loopgain.png)
+
+The four curves are drawn by doc/plots.py from the run folder of signoff/ilixor.toml in the CI
+run of commit e7630dc, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
+PLOTS_ARGS="--run 'CI run of e7630dc'"`.
+
+## Real-number model
+
+model/ilixor_vco.sv gives the ring frequency as an alpha-power law of the rail, which the
+regulator holds at vctrl:
+
+    f = K (1 + kk dT) (vctrl - vt - kt dT)^alpha / vctrl (1 + kv (vdd - vdd0)),   dT = temp - t0
+
+clk_out toggles once a ring period, so it runs at f / 2. It is held low while en is low or vdd
+is under 1.2 V, and starts t_start after en rises or the supply comes up. The parameters of each
+corner come from block runs of the drawn core alone (bench mirrors for its bias, tap into
+ilixor_buf): five control steps at 0.65-1.05 V fit K, vt and alpha, two steps at a supply 0.1 V
+inside the range fit kv, and three steps at the other end of 0-70 C fit kk and kt. t_start is
+the whole macro's start-up from an en rise at 0.70 V. The model bench then runs the model in
+Icarus at 0.70, 0.80, 0.90 and 1.00 V and at 0.90 V on the second supply, none of them fitted on,
+and compares clk_out with the whole macro, extracted; fit_err_pct is the largest error where the
+macro's ring runs at 200-400 MHz. The temperature terms are fitted on the core but not compared
+with the macro at the second temperature.
+
+The parameters fitted in the CI run of commit e7630dc (model bench, signoff/ilixor.toml):
+
+| corner | K (MHz) | vt (V) | alpha | kv (1/V) | kk (1/C) | kt (mV/C) | t_start (ns) | fit_err_pct | in-band points |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1343 | 0.414 | 2.02 | 0.0046 | -0.0031 | -1.05 | 191 | 0.31 | 3 |
+| ss_cold | 1426 | 0.466 | 2.23 | 0.0092 | -0.0035 | -1.29 | 405 | 1.13 | 3 |
+| sf_cold | 1521 | 0.461 | 2.31 | 0.0129 | -0.0042 | -1.63 | 378 | 1.51 | 3 |
+| ff_hot | 1239 | 0.338 | 1.99 | 0.0074 | -0.0036 | -0.92 | 112 | 0.31 | 2 |
+| fs_hot | 1340 | 0.442 | 1.74 | 0.0082 | -0.0032 | -0.76 | 125 | 0.16 | 3 |
+
+Most of the error is the equation's own: at sf_cold the alpha-power law misses its five fit
+points by up to 0.97%. The rest is the regulator's settling residue, 1-6 mV below vctrl at each
+read (check_rail_err_mv in the bench's log). With the bias tree's tail mirror drawn at a tenth of
+its ratio (the planted fault_circuit_1) the macro's rail lags vctrl by 10-148 mV at the read
+time and fit_err_pct reads 72.05% at tt (fault run of signoff/model.toml in CI).
+
+The model has no regulator dynamics: it follows vctrl at once, where the macro's rail settles a
+100 mV step with a time constant of about 70 ns. It has no noise and no mismatch. The 1 mV
+control sweep and its KVCO record are in doc/kvco-record.md (`make kvco-record`).
+
+## Phase-noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase
+noise is an estimate. One ring stage, loaded by the next stage, the buffer-input dummy and 9 fF of
+estimated wiring, is held with its output at the switching point and its input where the
+running 300 MHz ring has it at each output crossing. `.noise` gives the output noise current
+density S, and the held output's DC current gives the charging current I, for the rise and the
+fall. Each edge integrates S on its node for one stage delay, so
+kappa^2 = sigma_T^2 / T = (S_r / I_r^2 + S_f / I_f^2) / 4 and L(df) = kappa^2 f0^2 / df^2 (the
+forms of "Jitter in Ring Oscillators", J. A. McNeill, and "Jitter and Phase Noise in Ring
+Oscillators", A. Hajimiri, S. Limotyrakis and T. H. Lee). Flicker noise enters at the offset,
+weighted by 1/2N for N = 5 stages, because it moves every edge that its device drives alike.
+The stage is the schematic cell, not the extracted one. The rail for 300 MHz is found on the
+five-stage ring with the buffer itself on its tap, powered from the corner's vdd.
+
+From the pnoise bench at the five corners (CI run of commit e7630dc, signoff/ilixor.toml):
+
+| corner | rail for 300 MHz (V) | L(1 MHz) (dBc/Hz) | white noise only (dBc/Hz) | cycle jitter (fs rms) | figure of merit (dB) |
+|---|---|---|---|---|---|
+| tt | 0.845 | -103.0 | -103.3 | 1318 | 164.3 |
+| ss_cold | 0.938 | -104.3 | -104.8 | 1105 | 164.8 |
+| sf_cold | 0.929 | -104.1 | -104.8 | 1112 | 164.7 |
+| ff_hot | 0.761 | -101.1 | -101.3 | 1665 | 163.1 |
+| fs_hot | 0.812 | -101.1 | -101.2 | 1674 | 162.4 |
+
+At tt the fall is driven by N1 with 174.9 uA and the rise by P2 with 76.3 uA, and flicker noise
+crosses the white floor at 0.55 and 1.2 MHz for the two edges. The figure of merit,
+162.4-164.8 dB, lies just under the roughly 165 dB that an ideal ring reaches. Biased at input =
+output instead, where both devices are near threshold and carry a few microamperes, the stage
+gives -109.9 dBc/Hz at tt (printed as pn_1m_sp_dbc), which understates the noise of a running
+edge.
+
+## Porting from the published ring
+
+The ring is the five-stage XOR ring of the 0.18 um study of voltage-controlled ring oscillators
+built from three-transistor XNOR and XOR delay cells (its section 2). At the published sizes
+(L 0.18 um, NMOS W 0.25 um raised to the kit's 0.42 um, PMOS W 2.0 um, 10 fF a stage) on
+nfet_01v8 and pfet_01v8, the ring runs at 242.8-675.1 MHz over the study's 1.2-1.8 V control
+range, against the study's 565-1049 MHz, and at 0.11-169.5 MHz over Ilixor's 0.5-1.1 V, so it
+never reaches the band there (schematic, tt, `make porting`, 2026-12-25). Ilixor keeps the cell
+and its connections and changes the devices to lvt at L 0.35 um, N1 to 10 um and P2 to 5 um for
+about 60 fF a stage, and replaces the 10 fF load with the next stage, the drawn wiring and a
+buffer-input dummy. The device-by-device table and its reasons are in doc/porting.md.
+
+## Layout
+
+The drawn core, ilixor_core, is 222.0 x 106.4 um (23,616 um2), drawn by layout/ilixor_core.tcl
+with the kit's device generators: the pass device as 40 fingers of 35 um under its decoupling
+MIM, the ring row of five identical stages with a dummy stage at each end below it, and the OTA
+with its common-centroid input pair, Cc and Rz to the right. DRC is clean in KLayout and Magic,
+and LVS matches (signoff/core.toml). The other blocks are not drawn yet.
+
+![ilixor_core layout](ilixor_core.png)
+
+## Open items
+
+- Supply pushing: 17.8-35.8% against 3% at the five corners (extracted). A 10 ns supply edge
+  lifts the rail 40-60 mV for tens of ring periods, because the Miller capacitor holds the pass
+  gate to the rail. The structural fix is a pfet cascode with its gate referred to vdd between
+  the pass device and the rail, compensation returned to a vss-referred node, and a larger Cdec.
+- Only the core is drawn. The enable buffer, reference, bias tree, buffer, divider and the top
+  level are schematics with estimated wire loads, and the extraction is capacitance only.
+- The phase-noise figure is an estimate from one schematic stage (above).
+- The model follows vctrl with no regulator dynamics, and has no noise or mismatch.
+- CI takes about 50 minutes on eight cores, over its 30 minute aim.
