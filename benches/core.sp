@@ -15,14 +15,8 @@ VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 XEN1 en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 XEN2 en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
 
-* BIAS MIRRORS
-* the bias tree's 6 uA OTA tail and 20 uA rail bleeder, each from a diode into a copy
-IT vdd td 6u
-XTD td td 0 0 sky130_fd_pr__nfet_01v8 L=1.5 W=12 nf=1
-XTC itail td 0 0 sky130_fd_pr__nfet_01v8 L=1.5 W=12 nf=1
-IB vdd bd 20u
-XBD bd bd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1
-XBC rail bd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1
+* BIAS
+.include $ROOT/benches/core_bias.inc
 
 * CORE AND ITS LOAD
 XCORE vdd 0 vctrl en enb itail rail tap rail ilixor_core

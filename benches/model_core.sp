@@ -1,8 +1,8 @@
 * model_core: the drawn core alone, control and supply stepped, for the model's parameters
 * benches/model.py writes this deck out with the fields between at signs filled in: the
 * corner's models and cells, the stepped sources and the run's length. The core is biased and
-* loaded as in benches/core.sp: bench mirrors for the OTA tail and the rail bleeder, tap into
-* ilixor_buf.
+* loaded as in benches/core.sp: bench mirrors for the OTA tail and the rail bleeder
+* (benches/core_bias.inc), tap into ilixor_buf.
 .include @HEADER@
 .include @NETLIST@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -22,14 +22,8 @@ VEN en_n 0 PWL(0 @VDD0@ 20n @VDD0@ 21n 0)
 XEN1 en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 XEN2 en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
 
-* BIAS MIRRORS
-* the bias tree's 6 uA OTA tail and 20 uA rail bleeder, each from a diode into a copy
-IT vdd td 6u
-XTD td td 0 0 sky130_fd_pr__nfet_01v8 L=1.5 W=12 nf=1
-XTC itail td 0 0 sky130_fd_pr__nfet_01v8 L=1.5 W=12 nf=1
-IB vdd bd 20u
-XBD bd bd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1
-XBC rail bd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1
+* BIAS
+.include $ROOT/benches/core_bias.inc
 
 * CORE AND ITS LOAD
 XCORE vdd 0 vctrl en enb itail rail tap rail ilixor_core

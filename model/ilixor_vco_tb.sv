@@ -3,9 +3,11 @@
 
 module ilixor_vco_tb;
 
-  // the typical corner's parameters as the model bench fits them
-  localparam real K = 1352.0, VT = 0.42, ALPHA = 2.0, VDD0 = 1.8, T0 = 27.0;
-  localparam real KV = -0.038, KK = -0.0031, KT = -0.00104, TSTART_NS = 191.0;
+  // the typical corner's parameters from the model bench (CI run of e7630dc, doc/datasheet.md),
+  // except KV: the fitted 0.0046 /V moves the frequency 0.08% over the 0.18 V step below, under
+  // the checks' 0.1% tolerance, so the supply term is checked with ten times that
+  localparam real K = 1343.3, VT = 0.414, ALPHA = 2.019, VDD0 = 1.8, T0 = 27.0;
+  localparam real KV = 0.046, KK = -0.00313, KT = -0.00105, TSTART_NS = 191.0;
 
   real  vctrl, vdd, temp;
   logic en;

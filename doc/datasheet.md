@@ -181,8 +181,9 @@ From the pnoise bench at the five corners (CI run of commit e7630dc, signoff/ili
 | fs_hot | 0.812 | -101.1 | -101.2 | 1674 | 162.4 |
 
 At tt the fall is driven by N1 with 174.9 uA and the rise by P2 with 76.3 uA, and flicker noise
-crosses the white floor at 0.55 and 1.2 MHz for the two edges. The figure of merit,
-162.4-164.8 dB, lies just under the roughly 165 dB that an ideal ring reaches. Biased at input =
+crosses the white floor at 0.55 and 1.2 MHz for the two edges. The figure of merit, taken with
+the ring's own power (the rail times the ring's current, not the whole macro's), is
+162.4-164.8 dB, just under the roughly 165 dB that an ideal ring reaches. Biased at input =
 output instead, where both devices are near threshold and carry a few microamperes, the stage
 gives -109.9 dBc/Hz at tt (printed as pn_1m_sp_dbc), which understates the noise of a running
 edge.
