@@ -127,10 +127,16 @@ def main():
     print(f"kvco_record: wrote {png}")
 
     today = datetime.date.today().isoformat()
+    head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True).stdout.strip() or "an unknown commit"
+    dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    commit = f"{head}{' with uncommitted changes' if dirty else ''}"
     lines = [
         "# KVCO linearity record (model, 1 mV steps)",
         "",
-        f"Written by model/kvco_record.py from `make kvco-record` on {today}; do not edit by hand.",
+        f"Written by model/kvco_record.py from `make kvco-record` on {today}, commit {commit}; do not",
+        "edit by hand.",
         "",
         "The real-number model (model/ilixor_vco.sv) is swept from 0.500 to 1.100 V in 1 mV steps",
         "in Icarus at each corner's supply and temperature, with the parameters that the model bench",
