@@ -85,6 +85,12 @@ def main():
     if len(sys.argv) != 3:
         fail("usage: kvco_record.py RUN_FOLDER DOC_FOLDER")
     run, doc = sys.argv[1:]
+    # the checkout's commit, read before this script writes its own outputs into it
+    head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True).stdout.strip() or "an unknown commit"
+    dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    commit = f"{head}{' with uncommitted changes' if dirty else ''}"
     work = os.path.join(run, "kvco_record")
     os.makedirs(work, exist_ok=True)
     rows, curves = [], {}
@@ -127,11 +133,6 @@ def main():
     print(f"kvco_record: wrote {png}")
 
     today = datetime.date.today().isoformat()
-    head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
-                          text=True).stdout.strip() or "an unknown commit"
-    dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    commit = f"{head}{' with uncommitted changes' if dirty else ''}"
     lines = [
         "# KVCO linearity record (model, 1 mV steps)",
         "",
