@@ -71,9 +71,9 @@ reason or without margin; *low* costs time or clarity only.
        and at 0.90 V on the second vdd; the log names both sets of points
      - model bench (benches/model.py) at the five corners, signoff/ilixor.toml; fault_circuit_1
        in signoff/model.toml
-     - fit_err_pct 0.16-1.51% (sf_cold), three or two macro points in the band a corner; the
+     - fit_err_pct 0.20-1.51% (sf_cold), three or two macro points in the band a corner; the
        equation itself misses its own fit points by up to 0.97% at sf_cold; with
-       fault_circuit_1 72.05% at tt (its fault run in CI) and 27.1% at sf_cold (scratch run)
+       fault_circuit_1 72.07% at tt (its fault run in CI) and 27.1% at sf_cold (scratch run)
      - met, extracted
    * - D7
      - the ring nearly stops at 0.5 V at the slow cold corners
@@ -172,8 +172,9 @@ reason or without margin; *low* costs time or clarity only.
        shortened at 1.8 V and above, powerup and enable likewise; faults aimed at one short run
        each
      - the first extracted tune at tt: 17 min, then 9.0 min; CI time of each bench below
-     - CI 50.0 min on eight cores, some 436 minutes of ngspice and model runs, with the model
-       and phase-noise benches and fault_circuit_1 (41.2 min before them, in the run of 0ae861e)
+     - CI 40.6 min on eight cores, some 350 minutes of ngspice and model runs, with the model
+       and phase-noise benches and fault_circuit_1 (50.0 and 40.8 min in the runs of e7630dc
+       and 361fed6; 41.2 min before those benches, in the run of 0ae861e)
      - the 30 minute aim is missed (below)
    * - F5
      - model_fit could pass without measuring anything, and a circuit fault in a drawn block moves
@@ -185,7 +186,7 @@ reason or without margin; *low* costs time or clarity only.
        fault_circuit_2 in the bias tree's bleeder, the divider fault in ilixor_div2
      - [[fault]] entries in signoff/model.toml, signoff/cross.toml and signoff/divider.toml
      - fault_circuit_1: the macro's rail 10-148 mV under vctrl at the read time, fit_err_pct
-       72.05% at tt against 0.31% without it; fault_circuit_2: reg_pm_cross reads 0.6
+       72.07% at tt against 0.30% without it; fault_circuit_2: reg_pm_cross reads 0.6
        and 2.6 deg; fault_divider: div_err_pct 100%; all caught in CI
      - met
    * - F6
@@ -218,8 +219,8 @@ CI time of each bench
 ---------------------
 
 Wall time of each run (one ngspice thread each), read from the file times of its run folder in
-the CI run of commit e7630dc. Every macro run simulates the extracted core. `make test` runs
-signoff/ilixor.toml in the background beside the other configurations, so for its first 25
+the CI run of commit 33d064c. Every macro run simulates the extracted core. `make test` runs
+signoff/ilixor.toml in the background beside the other configurations, so for its first 24
 minutes up to sixteen runs shared the eight cores, and a run's wall time there is up to twice its
 CPU time.
 
@@ -232,59 +233,60 @@ CPU time.
      - longest run, min
    * - tune (ilixor)
      - 5
-     - 73.2
-     - 17.1
+     - 58.5
+     - 13.5
    * - powerup (ilixor)
      - 20
-     - 78.7
-     - 8.1
+     - 60.3
+     - 6.1
    * - enable (ilixor)
      - 10
-     - 40.9
-     - 7.1
+     - 32.8
+     - 5.6
    * - push (ilixor)
      - 5
-     - 50.4
-     - 10.5
+     - 41.7
+     - 8.5
    * - regpm (ilixor)
      - 15
-     - 45.9
-     - 4.1
+     - 37.3
+     - 3.3
    * - mismatch (ilixor)
      - 30
-     - 53.6
-     - 2.4
+     - 41.5
+     - 1.8
    * - model (ilixor): three core runs, one macro run and Icarus a corner
      - 5
-     - 30.3
-     - 6.6
+     - 28.4
+     - 6.0
    * - pnoise (ilixor)
      - 5
-     - 3.3
-     - 0.7
+     - 2.6
+     - 0.6
    * - model (model), and again for fault_circuit_1
      - 1 + 1
-     - 7.5 + 7.2
-     - 7.5
+     - 6.1 + 5.9
+     - 6.1
    * - fhi (hot)
      - 2
-     - 3.7
-     - 1.8
+     - 2.8
+     - 1.4
    * - regpm (cross), and again for fault_circuit_2
      - 2 + 2
-     - 4.9 + 7.9
-     - 2.8
+     - 3.6 + 5.6
+     - 2.0
    * - divided (divider), and again for fault_divider
      - 2 + 2
-     - 5.6 + 8.4
-     - 2.9
+     - 3.7 + 7.5
+     - 2.6
    * - core (core), and the LVS of fault_layout
      - 5 + 1
-     - 7.2 + 0.1
-     - 1.5
+     - 6.3 + 0.1
+     - 1.4
 
-The whole `.ci/run` took 50.0 minutes; signoff's spec check on signoff/ilixor.toml took 2992 s of
-it, and the other five configurations ran beside it and were done after 25 minutes. In the run of
+The whole `.ci/run` took 40.6 minutes; signoff's spec check on signoff/ilixor.toml took 2427 s of
+it, and the other five configurations ran beside it and were done after about 24 minutes. The same
+benches took 50.0 and 40.8 minutes in the runs of commits e7630dc and 361fed6. In the run of
 commit 0ae861e, before the model and phase-noise benches, CI took 41.2 minutes and 260
 CPU-minutes, and the runs were not crowded: tune took 43.3 minutes over five runs there. The
 schematic runs of the first cut took 23-28 minutes and 160-185 CPU-minutes. The extracted core
@@ -300,18 +302,19 @@ model bench reads its macro at four control points and its core at ten, in 400-7
 Not trimmed, because a figure would move: the mismatch window (the ring is still 0.1% off its
 final frequency 0.3 us earlier, scratch read of the CI's mismatch traces), the push bench's
 settling time before its first edge, and the powerup bench's 10 us ramp, which a locked row
-names. The aim of 30 minutes on eight cores is missed by 20 minutes; on two cores CI would take
+names. The aim of 30 minutes on eight cores is missed by 11-20 minutes; on two cores CI would take
 over three hours.
 
 CI run
 ------
 
-`.ci/run` on a clean clone of commit e7630dc with an empty HOME, 2026-12-25: exit 0, 50.0
+`.ci/run` on a clean clone of commit 33d064c with an empty HOME, 2026-12-25: exit 0, 40.6
 minutes. pytest 46 passed; the model's Icarus testbench passed. Verdicts: core SIGNOFF PASS (DRC,
 LVS, extraction, core_band_high, fault_layout), cross SIGNOFF PASS (reg_pm_cross,
 fault_circuit_2), divider SIGNOFF PASS (divided_top, fault_divider), hot SIGNOFF PASS
 (band_high_hot), model SIGNOFF PASS (model_fit_tt, fault_circuit_1), ilixor SIGNOFF OPEN (13 of
 14 spec items; pushing unmet, on signoff/pending). The locked rows' figures are the same as in
-the runs of commits 0ae861e and 942ad3b. phase_noise is measured in CI for the first time
-here: the phase-noise deck of 942ad3b did not use the corner's vdd and its row read "not
-measured".
+the runs of commits 0ae861e, 942ad3b and e7630dc, except model_fit (0.20-1.51%, 0.16-1.51% in
+e7630dc), which moved with the core benches' bias mirrors, now at the bias tree's density.
+phase_noise was first measured in CI in the run of e7630dc: the phase-noise deck of 942ad3b did
+not use the corner's vdd and its row read "not measured".

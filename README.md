@@ -49,7 +49,7 @@ extracted core. Picture: doc/ilixor_core.png (`make png`).
 
 ## Results
 
-Every figure below is from the CI run of commit e7630dc on 2026-12-25 (`.ci/run` on a clean clone
+Every figure below is from the CI run of commit 33d064c on 2026-12-25 (`.ci/run` on a clean clone
 with an empty HOME), copied from signoff's spec/table.md of signoff/ilixor.toml, with the rows of
 signoff/core.toml (the core alone), cross.toml, divider.toml, hot.toml and model.toml below it.
 The figures are extracted: every macro row simulates the core as extracted from its layout, with
@@ -78,18 +78,18 @@ the one row on signoff/pending). Nothing here is signed off as a whole. The data
 | ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 | 88.3 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 88.3 | met on the schematic | extracted |
 | ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 699 | ns | ss_cold vctrl=0.5 | 82.65 | 699 | met on the schematic | extracted |
 | ilixor | Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 | -101.1 | dBc/Hz | ff_hot | -104.3 | -101.1 | met on the schematic (stretch) | estimate (schematic stage) |
-| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.511 | % | sf_cold | 0.1586 | 1.511 | met on the schematic | model against extracted |
-| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 465.12 | MHz | ss_cold | 465.12 | 657.53 | met | extracted |
+| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.508 | % | sf_cold | 0.198 | 1.508 | met on the schematic | model against extracted |
+| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 465.12 | MHz | ss_cold | 465.12 | 657.55 | met | extracted |
 | cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 60.3 | deg | ss_cold_rlow vctrl=0.5 | 60.3 | 62.36 | met on the schematic | extracted |
 | divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003239 | % | ff_lv_hot vctrl=1.1 | 0.0001361 | 0.0003239 | met on the schematic | extracted |
 | hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.23 | MHz | ss_hot | 469.23 | 500 | met on the schematic | extracted |
-| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.3141 | % | tt | 0.3141 | 0.3141 | met on the schematic | model against extracted |
+| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.3042 | % | tt | 0.3042 | 0.3042 | met on the schematic | model against extracted |
 
 Unmet: supply pushing, 17.8-35.8% against 3% (doc/attempts/pushing.md). Start-up is at most
 661.8 ns after a supply ramp and 699 ns after an enable rise. The crossings of process, supply,
 temperature and passives beyond the five corners are in doc/crossings.md, the review findings
 with each one's run and figure in doc/design_review.rst, and the design failures in
-doc/failures.md. CI took 50 minutes on eight cores, over its 30 minute aim
+doc/failures.md. CI took 41 minutes on eight cores, over its 30 minute aim
 (doc/design_review.rst, F4).
 
 ## Status
@@ -109,7 +109,7 @@ Known issues, in plain words:
 - Supply pushing misses its limit at every corner (17.8-35.8% against 3%). The Miller capacitor
   holds the pass gate to the rail, so a fast supply edge moves the rail; the fix is a change of
   regulator structure (doc/attempts/pushing.md).
-- CI takes about 50 minutes on eight cores, over its 30 minute aim, and would take over three
+- CI takes 41-50 minutes on eight cores, over its 30 minute aim, and would take over three
   hours on two cores.
 - The phase-noise figure is an estimate from `.noise` of one schematic stage, not a periodic
   noise analysis.

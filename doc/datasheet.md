@@ -57,7 +57,7 @@ capacitors high, and ff and fs at 1.98 V and 70 C with resistors and capacitors 
 
 ## Characteristics
 
-All figures in this table are from the CI run of commit e7630dc (`.ci/run` on a clean clone,
+All figures in this table are from the CI run of commit 33d064c (`.ci/run` on a clean clone,
 2026-12-25), read from signoff's spec/table.md of each configuration. "Worst" is over the five locked
 corners and the control points, ramps or samples that the row names; the margin is the distance
 from the worst figure to the limit. The macro rows are extracted (the drawn core extracted, the
@@ -84,7 +84,7 @@ other blocks schematic).
 | regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 60.3 deg | ss, 1.62 V, 0 C, res and cap low, 0.5 V | 10.3 deg | extracted |
 | clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.0003% | ff, 1.62 V, 70 C | 1.0% | extracted |
 | ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 469.2 MHz | ss, 1.62 V, 70 C | 69.2 MHz | extracted |
-| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.31% | tt | 2.69% | model against extracted |
+| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.30% | tt | 2.70% | model against extracted |
 
 The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml). Each
 configuration's planted fault was caught in the same run: fault_layout (core LVS),
@@ -114,8 +114,8 @@ injected tones):
 ![regulator loop gain](ilixor_loopgain.png)
 
 The four curves are drawn by doc/plots.py from the run folder of signoff/ilixor.toml in the CI
-run of commit e7630dc, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
-PLOTS_ARGS="--run 'CI run of e7630dc'"`.
+run of commit 33d064c, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
+PLOTS_ARGS="--run 'CI run of 33d064c'"`.
 
 ## Real-number model
 
@@ -135,21 +135,21 @@ and compares clk_out with the whole macro, extracted; fit_err_pct is the largest
 macro's ring runs at 200-400 MHz. The temperature terms are fitted on the core but not compared
 with the macro at the second temperature.
 
-The parameters fitted in the CI run of commit e7630dc (model bench, signoff/ilixor.toml):
+The parameters fitted in the CI run of commit 33d064c (model bench, signoff/ilixor.toml):
 
 | corner | K (MHz) | vt (V) | alpha | kv (1/V) | kk (1/C) | kt (mV/C) | t_start (ns) | fit_err_pct | in-band points |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1343 | 0.414 | 2.02 | 0.0046 | -0.0031 | -1.05 | 191 | 0.31 | 3 |
-| ss_cold | 1426 | 0.466 | 2.23 | 0.0092 | -0.0035 | -1.29 | 405 | 1.13 | 3 |
-| sf_cold | 1521 | 0.461 | 2.31 | 0.0129 | -0.0042 | -1.63 | 378 | 1.51 | 3 |
+| tt | 1344 | 0.414 | 2.02 | 0.0045 | -0.0031 | -1.05 | 191 | 0.30 | 3 |
+| ss_cold | 1426 | 0.466 | 2.23 | 0.0094 | -0.0035 | -1.29 | 405 | 1.13 | 3 |
+| sf_cold | 1521 | 0.461 | 2.31 | 0.0133 | -0.0042 | -1.63 | 378 | 1.51 | 3 |
 | ff_hot | 1239 | 0.338 | 1.99 | 0.0074 | -0.0036 | -0.92 | 112 | 0.31 | 2 |
-| fs_hot | 1340 | 0.442 | 1.74 | 0.0082 | -0.0032 | -0.76 | 125 | 0.16 | 3 |
+| fs_hot | 1340 | 0.441 | 1.74 | 0.0083 | -0.0032 | -0.76 | 125 | 0.20 | 3 |
 
 Most of the error is the equation's own: at sf_cold the alpha-power law misses its five fit
 points by up to 0.97%. The rest is the regulator's settling residue, 1-6 mV below vctrl at each
 read (check_rail_err_mv in the bench's log). With the bias tree's tail mirror drawn at a tenth of
 its ratio (the planted fault_circuit_1) the macro's rail lags vctrl by 10-148 mV at the read
-time and fit_err_pct reads 72.05% at tt (fault run of signoff/model.toml in CI).
+time and fit_err_pct reads 72.07% at tt (fault run of signoff/model.toml in CI).
 
 The model has no regulator dynamics: it follows vctrl at once, where the macro's rail settles a
 100 mV step with a time constant of about 70 ns. It has no noise and no mismatch. The 1 mV
@@ -170,7 +170,7 @@ weighted by 1/2N for N = 5 stages, because it moves every edge that its device d
 The stage is the schematic cell, not the extracted one. The rail for 300 MHz is found on the
 five-stage ring with the buffer itself on its tap, powered from the corner's vdd.
 
-From the pnoise bench at the five corners (CI run of commit e7630dc, signoff/ilixor.toml):
+From the pnoise bench at the five corners (CI run of commit 33d064c, signoff/ilixor.toml):
 
 | corner | rail for 300 MHz (V) | L(1 MHz) (dBc/Hz) | white noise only (dBc/Hz) | cycle jitter (fs rms) | figure of merit (dB) |
 |---|---|---|---|---|---|
@@ -220,4 +220,4 @@ and LVS matches (signoff/core.toml). The other blocks are not drawn yet.
   level are schematics with estimated wire loads, and the extraction is capacitance only.
 - The phase-noise figure is an estimate from one schematic stage (above).
 - The model follows vctrl with no regulator dynamics, and has no noise or mismatch.
-- CI takes about 50 minutes on eight cores, over its 30 minute aim.
+- CI takes 41-50 minutes on eight cores, over its 30 minute aim.
