@@ -26,7 +26,7 @@ XEN2 en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
 .include $ROOT/benches/core_bias.inc
 
 * CORE AND ITS LOAD
-XCORE vdd 0 vctrl en enb itail rail tap rail ilixor_core
+XCORE vdd 0 vctrl en enb itail ibias rail tap rail ilixor_core
 XBUF vdd 0 en enb tap bufo ilixor_buf
 CROUTE tap 0 5f
 CBUFO bufo 0 3f

@@ -10,8 +10,8 @@ XM vdd vss vctrl en clk_out rail rail ilixor_lb
 * its extracted layout (or, with --schematic, build/ilixor_core.spice)
 XEN   vdd vss en en_r enb_r en_i enb ilixor_en
 XREF  vdd vss en_r enb_r pbias pcas ncas ilixor_bias_ref
-XTREE vdd vss enb_r pbias pcas ncas itail rail ilixor_bias_tree
-XCORE vdd vss vctrl en_i enb itail rail tap fb ilixor_core
+XTREE vdd vss enb_r pbias pcas ncas itail rail ibias ilixor_bias_tree
+XCORE vdd vss vctrl en_i enb itail ibias rail tap fb ilixor_core
 XBUF  vdd vss en_i enb tap bufo ilixor_buf
 XDIV  vdd vss en_i bufo clk_out ilixor_div2
 
@@ -29,4 +29,5 @@ CW9 enb_r vss 5f
 CW10 tap vss 5f
 CW11 vctrl vss 5f
 CW12 fb vss 3f
+CW13 ibias vss 10f
 .ends ilixor_lb

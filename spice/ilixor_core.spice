@@ -1,37 +1,108 @@
-.subckt ilixor_core vdd vss vctrl en enb itail rail tap fb
+.subckt ilixor_core vdd vss vctrl en enb itail ibias rail tap fb
 
 * REGULATOR
 * fb is the OTA's + input; the top level ties it to the rail, regpm opens it there
 XOTA vdd vss fb vctrl gate itail en enb ilixor_ota
-* pass device: 40 fingers of 35 um at L 0.17, Vsg 0.84 V at sf_cold with the 1.1 V rail;
-* L 0.17 keeps drain leakage at a 0.5 V rail, fast and hot, under the bleeder
-XMP rail gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.17 W=700 nf=20 ad='int((nf+1)/2) * W/nf * 0.29'
+* pass device: 40 fingers of 35 um, Vsd 0.2-0.5 V under the cascode
+XMP x gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.17 W=700 nf=20 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
-* Rz 10.9 kOhm: above 1/gm_pass at the lightest load, below 12 kOhm for gain margin at the heaviest
-XRZ gate ncc vss sky130_fd_pr__res_high_po W=0.35 L=11 mult=1 m=1
+* cascode: half the pass width keeps its drain junction on the rail small; it cuts the
+* stack's output conductance about tenfold
+XMC rail vcas x vdd sky130_fd_pr__pfet_01v8 L=0.17 W=350 nf=10 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
 
-* COMPENSATION AND DECOUPLING
-* Cc 2.9 pF as four 19 um units (one MIM is at most 30 um a side)
-XCC1 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
-XCC2 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
-XCC3 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
-XCC4 ncc rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
-* Cdec 6 pF: about ninety times the load of one ring stage
+* CASCODE GATE
+* vcas = vdd - 2 uA x 100 kOhm - Vsg of a replica at the cascode's density at full load,
+* so the pass device keeps about 0.2 V
+XRCD vdd_s r vss sky130_fd_pr__res_high_po W=0.35 L=108 mult=1 m=1
+XMCR vcas vcas r vdd sky130_fd_pr__pfet_01v8 L=0.17 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* vcas bypass to vdd, about 1.3 pF
+XCCB vcas vdd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMCS vcas nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* CURRENT BUFFER
+* the tree's 4 uA sets 12 uA down the buffer and 2 uA into the cascode gate
+XMPD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPS gate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPN nb ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMBS s nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* common gate: near weak inversion, gm about 0.3 mS at 12 uA; s sits 0.13-0.2 V above vss
+XMCG gate nb s vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* Cc 4.3 pF as six 19 um units, from the rail into the buffer's source
+XCC1 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCC2 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCC3 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCC4 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCC5 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCC6 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+
+* SLEW CLAMP
+* a rail rising faster than 12 uA / Cc lifts s past MAI's threshold; MAB then pulls the
+* pass gate up, which the class-A buffer alone cannot do at start-up
+XMAK k ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMAI k s vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMAB gate k vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* DECOUPLING
+* Cdec 6 pF of MIM
 XCD1 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD2 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD3 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD4 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
+* and 23 pF of nfet at 0.8 V, about 11 pF where depleted at 0.5 V; gate on the rail, never in a vdd well
+XCDM vss rail vss vss sky130_fd_pr__nfet_01v8 L=4 W=800 nf=80 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * POWER-DOWN SWITCHES
-* the pass gate and the Cc node go up in ~3 ns, before the rail pull-down has moved the rail
+* pass gate to vdd
 XSG gate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XSC ncc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+XSP ibias en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* rail down in ~40 ns; under 1 nA off at tt
+* the cascode-gate chain opens, and vcas, nb and s park at vss, so the stack conducts at en's rise
+XSCS vdd_s enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSV vcas enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSN nb enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSS s enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* rail down in about 40 ns
 XSR rail enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

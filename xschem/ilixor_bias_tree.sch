@@ -12,6 +12,7 @@ C {ipin.sym} -400 -450 0 0 {name=p5 lab=pcas}
 C {ipin.sym} -400 -420 0 0 {name=p6 lab=ncas}
 C {iopin.sym} -400 -390 0 0 {name=p7 lab=itail}
 C {iopin.sym} -400 -360 0 0 {name=p8 lab=ibleed}
+C {iopin.sym} -400 -330 0 0 {name=p9 lab=ibias}
 T {TAIL SINK} -20 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPT1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -374,3 +375,46 @@ C {lab_pin.sym} 2980 1120 0 1 {name=lb20a lab=b0}
 C {lab_pin.sym} 2980 1180 0 1 {name=lb20b lab=vss}
 C {lab_pin.sym} 2940 1150 0 0 {name=lb20c lab=ngb}
 C {lab_pin.sym} 2980 1150 0 1 {name=lb20d lab=vss}
+T {REGULATOR BIAS} 600 1400 0 0 0.3 0.3 {}
+T {4 uA into the core's buffer and cascode-gate bias: four more units under a cascode of MNBC's
+density, so bi = bd} 600 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1550 0 0 {name=MNIC L=0.5 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 1520 0 1 {name=lMNICa lab=ibias}
+C {lab_pin.sym} 720 1580 0 1 {name=lMNICb lab=bi}
+C {lab_pin.sym} 680 1550 0 0 {name=lMNICc lab=ncas}
+C {lab_pin.sym} 720 1550 0 1 {name=lMNICd lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1750 0 0 {name=MNI1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 1720 0 1 {name=lMNI1a lab=bi}
+C {lab_pin.sym} 720 1780 0 1 {name=lMNI1b lab=vss}
+C {lab_pin.sym} 680 1750 0 0 {name=lMNI1c lab=ngb}
+C {lab_pin.sym} 720 1750 0 1 {name=lMNI1d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 950 1750 0 0 {name=MNI2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 970 1720 0 1 {name=lMNI2a lab=bi}
+C {lab_pin.sym} 970 1780 0 1 {name=lMNI2b lab=vss}
+C {lab_pin.sym} 930 1750 0 0 {name=lMNI2c lab=ngb}
+C {lab_pin.sym} 970 1750 0 1 {name=lMNI2d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1750 0 0 {name=MNI3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1720 0 1 {name=lMNI3a lab=bi}
+C {lab_pin.sym} 1220 1780 0 1 {name=lMNI3b lab=vss}
+C {lab_pin.sym} 1180 1750 0 0 {name=lMNI3c lab=ngb}
+C {lab_pin.sym} 1220 1750 0 1 {name=lMNI3d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 1750 0 0 {name=MNI4 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1470 1720 0 1 {name=lMNI4a lab=bi}
+C {lab_pin.sym} 1470 1780 0 1 {name=lMNI4b lab=vss}
+C {lab_pin.sym} 1430 1750 0 0 {name=lMNI4c lab=ngb}
+C {lab_pin.sym} 1470 1750 0 1 {name=lMNI4d lab=vss}
