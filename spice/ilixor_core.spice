@@ -2,7 +2,7 @@
 
 * REGULATOR
 * fb is the OTA's + input; the top level ties it to the rail, regpm opens it there
-XOTA vdd vss fb vctrl gate itail en enb ilixor_ota
+XOTA vdd vss fb vctrl gate itail en enb bd ilixor_ota
 * pass device: 40 fingers of 35 um, Vsd 0.2-0.5 V under the cascode
 XMP x gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.17 W=700 nf=20 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
@@ -24,12 +24,19 @@ XMCR vcas vcas r vdd sky130_fd_pr__pfet_01v8 L=0.17 W=8 nf=2 ad='int((nf+1)/2) *
 XCCB vcas vdd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCS vcas nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+XMCS vcas nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * CURRENT BUFFER
-* the tree's 4 uA sets 12 uA down the buffer and 2 uA into the cascode gate
+* the tree's 4 uA sets 12 uA down the buffer and 2 uA into the cascode gate. The nfet copies run
+* wide, so that MBS stays saturated with s at 70-90 mV; a 10% error between MPS and MBS would
+* show as about 15 mV of rail offset
+* start-up: the OTA's tail boost, copied into MPD, lifts the buffer to about 40 uA for 0.3 us, so
+* that Cc's current at the rail's fastest rise stays within the class-A buffer
+XMBB ibias bd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMPD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -39,13 +46,13 @@ XMPS gate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad='int((nf+1)/2) 
 XMPN nb ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMND nb nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMBS s nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+XMBS s nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=48 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* common gate: near weak inversion, gm about 0.3 mS at 12 uA; s sits 0.13-0.2 V above vss
+* common gate: near weak inversion, gm about 0.3 mS at 12 uA; s sits 70-90 mV above vss
 XMCG gate nb s vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

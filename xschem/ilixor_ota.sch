@@ -112,3 +112,5 @@ C {opin.sym} -900 -380 0 0 {name=p5 lab=out}
 C {iopin.sym} -900 -350 0 1 {name=p6 lab=itail}
 C {ipin.sym} -900 -320 0 0 {name=p7 lab=en}
 C {ipin.sym} -900 -290 0 0 {name=p8 lab=enb}
+C {opin.sym} -900 -260 0 0 {name=p9 lab=bd}
+T {bd is brought out so that the core's current buffer gets the same boost.} 850 670 0 0 0.2 0.2 {}
