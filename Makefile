@@ -11,6 +11,9 @@
 #   make kvco-record    the model swept in 1 mV steps at every locked corner: doc/kvco-record.md (record)
 #   make plots          the datasheet's plots (doc/ilixor_*.png) from a run folder (PLOTS_FROM)
 #   make porting        the published ring's sizes on the kit beside the ilixor ring, rail 0.5-1.8 V at tt (record)
+#   make psrr           |rail / vdd| at 1-99 MHz supply tones, 0.8 V control, extracted core (record)
+#   make errcharge      each passive path's charge on the rail after a 100 mV supply edge, schematic core (record)
+#   make railnoise      the regulator's noise on the rail and its phase-noise term, extracted core (record)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -23,7 +26,7 @@ PYTHON_EXE ?= python3
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all layout png sim test pytest model-test signoff ring-corners regstep crossings porting plots kvco-record clean
+.PHONY: all layout png sim test pytest model-test signoff ring-corners regstep crossings porting plots kvco-record psrr errcharge railnoise clean
 
 all: $(NETLISTS) build/layout/ilixor_core.gds
 
@@ -114,6 +117,20 @@ plots:
 # doc/porting.md holds this run's figures, typed in by hand.
 porting: all
 	signoff sim signoff/ilixor.toml porting --corner tt
+
+# Supply rejection records (doc/supply-rejection.md) at the five corners, or at SUPPLY_CORNERS
+# (make psrr SUPPLY_CORNERS=tt), three runs at a time. errcharge reads the pass device's
+# parameters by their schematic names, so it runs on the schematic core.
+SUPPLY_CORNERS ?= $(CORNERS)
+SR_CORNERS = $(subst $(space),$(comma),$(SUPPLY_CORNERS))
+psrr: all
+	signoff sim signoff/ilixor.toml psrr --corner $(SR_CORNERS) -j 3 --out build/psrr
+
+errcharge: all
+	signoff sim signoff/ilixor.toml errcharge --corner $(SR_CORNERS) --schematic -j 3 --out build/errcharge
+
+railnoise: all
+	signoff sim signoff/ilixor.toml railnoise --corner $(SR_CORNERS) -j 3 --out build/railnoise
 
 clean:
 	rm -rf build
