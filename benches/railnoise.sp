@@ -26,7 +26,7 @@ XEN2 en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
 .include $ROOT/benches/core_bias.inc
 
 * CORE AND ITS LOAD
-XCORE vdd_c 0 vctrl en enb itail rail tap rail ilixor_core
+XCORE vdd_c 0 vctrl en enb itail ibias rail tap rail ilixor_core
 XBUF vdd 0 en enb tap bufo ilixor_buf
 CROUTE tap 0 5f
 CBUFO bufo 0 3f
@@ -63,18 +63,18 @@ let core_i = i(vic)
 wrdata railnoise_tran.dat v(tap) v(rail) core_i tail_id bleed_id
 
 * RING HELD, STATIC LOAD
-* the ring's mean current over 0.5-0.7 us: the core's supply less the OTA's tail and the bleeder
+* The ring's mean current over 0.5-0.7 us is the core's supply less the OTA's tail, the bleeder
+* and the core's own bias branches; those branches are read first, at an operating point with
+* the ring held and no load.
 meas tran rail_run avg v(rail) from=0.5u to=0.7u
 meas tran core_run avg core_i from=0.5u to=0.7u
 meas tran tail_run avg tail_id from=0.5u to=0.7u
 meas tran bleed_run avg bleed_id from=0.5u to=0.7u
-let ring_run = core_run - tail_run - bleed_run
-let rload_new = rail_run / ring_run
 * the op below opens a plot of its own, so the figures go on in variables
 set rail_run = "$&rail_run"
-set ring_run = "$&ring_run"
-set rload = "$&rload_new"
-alter rload = $rload
+set core_run = "$&core_run"
+set tail_run = "$&tail_run"
+set bleed_run = "$&bleed_run"
 alter rh0 = 1
 alter rh1 = 1
 alter rh2 = 1
@@ -85,7 +85,15 @@ alter rx2 = 1
 alter rx3 = 1
 alter rx4 = 1
 op
-let ring_held = i(vic) - @m.xtc.msky130_fd_pr__nfet_01v8[id] - @m.xbc.msky130_fd_pr__nfet_01v8[id] - v(rail) / $rload
+let branches = i(vic) - @m.xtc.msky130_fd_pr__nfet_01v8[id] - @m.xbc.msky130_fd_pr__nfet_01v8[id]
+set branches = "$&branches"
+let ring_run = $core_run - $tail_run - $bleed_run - $branches
+let rload_new = $rail_run / ring_run
+set ring_run = "$&ring_run"
+set rload = "$&rload_new"
+alter rload = $rload
+op
+let ring_held = i(vic) - @m.xtc.msky130_fd_pr__nfet_01v8[id] - @m.xbc.msky130_fd_pr__nfet_01v8[id] - v(rail) / $rload - $branches
 let rail_held = v(rail)
 echo "rail_run $rail_run" > railnoise_op.txt
 echo "ring_run $ring_run" >> railnoise_op.txt
