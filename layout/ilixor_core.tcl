@@ -3,7 +3,44 @@ set pass_finger_w 35    ;# um
 set pass_fingers 40     ;# in one row, split as 2 x nf/2 in the schematic
 set cdec_side 27.3      ;# um, four units under one plate
 set cdec_units 4
-set cc_side 19          ;# um, four units; the OTA's floorplan holds up to 19 um
+set cc_side 19          ;# um, six units in three columns beside the OTA
+set cc_units 6
+
+# small devices, w and l in um
+set mirror_w 2          ;# unit of the buffer's mirrors: MPD 2, MPS 6, MPN 2, MND 2, MBS 6 units
+set mirror_l 2
+set mcs_w 2             ;# cascode-gate sink, one mirror unit
+set mcg_w 5             ;# common gate, four units
+set mcg_l 0.5
+set mcr_w 4             ;# cascode-gate replica, two units
+set mcr_l 0.17
+set ccb_w 10            ;# cascode-gate bypass, nf 10
+set ccb_l 4
+set mak_w 1
+set mak_l 2
+set mai_w 1
+set mai_l 0.5
+set mab_w 4
+set mab_l 0.15
+set sg_w 4
+set sg_l 0.15
+set sp_w 1
+set sp_l 0.15
+set scs_w 2
+set scs_l 0.15
+set sv_w 1
+set sv_l 0.15
+set sn_w 1
+set sn_l 0.15
+set ss_w 1
+set ss_l 0.15
+set sr_w 1
+set sr_l 0.15
+set rcd_segments 12     ;# cascode-gate resistor, 108 um in series segments
+set rcd_l 9
+set cdm_w 10            ;# rail MOS capacitor, two rows of 40 fingers
+set cdm_l 4
+set cdm_fingers 40
 
 # SHAPES IN MICRONS
 proc rect {layer x0 y0 x1 y1} {
@@ -46,6 +83,80 @@ proc vias {x y from to} {
             rect $c [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         }
     }
+}
+
+# SMALL DEVICES
+# A kit transistor with its gate contacts on top only, centred on (cx, cy). Its guard-ring
+# bars lie on the edges of the generator's fixed box, so cells placed edge to edge share them.
+proc fet {inst device w l nf cx cy} {
+    set pmos [string match *pfet* $device]
+    set pitch [expr {$l + 0.29}]
+    set hw [expr {$nf * $pitch / 2.0 + 0.57}]
+    set hh [expr {$w / 2.0 + ($pmos ? 0.655 : 0.63)}]
+    place $inst sky130_fd_pr__$device [expr {$cx - $hw}] [expr {$cy - $hh}] w $w l $l nf $nf topc 1 botc 0
+    return [dict create cx $cx cy $cy hw $hw hh $hh pitch $pitch nf $nf \
+        bottom [expr {$cy - $w / 2.0 - ($pmos ? 0.18 : 0.155)}] \
+        pad [expr {$cy + $w / 2.0 + ($pmos ? 0.14 : 0.12)}]]
+}
+
+# source or drain column k of a fet down to a track at y
+proc column_to {g k y} {
+    set x [expr {[dict get $g cx] + ($k - [dict get $g nf] / 2.0) * [dict get $g pitch]}]
+    rect met1 [expr {$x - 0.085}] [expr {$y - 0.19}] [expr {$x + 0.085}] [expr {[dict get $g bottom] + 0.1}]
+    vias $x $y met1 met2
+    return $x
+}
+
+# every gate pad of a fet joined, then up to a track at y
+proc gate_to {g y} {
+    set cx [dict get $g cx]
+    set pad [dict get $g pad]
+    set nf [dict get $g nf]
+    set pitch [dict get $g pitch]
+    if {$nf > 1} {
+        set half [expr {($nf / 2.0) * $pitch - 0.165}]
+        rect met1 [expr {$cx - $half}] [expr {$pad - 0.115}] [expr {$cx + $half}] [expr {$pad + 0.115}]
+    }
+    rect met1 [expr {$cx - 0.145}] [expr {$pad - 0.115}] [expr {$cx + 0.145}] [expr {$pad + 0.115}]
+    rect met1 [expr {$cx - 0.085}] $pad [expr {$cx + 0.085}] [expr {$y + 0.19}]
+    vias $cx $y met1 met2
+}
+
+# guard ring, at its lower left corner, down to a track at y
+proc ring_to {g y} {
+    set x [expr {[dict get $g cx] - [dict get $g hw]}]
+    set yc [expr {[dict get $g cy] - [dict get $g hh]}]
+    vias $x $yc li1 met1
+    rect met1 [expr {$x - 0.085}] [expr {$y - 0.19}] [expr {$x + 0.085}] $yc
+    vias $x $y met1 met2
+}
+
+# A row of nf 1 fets edge to edge from x0, centred on cy. Each entry is
+# {inst device w l gate left right body}, the last four being nets; tracks maps each net
+# to its y, above the row for gates and below it for the rest. Returns the x after the row
+# and, per net, the x of every via dropped on its track.
+proc fet_row {x0 cy entries tracks} {
+    set x $x0
+    set taps [dict create]
+    foreach entry $entries {
+        lassign $entry inst device w l gate left right body
+        set hw [expr {$l / 2.0 + 0.715}]
+        set g [fet $inst $device $w $l 1 [expr {$x + $hw}] $cy]
+        dict lappend taps "above $gate" [dict get $g cx]
+        gate_to $g [dict get $tracks above $gate]
+        dict lappend taps "below $left" [column_to $g 0 [dict get $tracks below $left]]
+        dict lappend taps "below $right" [column_to $g 1 [dict get $tracks below $right]]
+        ring_to $g [dict get $tracks below $body]
+        dict lappend taps "below $body" $x
+        set x [expr {$x + 2 * $hw}]
+    }
+    return [list $x $taps]
+}
+
+# met2 track at y through every x given
+proc track {y xs} {
+    set xs [lsort -real $xs]
+    rect met2 [expr {[lindex $xs 0] - 0.19}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.19}] [expr {$y + 0.15}]
 }
 
 proc draw_ring {x0 y0} {
@@ -222,15 +333,20 @@ proc draw_pass {x0 y0} {
     set x1 [expr {round(1000 * ($mx1 + 2.0)) / 1000.0}]
     set y1 [expr {round(1000 * ($my1 + 2.7)) / 1000.0}]
 
-    # PASS DEVICE GEOMETRY
+    # PASS DEVICE AND CASCODE GEOMETRY
     # At this L the generator contacts each finger at one end only, so a second
     # contact row is drawn at the other end and the guard ring is moved out to make room.
+    # The cascode sits left of the pass device, the two sharing one guard-ring bar.
     set pitch [expr {$l + 0.31}]
     set gx [expr {1.14 + $nf * $pitch}]
+    set cnf [expr {$nf / 2}]
+    set cgx [expr {1.14 + $cnf * $pitch}]
     set gy [expr {$w + 3.17}]
     set rowgap [expr {$my0 + $unith + 0.6}]
     set ydc [expr {$rows > 1 ? $rowgap : ($my0 + $my1) / 2.0}]
-    set dx [expr {round(20 * (($mx0 + $mx1) / 2.0 - $gx / 2.0)) / 20.0}]
+    set span [expr {3.0 + $cgx + $gx + 4.8}]
+    set cdx [expr {round(20 * (($mx0 + $mx1) / 2.0 - $span / 2.0 + 3.0)) / 20.0}]
+    set dx [expr {$cdx + $cgx}]
     set dy [expr {round(20 * ($ydc - $gy / 2.0)) / 20.0}]
     set ydc [expr {$dy + $gy / 2.0}]
     set yd0 [expr {$dy + 1.585}]
@@ -238,13 +354,19 @@ proc draw_pass {x0 y0} {
     set xr [expr {$dx + $gx}]
     set px0 [expr {$dx + 0.81}]
     set pxn [expr {$dx + 0.81 + ($nf - 1) * $pitch}]
+    set cpx0 [expr {$cdx + 0.81}]
+    set cpxn [expr {$cdx + 0.81 + ($cnf - 1) * $pitch}]
 
     place xmp sky130_fd_pr__pfet_01v8 $dx $dy w $w l $l nf $nf \
         viagl 100 viagr 100 set_y_to_guard 1.1
+    place xmc sky130_fd_pr__pfet_01v8 $cdx $dy w $w l $l nf $cnf \
+        viagl 100 viagr 100 set_y_to_guard 1.1
 
     # SECOND GATE CONTACT ROW
-    for {set k 0} {$k < $nf} {incr k} {
-        set px [expr {$px0 + $k * $pitch}]
+    set fingers {}
+    for {set k 0} {$k < $cnf} {incr k} {lappend fingers $k [expr {$cpx0 + $k * $pitch}]}
+    for {set k 0} {$k < $nf} {incr k} {lappend fingers $k [expr {$px0 + $k * $pitch}]}
+    foreach {k px} $fingers {
         if {$k % 2 == 0} {
             set y0p [expr {$yd1 + 0.13}]
             set ya [expr {$yd1 + 0.72}]
@@ -276,9 +398,22 @@ proc draw_pass {x0 y0} {
     vias [expr {$x1 - 0.7}] $ydc met2 met3
     rect met3 [expr {$x1 - 1.4}] [expr {$ydc - 1.0}] $x1 [expr {$ydc + 1.0}]
 
+    # CASCODE GATE STRAPS
+    # One met2 strap on top, which also carries vcas over the pass device to the right edge.
+    set csx0 [expr {$cpx0 - 0.145}]
+    set csx1 [expr {$cpxn + 0.145}]
+    rect met1 $csx0 [expr {$yd1 + 0.205}] $csx1 [expr {$yd1 + 1.0}]
+    rect met1 $csx0 [expr {$yd0 - 1.0}] $csx1 [expr {$yd0 - 0.205}]
+    rect via1 [expr {$csx0 + 0.1}] [expr {$yd1 + 0.44}] [expr {$csx1 - 0.1}] [expr {$yd1 + 0.91}]
+    rect met2 $csx0 [expr {$yd1 + 0.35}] $csx1 [expr {$yd1 + 1.95}]
+    set yvcas [expr {$yd1 + 1.7}]
+    rect met2 $csx1 [expr {$yvcas - 0.25}] $x1 [expr {$yvcas + 0.25}]
+
     # SOURCE AND DRAIN STRIPS
-    # Sources fed from the guard-ring spines at both ends, drains from rail
-    # spines outside them, so that the strap pattern is mirror symmetric.
+    # Odd strips carry x from the pass drains to the cascode sources. Even strips are vdd
+    # over the pass device, fed from the right-hand guard-ring spine, and the rail over
+    # the cascode, fed from a spine on its left. The cascode's 20 fingers drain into 10
+    # columns, the fewest that they can share.
     set nstrip [expr {2 * int($w / 8.0) + 1}]
     set sgap 0.6
     set sh [expr {($w - ($nstrip - 1) * $sgap) / $nstrip}]
@@ -286,14 +421,17 @@ proc draw_pass {x0 y0} {
         set ys0 [expr {$yd0 + $j * ($sh + $sgap)}]
         set ys1 [expr {$ys0 + $sh}]
         if {$j % 2 == 0} {
-            rect met2 [expr {$dx - 0.6}] $ys0 [expr {$xr + 0.6}] $ys1
-            rect via1 [expr {$dx - 0.4}] [expr {$ys0 + 0.1}] [expr {$dx + 0.1}] [expr {$ys1 - 0.1}]
+            rect met2 [expr {$dx + 0.3}] $ys0 [expr {$xr + 0.6}] $ys1
             rect via1 [expr {$xr - 0.1}] [expr {$ys0 + 0.1}] [expr {$xr + 0.4}] [expr {$ys1 - 0.1}]
+            rect met2 [expr {$cdx - 2.0}] $ys0 [expr {$cdx + 0.57 + ($cnf - 1) * $pitch + 0.2}] $ys1
         } else {
-            rect met2 [expr {$dx - 2.0}] $ys0 [expr {$xr + 2.0}] $ys1
+            rect met2 [expr {$cdx + 0.3}] $ys0 [expr {$xr - 0.3}] $ys1
+            if {$j == 1} {set xstrip [list met2 [expr {$cdx + 0.3}] $ys0 [expr {$xr - 0.3}] $ys1]}
         }
-        for {set i [expr {$j % 2}]} {$i <= $nf} {incr i 2} {
-            set cx [expr {$dx + 0.57 + $i * $pitch}]
+        set columns {}
+        for {set i [expr {$j % 2}]} {$i <= $nf} {incr i 2} {lappend columns [expr {$dx + 0.57 + $i * $pitch}]}
+        for {set i [expr {($j + 1) % 2}]} {$i <= $cnf} {incr i 2} {lappend columns [expr {$cdx + 0.57 + $i * $pitch}]}
+        foreach cx $columns {
             rect met1 [expr {$cx - 0.13}] [expr {$ys0 + 0.03}] [expr {$cx + 0.13}] [expr {$ys1 - 0.03}]
             rect via1 [expr {$cx - 0.13}] [expr {$ys0 + 0.06}] [expr {$cx + 0.13}] [expr {$ys1 - 0.06}]
         }
@@ -303,21 +441,20 @@ proc draw_pass {x0 y0} {
 
     # VDD SPINES ON THE GUARD RING
     set yv [expr {$my1 + 1.95}]
-    rect met1 [expr {$dx - 0.6}] $dy [expr {$dx + 0.3}] $yv
+    rect met1 [expr {$cdx - 0.6}] $dy [expr {$cdx + 0.3}] $yv
     rect met1 [expr {$xr - 0.3}] $dy [expr {$xr + 0.6}] $yv
-    vias $dx $yv met1 met3
+    vias $cdx $yv met1 met3
     vias $xr $yv met1 met3
     rect met3 [expr {$x0 + 5.6}] [expr {$my1 + 1.2}] $x1 $y1
     rect met3 [expr {$x1 - 1.4}] [expr {$ydc + 4.0}] $x1 $y1
 
-    # RAIL SPINES
+    # RAIL SPINE
     set yr [expr {$y0 + 1.5}]
-    rect met2 [expr {$xr + 1.2}] $ydr0 [expr {$xr + 2.0}] $ydr1
-    rect met2 [expr {$dx - 2.0}] [expr {$yr - 0.19}] [expr {$dx - 1.2}] $ydr1
-    vias [expr {$dx - 1.6}] $yr met2 met4
+    rect met2 [expr {$cdx - 2.0}] [expr {$yr - 0.19}] [expr {$cdx - 1.2}] $ydr1
+    vias [expr {$cdx - 1.6}] $yr met2 met4
 
     # P-TAP GUARD ON VSS
-    set tx0 [expr {$dx - 3.0}]
+    set tx0 [expr {$cdx - 3.0}]
     set tx1 [expr {$xr + 4.8}]
     set ty0 [expr {$dy - 1.5}]
     set ty1 [expr {$dy + $gy + 1.5}]
@@ -351,11 +488,15 @@ proc draw_pass {x0 y0} {
     return [dict create bbox [list $x0 $y0 $x1 $y1] terms [dict create \
         rail [list [list met4 $mx0 $y0 $x1 [expr {$y0 + 2.5}]] [list met4 [expr {$x1 - 1.4}] $y0 $x1 [expr {$y0 + 6.0}]]] \
         gate [list [list met3 [expr {$x1 - 1.4}] [expr {$ydc - 1.0}] $x1 [expr {$ydc + 1.0}]]] \
+        vcas [list [list met2 [expr {$x1 - 1.0}] [expr {$yvcas - 0.25}] $x1 [expr {$yvcas + 0.25}]]] \
+        x [list $xstrip] \
         vdd [list [list met3 [expr {$x1 - 1.4}] [expr {$ydc + 4.0}] $x1 $y1] [list met3 [expr {$x0 + 5.6}] [expr {$my1 + 1.2}] $x1 $y1]] \
         vss [list [list met3 $x0 [expr {$ydc - 8.0}] [expr {$mx0 + 0.5}] [expr {$ydc - 2.0}]] [list met3 $mx0 [expr {$my1 - 0.5}] [expr {$x0 + 5.0}] $y1]]]]
 }
 proc draw_ota {x0 y0} {
-    global cc_side
+    global cc_side sr_w sr_l mirror_w mirror_l mcs_w mcg_w mcg_l mcr_w mcr_l ccb_w ccb_l \
+        mak_w mak_l mai_w mai_l mab_w mab_l sg_w sg_l sp_w sp_l scs_w scs_l sv_w sv_l sn_w sn_l \
+        ss_w ss_l rcd_segments rcd_l cdm_w cdm_l cdm_fingers
     # shapes, vias and devices relative to the corner
     set map [list @X $x0 @Y $y0]
     set R [list {layer a b c d} [string map $map {
@@ -384,29 +525,32 @@ proc draw_ota {x0 y0} {
     set yenb 4.25
     set yen 5.25
 
-    # SUPPLY BUSES
-    apply $R met4 0 1.0 $width 3.5
-    apply $R met4 0 50.5 $width 53.0
+    # The compensation capacitor's third column lies left of the corner, out to xl.
+    set xl -22.06
 
-    # MILLER CAPACITOR, FOUR UNITS ON ONE BOTTOM PLATE
+    # SUPPLY BUSES
+    # vdd stops short of the capacitor, so that s can rise past it on met4.
+    apply $R met4 $xl 1.0 $width 3.5
+    apply $R met4 45.5 50.5 $width 53.0
+
+    # COMPENSATION CAPACITOR, SIX UNITS ON ONE BOTTOM PLATE (THE RAIL)
     set ax 1.5
     set ay 6.0
-    foreach {name i j} {xcc1 0 0 xcc2 1 0 xcc3 0 1 xcc4 1 1} {
+    foreach {name i j} {xcc1 -1 0 xcc2 0 0 xcc3 1 0 xcc4 -1 1 xcc5 0 1 xcc6 1 1} {
         apply $P $name cap_mim_m3_1 [expr {$ax + 22.06 * $i}] [expr {$ay + 21.4 * $j}] w $cc_side l $cc_side
     }
-    apply $R met3 $ax $ay [expr {$ax + 42.92}] [expr {$ay + 40.8}]
-    apply $R met3 0 12.0 2.0 40.0
-    foreach i {0 1} {
+    apply $R met3 [expr {$ax - 22.06}] $ay [expr {$ax + 42.92}] [expr {$ay + 40.8}]
+    apply $R met3 $xl 12.0 [expr {$xl + 2.0}] 40.0
+    foreach i {-1 0 1} {
         set cx [expr {$ax + 22.06 * $i}]
         apply $R met4 [expr {$cx + 2}] [expr {$ay + 18.9}] [expr {$cx + 17}] [expr {$ay + 21.9}]
     }
-
-    # SWITCHES AND RZ
-    set dx 46.3
     set ncc [expr {$ay + 20.4}]
-    apply $R met4 [expr {$ax + 2}] [expr {$ncc - 0.5}] [expr {$dx + 0.99}] [expr {$ncc + 0.5}]
+    apply $R met4 [expr {$ax - 20.06}] [expr {$ncc - 0.5}] [expr {$ax + 39.06}] [expr {$ncc + 0.5}]
 
-    apply $P xsr nfet_01v8 $dx 6.9 w 1 l 0.15
+    # RAIL PULL-DOWN
+    set dx 46.3
+    apply $P xsr nfet_01v8 $dx 6.9 w $sr_w l $sr_l
     # drain vias off centre to clear the source column; the lone top gate pads are widened
     # because the kit's pad alone is under the met1 minimum area
     apply $V [expr {$dx + 1.06}] 8.185 met1 met3
@@ -419,53 +563,23 @@ proc draw_ota {x0 y0} {
     apply $R met1 [expr {$dx + 0.01}] 2.06 [expr {$dx + 0.39}] 7.09
     apply $V [expr {$dx + 0.2}] 2.25 met1 met4
 
-    apply $P xsc pfet_01v8 $dx 19.5 w 4 l 0.15
-    apply $R li1 [expr {$dx - 0.085}] 22.0 [expr {$dx + 0.655}] 22.4
-    apply $V [expr {$dx + 1.58}] 22.0 li1 met2
-    apply $R met2 [expr {$dx + 1.39}] 21.81 49.05 22.19
-    apply $R met1 [expr {$dx + 0.645}] 19.895 49.89 20.125
-    apply $V 49.7 20.01 met1 met3
-    apply $V [expr {$dx + 1.06}] 23.5 met1 met2
-    apply $R met1 [expr {$dx + 0.5}] 24.535 [expr {$dx + 1.08}] 24.765
-    apply $R met2 [expr {$dx + 0.55}] 23.31 [expr {$dx + 1.2}] 27.79
-
-    apply $P xrz res_high_po_0p35 $dx 26.2 w 0.35 l 11
-    apply $V [expr {$dx + 0.74}] 27.6 met1 met4
-    apply $R met4 [expr {$dx + 0.49}] [expr {$ncc - 0.5}] [expr {$dx + 0.99}] 27.85
-    apply $V [expr {$dx + 0.74}] 41.0 met1 met2
-    apply $R met2 [expr {$dx + 0.55}] 40.81 [expr {$dx + 1.2}] 48.19
-    # rz body to the xsr ring
-    apply $V $dx 30.0 li1 met1
-    apply $V $dx 8.5 li1 met1
-    apply $R met1 [expr {$dx - 0.79}] 8.31 [expr {$dx + 0.19}] 8.69
-    apply $R met1 [expr {$dx - 0.79}] 29.81 [expr {$dx + 0.19}] 30.19
-    apply $R met1 [expr {$dx - 0.79}] 8.31 [expr {$dx - 0.41}] 30.19
-
-    apply $P xsg pfet_01v8 $dx 43.4 w 4 l 0.15
-    apply $R li1 [expr {$dx - 0.085}] 46.0 [expr {$dx + 0.655}] 46.4
-    apply $V [expr {$dx + 1.58}] 45.5 li1 met2
-    apply $R met2 [expr {$dx + 1.39}] 45.31 49.05 45.69
-    apply $R met1 [expr {$dx + 0.645}] 43.795 49.89 44.025
-    apply $V 49.7 43.91 met1 met3
-    apply $V [expr {$dx + 1.06}] 48.0 met1 met3
-    apply $R met1 [expr {$dx + 0.5}] 48.435 [expr {$dx + 1.08}] 48.665
-
-    # vdd and en verticals
-    apply $R met2 48.55 21.81 49.05 51.94
-    apply $V 48.8 51.75 met2 met4
-    apply $R met3 49.4 0 50.0 44.16
+    # en and enb rise to the buffer's switches above the OTA, crossing the gate line on met2.
+    apply $R met3 49.4 0 50.0 47.35
     apply $R met3 49.2 0 50.2 2.0
     apply $V 49.7 $yen met2 met3
+    apply $V 49.7 47.1 met2 met3
+    apply $R met2 49.5 46.9 49.9 50.3
+    apply $V 49.7 50.1 met2 met3
     apply $R met3 47.7 0 48.7 4.5
     apply $V 48.2 $yenb met2 met3
+    apply $R met2 45.0 [expr {$yenb - 0.25}] 45.4 50.3
+    apply $V 45.2 50.1 met2 met3
 
     # INPUT PAIR
-    # One row of 4-finger groups, A B B A A B B A, centred under the mirror, because two rows
-    # of 30 um fingers would not fit in this height. The p-tap strip in the middle keeps the
-    # centre of the row within 15 um of a tap (LU.2).
+    # One row of 2-finger groups, A B B A, centred under the mirror, with a dummy at each end.
     set px 55.0
-    set qx [expr {$px + 4.735}]
-    set qw 33.27
+    set qw 11.14
+    set qx [expr {$px + 21.37 - $qw / 2.0}]
     set ry 7.1
     set ya [expr {$ry + 30.9}]
     set yb [expr {$ry + 31.6}]
@@ -477,20 +591,20 @@ proc draw_ota {x0 y0} {
     # each drain net has a strap near each end of the fingers
     set straps {d1 {3.0 27.0} out {5.5 24.5} tail {15.0}}
     set stubs {}
-    foreach k {0 1 2 3 4 5 6 7} type {A B B A A B B A} {
-        set xi [expr {$qx + 1.38 + 3.75 * $k + ($k > 3 ? 0.81 : 0.0)}]
+    foreach k {0 1 2 3} type {A B B A} {
+        set xi [expr {$qx + 1.38 + 2.17 * $k}]
         set name [expr {$type eq "A" ? "xm1" : "xm2"}]
-        apply $P ${name}_$k nfet_01v8_lvt $xi $ry w 30 l 0.5 nf 4 guard 0 botc 0
-        apply $R met1 [expr {$xi + 0.31}] [expr {$ry + 30.29}] [expr {$xi + 3.14}] [expr {$ry + 30.52}]
+        apply $P ${name}_$k nfet_01v8_lvt $xi $ry w 30 l 0.5 nf 2 guard 0 botc 0
+        apply $R met1 [expr {$xi + 0.31}] [expr {$ry + 30.29}] [expr {$xi + 1.56}] [expr {$ry + 30.52}]
         # gate stub to its line
         set yg [expr {$type eq "A" ? $ya : $yb}]
-        set xs [expr {$xi + 1.725}]
+        set xs [expr {$xi + 0.935}]
         lappend stubs $xs
         apply $R met1 [expr {$xs - 0.19}] [expr {$ry + 30.29}] [expr {$xs + 0.19}] [expr {$yg + 0.19}]
         apply $V $xs $yg met1 met2
         # drains odd, sources even
         set drain [expr {$type eq "A" ? "d1" : "out"}]
-        for {set j 0} {$j <= 4} {incr j} {
+        for {set j 0} {$j <= 2} {incr j} {
             set xc [expr {$xi + 0.145 + 0.79 * $j}]
             foreach h [dict get $straps [expr {$j % 2 ? $drain : "tail"}]] {
                 apply $V $xc [expr {$ry + $h}] met1 met2
@@ -522,11 +636,7 @@ proc draw_ota {x0 y0} {
     apply $V $xinp $ya met2 met3
     apply $V $xinn $yb met2 met3
     apply $ring psd psc [expr {$qx - 1.2}] [expr {$ry - 1.03}] [expr {$qx + $qw + 1.2}] [expr {$ry + 32.3}]
-    set xmid [expr {$qx + $qw / 2.0}]
-    apply $R psd [expr {$xmid - 0.215}] [expr {$ry - 1.03}] [expr {$xmid + 0.215}] [expr {$ry + 32.3}]
-    apply $R psc [expr {$xmid - 0.085}] [expr {$ry - 0.9}] [expr {$xmid + 0.085}] [expr {$ry + 32.17}]
-    apply $R li1 [expr {$xmid - 0.165}] [expr {$ry - 0.98}] [expr {$xmid + 0.165}] [expr {$ry + 32.25}]
-    foreach xv [list [expr {$qx + 5.5}] $xmid [expr {$qx + $qw - 5.5}]] {
+    foreach xv [list [expr {$qx + 1.0}] [expr {$qx + $qw - 1.0}]] {
         apply $V $xv [expr {$ry - 0.815}] li1 met1
         apply $R met1 [expr {$xv - 0.19}] 2.06 [expr {$xv + 0.19}] [expr {$ry - 0.625}]
         apply $V $xv 2.25 met1 met4
@@ -569,7 +679,7 @@ proc draw_ota {x0 y0} {
     apply $R met3 [expr {$xinp - 0.3}] 0 [expr {$xinp + 0.3}] [expr {$ya + 0.3}]
     apply $R met3 [expr {$xinp - 0.5}] 0 [expr {$xinp + 0.5}] 2.0
     apply $R met3 [expr {$xout - 0.3}] [expr {$ry + 5.2}] [expr {$xout + 0.3}] 49.15
-    apply $R met3 0 47.95 [expr {$xout + 0.3}] 49.15
+    apply $R met3 $xl 47.95 [expr {$xout + 0.3}] 49.15
     apply $R met3 [expr {$xd1 - 0.3}] [expr {$ry + 2.7}] [expr {$xd1 + 0.3}] [expr {$my + 2.05}]
     apply $R met3 [expr {$xd1 - 0.5}] 25.0 [expr {$xd1 + 0.5}] 26.0
     apply $R met3 [expr {$xinn - 0.3}] 0 [expr {$xinn + 0.3}] [expr {$yb + 0.3}]
@@ -672,31 +782,216 @@ proc draw_ota {x0 y0} {
     apply $V [expr {$rkx + 33.85}] 2.25 met1 met4
 
     # EN AND ENB TRACKS
-    apply $R met2 [expr {$dx + 0.6}] [expr {$yenb - 0.25}] [expr {$ckx + 1.0}] [expr {$yenb + 0.25}]
+    apply $R met2 45.0 [expr {$yenb - 0.25}] [expr {$ckx + 1.0}] [expr {$yenb + 0.25}]
     apply $R met2 49.5 [expr {$yen - 0.25}] [expr {$mkx + 2.39}] [expr {$yen + 0.25}]
+
+
+    # BUFFER, CASCODE GATE, SLEW CLAMP AND SWITCHES
+    # One row above the OTA, nfets on the left over the capacitor and pfets on the right over
+    # the vdd bus. Sources and drains drop to met2 tracks below the row, gates rise to tracks
+    # above it, and met3 links join a net's two tracks.
+    set cy [expr {$y0 + 66.3}]
+    set below [dict create vss 53.9 vdd 53.9 gate 54.6 vdd_s 55.3 nb 56.0 r 56.7 s 57.4 k 58.1 vcas 58.8 ibias 59.5]
+    set above [dict create ibias 72.6 nb 73.3 s 74.0 k 74.7 en 75.4 enb 76.1 vcas 76.8]
+    dict for {net y} $below {dict set below $net [expr {$y0 + $y}]}
+    dict for {net y} $above {dict set above $net [expr {$y0 + $y}]}
+    set tracks [dict create below $below above $above]
+    set taps [dict create]
+    set groups {}
+
+    # nfet mirror units, common centroid: BS BS ND BS BS ND BS BS, with the cascode-gate sink first
+    set nmirror {}
+    lappend nmirror [list xmcs nfet_01v8 $mcs_w $mirror_l nb vcas vss vss]
+    foreach unit {bs bs nd bs bs nd bs bs} k {0 1 2 3 4 5 6 7} {
+        set drain [expr {$unit eq "bs" ? "s" : "nb"}]
+        lappend nmirror [list xm${unit}_$k nfet_01v8 $mirror_w $mirror_l nb $drain vss vss]
+    }
+    set mcg {}
+    foreach k {0 1 2 3} {lappend mcg [list xmcg_$k nfet_01v8_lvt $mcg_w $mcg_l nb gate s vss]}
+    set nswitch [list [list xsv nfet_01v8 $sv_w $sv_l enb vcas vss vss] \
+        [list xsn nfet_01v8 $sn_w $sn_l enb nb vss vss] [list xss nfet_01v8 $ss_w $ss_l enb s vss vss]]
+    # pfet mirror units, common centroid: PS PS PD PS PN PN PS PD PS PS, then the clamp's source
+    set pmirror {}
+    foreach unit {ps ps pd ps pn pn ps pd ps ps} k {0 1 2 3 4 5 6 7 8 9} {
+        set drain [dict get {ps gate pd ibias pn nb} $unit]
+        lappend pmirror [list xm${unit}_$k pfet_01v8 $mirror_w $mirror_l ibias $drain vdd vdd]
+    }
+    lappend pmirror [list xmak pfet_01v8 $mak_w $mak_l ibias k vdd vdd]
+    set pswitch [list [list xsg pfet_01v8 $sg_w $sg_l en gate vdd vdd] \
+        [list xsp pfet_01v8 $sp_w $sp_l en ibias vdd vdd] [list xscs pfet_01v8 $scs_w $scs_l enb vdd_s vdd vdd] \
+        [list xmab pfet_01v8 $mab_w $mab_l k gate vdd vdd]]
+    set mcr [list [list xmcr_0 pfet_01v8 $mcr_w $mcr_l vcas vcas r vdd] [list xmcr_1 pfet_01v8 $mcr_w $mcr_l vcas r vcas vdd]]
+
+    # nfets from x -10 on, links in the gaps; pfets from 51.5 on
+    set x [expr {$x0 - 10.0}]
+    set links {}
+    foreach group [list $nmirror $mcg [list [list xmai nfet_01v8 $mai_w $mai_l s k vss vss]] $nswitch] link {nb k {} {}} {
+        lassign [fet_row $x $cy $group $tracks] x t
+        dict for {key xs} $t {dict lappend taps $key {*}$xs}
+        if {$link ne ""} {lappend links $link [expr {$x + 0.75}]}
+        set x [expr {$x + 1.5}]
+    }
+    set nend $x
+    set x [expr {$x0 + 51.5}]
+    set pstart $x
+    foreach group [list $pmirror $pswitch $mcr] link {ibias {} {}} {
+        lassign [fet_row $x $cy $group $tracks] x t
+        dict for {key xs} $t {dict lappend taps $key {*}$xs}
+        if {$link ne ""} {lappend links $link [expr {$x + 0.75}]}
+        set x [expr {$x + 1.5}]
+    }
+
+    # cascode-gate bypass: one nf 10 pfet, drains on vcas, sources on vdd, and the gate pads
+    # tied up to the guard ring (vdd) on li, as the schematic connects it
+    set g [fet xccb pfet_01v8 $ccb_w $ccb_l 10 [expr {$x + 5 * ($ccb_l + 0.29) + 0.57}] $cy]
+    for {set k 0} {$k <= 10} {incr k} {
+        set net [expr {$k % 2 ? "vcas" : "vdd"}]
+        dict lappend taps "below $net" [column_to $g $k [dict get $below $net]]
+    }
+    for {set k 0} {$k < 10} {incr k} {
+        set xf [expr {[dict get $g cx] + ($k - 4.5) * ($ccb_l + 0.29)}]
+        rect li1 [expr {$xf - 0.085}] [expr {[dict get $g pad] - 0.085}] [expr {$xf + 0.085}] \
+            [expr {[dict get $g cy] + [dict get $g hh]}]
+    }
+    ring_to $g [dict get $below vdd]
+    set pend [expr {[dict get $g cx] + [dict get $g hw]}]
+    apply $R nwell [expr {$pstart - $x0 - 0.265}] [expr {66.3 - [dict get $g hh] - 0.265}] \
+        [expr {$pend - $x0 + 0.265}] [expr {66.3 + [dict get $g hh] + 0.265}]
+
+    # cascode-gate resistor: series segments, both ends at the bottom
+    set rx [expr {-18.4}]
+    set ryc 61.5
+    set nseg $rcd_segments
+    apply $P xrcd res_high_po_0p35 [expr {$rx - ($nseg * 0.83 + 0.65) / 2.0}] [expr {$ryc - ($rcd_l + 5.29) / 2.0}] \
+        w 0.35 l $rcd_l nx $nseg
+    set seg0 [expr {$rx - ($nseg - 1) * 0.415}]
+    set rtop [expr {$rcd_l / 2.0 + 1.55}]
+    for {set k 0} {$k < $nseg - 1} {incr k} {
+        set xa [expr {$seg0 + 0.83 * $k - 0.125}]
+        set yj [expr {$k % 2 ? -$rtop : $rtop - 0.4}]
+        apply $R met1 $xa [expr {$ryc + $yj}] [expr {$xa + 1.08}] [expr {$ryc + $yj + 0.4}]
+    }
+    vias [expr {$x0 + $seg0}] [dict get $below vdd_s] met1 met2
+    dict lappend taps "below vdd_s" [expr {$x0 + $seg0}]
+    set segn [expr {$x0 + $seg0 + 0.83 * ($nseg - 1)}]
+    vias $segn [dict get $below r] met1 met2
+    dict lappend taps "below r" $segn
+    set corner [expr {$x0 + $rx + ($nseg * 0.83 + 0.65) / 2.0}]
+    vias $corner [expr {$y0 + $ryc - ($rcd_l + 5.29) / 2.0}] li1 met1
+    rect met1 [expr {$corner - 0.19}] [expr {[dict get $below vss] - 0.19}] [expr {$corner + 0.19}] \
+        [expr {$y0 + $ryc - ($rcd_l + 5.29) / 2.0}]
+    vias $corner [dict get $below vss] met1 met2
+    dict lappend taps "below vss" $corner
+
+    # links and risers
+    foreach {net xk} $links {
+        set ya [dict get $above $net]
+        set yb [dict get $below $net]
+        vias $xk $ya met2 met3
+        vias $xk $yb met2 met3
+        rect met3 [expr {$xk - 0.25}] $yb [expr {$xk + 0.25}] $ya
+        dict lappend taps "above $net" $xk
+        dict lappend taps "below $net" $xk
+        set linkx($net) $xk
+    }
+    set xv [expr {$x0 - 12.0}]
+    apply $V -12.0 58.8 met2 met3
+    apply $V -12.0 76.8 met2 met3
+    apply $R met3 -12.25 58.8 -11.75 76.8
+    dict lappend taps "above vcas" $xv
+    dict lappend taps "below vcas" $xv
+    # s from the capacitor's top plate on met4
+    apply $R met4 9.5 40.0 12.5 74.25
+    apply $V 11.0 57.4 met2 met4
+    apply $V 11.0 74.0 met2 met4
+    dict lappend taps "above s" [expr {$x0 + 11.0}]
+    dict lappend taps "below s" [expr {$x0 + 11.0}]
+    # gate up from the OTA's gate line
+    apply $R met3 41.55 48.55 42.05 54.6
+    apply $V 41.8 54.6 met2 met3
+    dict lappend taps "below gate" [expr {$x0 + 41.8}]
+    # en and enb from the switches' risers, vss down to the OTA's bus, vdd onto its bus
+    apply $R met3 49.45 50.1 49.95 75.4
+    apply $V 49.7 75.4 met2 met3
+    dict lappend taps "above en" [expr {$x0 + 49.7}]
+    apply $R met3 44.95 50.1 45.45 76.1
+    apply $V 45.2 76.1 met2 met3
+    dict lappend taps "above enb" [expr {$x0 + 45.2}]
+    apply $R met2 -11.2 2.25 -10.8 53.9
+    apply $V -11.0 2.25 met2 met4
+    dict lappend taps "below vss" [expr {$x0 - 11.0}]
+    foreach xt [list [expr {$pstart - 0.8}] [expr {$pend + 0.8}] [expr {$x0 + 100.0}] [expr {$x0 + 120.0}]] {
+        vias $xt [dict get $below vdd] met2 met4
+        rect met4 [expr {$xt - 0.25}] [expr {$y0 + 52.5}] [expr {$xt + 0.25}] [dict get $below vdd]
+        dict lappend taps "below vdd" $xt
+    }
+
+    # tracks
+    dict for {key xs} $taps {
+        lassign $key band net
+        track [dict get [dict get $tracks $band] $net] $xs
+    }
+
+    # vdd from the pass device over the top, down to the bus
+    apply $R met4 -27.46 77.6 48.5 80.3
+    apply $R met4 46.0 50.5 48.5 80.3
+
+    # RAIL MOS CAPACITOR
+    # Two rows under the OTA. The rail comes down from the capacitor's bottom plate on met3
+    # and runs along each row's gate strap; sources, drains and the ring go to vss on met2.
+    set chw [expr {$cdm_fingers * ($cdm_l + 0.29) / 2.0 + 0.57}]
+    set chh [expr {$cdm_w / 2.0 + 0.63}]
+    set ccx 65.5
+    apply $R met3 25.0 [expr {-0.6 - 2 * $chh - 1.0 - 0.3}] 40.0 6.5
+    foreach row {0 1} {
+        set ccy [expr {-0.6 - $chh - $row * (2 * $chh + 1.0)}]
+        set g [fet xcdm_$row nfet_01v8 $cdm_w $cdm_l $cdm_fingers [expr {$x0 + $ccx}] [expr {$y0 + $ccy}]]
+        set pad [expr {[dict get $g pad] - $y0}]
+        set half [expr {$chw - 0.57 - 0.165}]
+        apply $R met1 [expr {$ccx - $half}] [expr {$pad - 0.115}] [expr {$ccx + $half}] [expr {$pad + 0.115}]
+        apply $R met3 [expr {$ccx - $half}] [expr {$pad - 0.25}] [expr {$ccx + $half}] [expr {$pad + 0.45}]
+        for {set k 0} {$k < $cdm_fingers} {incr k 4} {
+            apply $V [expr {$ccx - $chw + 0.57 + ($k + 0.5) * ($cdm_l + 0.29)}] $pad met1 met3
+        }
+        foreach ys [list [expr {$ccy - 3.0}] [expr {$ccy + 1.0}]] {
+            apply $R met2 -24.3 [expr {$ys - 0.5}] 153.15 [expr {$ys + 0.5}]
+            for {set k 0} {$k <= $cdm_fingers} {incr k} {
+                apply $V [expr {$ccx - $chw + 0.57 + $k * ($cdm_l + 0.29)}] $ys met1 met2
+            }
+            apply $V [expr {$ccx - $chw}] $ys li1 met2
+            apply $V [expr {$ccx + $chw}] $ys li1 met2
+            apply $V -24.06 $ys met2 met4
+            apply $V 152.9 $ys met2 met4
+        }
+    }
+    apply $R met4 152.4 [expr {-0.6 - 2 * $chh - 1.0 - $chh - 3.3}] 153.4 3.5
 
     # TERMINALS
     set at [list apply [list {layer a b c d} [string map $map {
         list $layer [expr {@X + $a}] [expr {@Y + $b}] [expr {@X + $c}] [expr {@Y + $d}]
     }]]]
     set terms [dict create \
-        vdd [list [{*}$at met4 0 50.5 3.0 53.0] [{*}$at met4 [expr {$width - 3.0}] 50.5 $width 53.0]] \
-        vss [list [{*}$at met4 0 1.0 3.0 3.5] [{*}$at met4 [expr {$width - 3.0}] 1.0 $width 3.5]] \
-        gate [list [{*}$at met3 0 47.95 2.0 49.15]] \
-        rail [list [{*}$at met3 0 12.0 2.0 40.0]] \
+        vdd [list [{*}$at met4 45.5 50.5 48.5 53.0] [{*}$at met4 [expr {$width - 3.0}] 50.5 $width 53.0]] \
+        vss [list [{*}$at met4 $xl 1.0 [expr {$xl + 3.0}] 3.5] [{*}$at met4 [expr {$width - 3.0}] 1.0 $width 3.5]] \
+        gate [list [{*}$at met3 $xl 47.95 [expr {$xl + 2.0}] 49.15]] \
+        rail [list [{*}$at met3 $xl 12.0 [expr {$xl + 2.0}] 40.0]] \
         fb [list [{*}$at met3 [expr {$xinp - 0.5}] 0 [expr {$xinp + 0.5}] 2.0]] \
         vctrl [list [{*}$at met3 [expr {$xinn - 0.5}] 0 [expr {$xinn + 0.5}] 2.0]] \
         itail [list [{*}$at met3 [expr {$xtail - 0.5}] 0 [expr {$xtail + 0.5}] 2.0]] \
         en [list [{*}$at met3 49.2 0 50.2 2.0]] \
         enb [list [{*}$at met3 47.7 0 48.7 2.0]] \
-        d1 [list [{*}$at met3 [expr {$xd1 - 0.5}] 25.0 [expr {$xd1 + 0.5}] 26.0]]]
+        d1 [list [{*}$at met3 [expr {$xd1 - 0.5}] 25.0 [expr {$xd1 + 0.5}] 26.0]] \
+        ibias [list [list met3 [expr {$linkx(ibias) - 0.25}] [expr {$y0 + 65.5}] [expr {$linkx(ibias) + 0.25}] [expr {$y0 + 66.5}]]] \
+        s [list [{*}$at met4 9.5 60.0 12.5 62.0]] \
+        vcas [list [{*}$at met3 -12.25 60.0 -11.75 62.0]]]
     return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]] terms $terms]
 }
 
 
 # TOP CELL
 # The ring row sits under the pass device and its Cdec; the OTA sits to their right, raised so
-# that its gate terminal (48.55 um above its corner) lines up with the pass device's.
+# that its gate terminal (48.55 um above its corner) lines up with the pass device's. The
+# buffer row lies above the OTA and the rail MOS capacitor below it.
 load ilixor_core
 
 set ring [draw_ring 0 0]
@@ -704,7 +999,7 @@ set ring_top [lindex [dict get $ring bbox] 3]
 set pass [draw_pass 0 $ring_top]
 set pass_right [lindex [dict get $pass bbox] 2]
 lassign [lindex [dict get $pass terms gate] 0] - - gate_y0 - gate_y1
-set xo [expr {$pass_right + 4.0}]
+set xo [expr {$pass_right + 4.0 + 22.06}]
 set yo [expr {($gate_y0 + $gate_y1) / 2.0 - 48.55}]
 set ota [draw_ota $xo $yo]
 
@@ -727,12 +1022,18 @@ for {set y [expr {$y0 + 0.6}]} {$y < $y1 - 0.5} {set y [expr {$y + 1.3}]} {
 lassign [lindex [dict get $ota terms gate] 0] - gx0 gy0 gx1 gy1
 rect met3 $pass_right $gy0 $gx0 $gy1
 
-# VDD
-lassign [lindex [dict get $ota terms vdd] 0] - vx0 vy0 vx1 vy1
+# VDD: the pass piece's right-hand terminal onto the strap over the buffer row
 lassign [lindex [dict get $pass terms vdd] 0] - qx0 qy0 qx1 qy1
-rect met4 $qx0 $vy0 [expr {$vx0 + 1.0}] $vy1
-rect met4 $qx0 [expr {min($vy0, $qy0)}] $qx1 [expr {max($vy1, $qy0 + 2.0)}]
-vias [expr {($qx0 + $qx1) / 2.0}] [expr {max($vy1, $qy0 + 2.0) - 0.4}] met3 met4
+for {set y [expr {$yo + 77.9}]} {$y < min($qy1, $yo + 80.3) - 0.3} {set y [expr {$y + 0.7}]} {
+    vias [expr {($qx0 + $qx1) / 2.0}] $y met3 met4
+}
+
+# VCAS: the pass piece's right edge to the buffer row's vcas link, over the resistor on met3
+lassign [lindex [dict get $pass terms vcas] 0] - cx0 cy0 cx1 cy1
+set yv [expr {($cy0 + $cy1) / 2.0}]
+rect met2 $cx0 $cy0 [expr {$xo - 24.8}] $cy1
+vias [expr {$xo - 25.0}] $yv met2 met3
+rect met3 [expr {$xo - 25.25}] [expr {$yv - 0.25}] [expr {$xo - 11.75}] [expr {$yv + 0.25}]
 
 # VSS: the OTA down the gap, the pass piece down the left side, both to the ring's strap
 lassign [lindex [dict get $ring terms vss] 0] - sx0 sy0 sx1 sy1
@@ -748,14 +1049,16 @@ rect met3 [expr {$sx0 - 2.0}] $sy0 [expr {$sx0 - 0.5}] $ty1
 rect met3 [expr {$sx0 - 2.0}] $ty0 [expr {$tx0 + 0.75}] $ty1
 
 # PORTS AND PROBED NETS
-foreach {piece net} {ota vdd ring vss ota vctrl ota en ota enb ota itail ring rail ring tap ota fb} {
+foreach {piece net} {ota vdd ring vss ota vctrl ota en ota enb ota itail ota ibias ring rail ring tap ota fb} {
     pin $net {*}[lindex [dict get [set $piece] terms $net] 0]
 }
-foreach {piece net name} {pass gate gate ota d1 xota_d1} {
+foreach {piece net name} {pass gate gate ota d1 xota_d1 pass x x ota vcas vcas ota s s} {
     set shape [lindex [dict get [set $piece] terms $net] 0]
     rect {*}$shape
     label $name FreeSans 0.1 0 0 0 c [lindex $shape 0]
 }
 
+select top cell
+puts "bounding box (um): [lmap v [box values] {expr {$v / 200.0}}]"
 gds write ilixor_core.gds
 quit -noprompt
