@@ -14,8 +14,9 @@ set mcg_w 5             ;# common gate, four units
 set mcg_l 0.5
 set mcr_w 4             ;# cascode-gate replica, two units
 set mcr_l 0.17
-set ccb_w 10            ;# cascode-gate bypass, nf 10
+set ccb_w 10            ;# cascode-gate bypass
 set ccb_l 4
+set ccb_fingers 10
 set mak_w 1
 set mak_l 2
 set mai_w 1
@@ -38,9 +39,11 @@ set sr_w 1
 set sr_l 0.15
 set rcd_segments 12     ;# cascode-gate resistor, 108 um in series segments
 set rcd_l 9
-set cdm_w 10            ;# rail MOS capacitor, two rows of 40 fingers
-set cdm_l 4
+set cdm_l 4             ;# rail MOS capacitor, 800 um in all:
+set cdm_w 9.025         ;# two rows of 40 fingers below the OTA
 set cdm_fingers 40
+set cdm_mim_w 6         ;# and 13 fingers under the pass device's MIM
+set cdm_mim_fingers 13
 
 # SHAPES IN MICRONS
 proc rect {layer x0 y0 x1 y1} {
@@ -316,7 +319,7 @@ proc draw_ring {x0 y0} {
 }
 
 proc draw_pass {x0 y0} {
-    global pass_finger_w pass_fingers cdec_side cdec_units
+    global pass_finger_w pass_fingers cdec_side cdec_units cdm_l cdm_mim_w cdm_mim_fingers
     set w $pass_finger_w
     set nf $pass_fingers
     set l 0.17
@@ -469,6 +472,30 @@ proc draw_pass {x0 y0} {
     vias $colgap $ty1 li1 met3
     if {$rows > 1} {vias $tx0 $ydc li1 met3}
 
+    # RAIL MOS CAPACITOR UNDER THE MIM
+    # One row between the guard ring and the MIM's lower edge. The gate strap meets the
+    # cascode's rail spine; sources, drains and the ring join a met1 strap below, which
+    # reaches the vss tie in the column gap on met2.
+    set hh [expr {$cdm_mim_w / 2.0 + 0.63}]
+    set g [fet xcdm_2 nfet_01v8 $cdm_mim_w $cdm_l $cdm_mim_fingers [expr {($mx0 + $mx1) / 2.0}] [expr {$ty0 - 0.605 - $hh}]]
+    set cx [dict get $g cx]
+    set hw [dict get $g hw]
+    set pad [dict get $g pad]
+    set half [expr {$hw - 0.57 - 0.165}]
+    rect met1 [expr {$cx - $half}] [expr {$pad - 0.115}] [expr {$cx + $half}] [expr {$pad + 0.115}]
+    vias [expr {$cdx - 1.6}] $pad met1 met2
+    set ybar [expr {$ty0 - 0.605 - 2 * $hh}]
+    rect met1 [expr {$cx - $hw - 0.19}] [expr {$ybar - 0.5}] [expr {$cx + $hw + 0.19}] [expr {$ybar + 0.19}]
+    for {set k 0} {$k <= $cdm_mim_fingers} {incr k} {
+        set xs [expr {$cx - $hw + 0.57 + $k * ($cdm_l + 0.29)}]
+        rect met1 [expr {$xs - 0.115}] $ybar [expr {$xs + 0.115}] [dict get $g bottom]
+        if {$k < $cdm_mim_fingers} {vias [expr {$xs + ($cdm_l + 0.29) / 2.0}] $ybar li1 met1}
+    }
+    vias [expr {$cx - $hw}] $ybar li1 met1
+    vias [expr {$cx + $hw}] $ybar li1 met1
+    vias $colgap [expr {$ybar - 0.25}] met1 met2
+    rect met2 [expr {$colgap - 0.19}] [expr {$ybar - 0.44}] [expr {$colgap + 0.19}] $ty0
+
     # DECOUPLING MIM
     for {set u 0} {$u < $cdec_units} {incr u} {
         set ux [expr {$mx0 + ($u % $cols) * ($unitw + 1.2)}]
@@ -494,7 +521,7 @@ proc draw_pass {x0 y0} {
         vss [list [list met3 $x0 [expr {$ydc - 8.0}] [expr {$mx0 + 0.5}] [expr {$ydc - 2.0}]] [list met3 $mx0 [expr {$my1 - 0.5}] [expr {$x0 + 5.0}] $y1]]]]
 }
 proc draw_ota {x0 y0} {
-    global cc_side sr_w sr_l mirror_w mirror_l mcs_w mcg_w mcg_l mcr_w mcr_l ccb_w ccb_l \
+    global cc_side sr_w sr_l mirror_w mirror_l mcs_w mcg_w mcg_l mcr_w mcr_l ccb_w ccb_l ccb_fingers \
         mak_w mak_l mai_w mai_l mab_w mab_l sg_w sg_l sp_w sp_l scs_w scs_l sv_w sv_l sn_w sn_l \
         ss_w ss_l rcd_segments rcd_l cdm_w cdm_l cdm_fingers
     # shapes, vias and devices relative to the corner
@@ -549,19 +576,20 @@ proc draw_ota {x0 y0} {
     apply $R met4 [expr {$ax - 20.06}] [expr {$ncc - 0.5}] [expr {$ax + 39.06}] [expr {$ncc + 0.5}]
 
     # RAIL PULL-DOWN
-    set dx 46.3
-    apply $P xsr nfet_01v8 $dx 6.9 w $sr_w l $sr_l
-    # drain vias off centre to clear the source column; the lone top gate pads are widened
-    # because the kit's pad alone is under the met1 minimum area
-    apply $V [expr {$dx + 1.06}] 8.185 met1 met3
-    apply $R met1 [expr {$dx + 0.5}] 8.845 [expr {$dx + 1.08}] 9.075
-    apply $R met3 44.0 7.885 [expr {$dx + 1.26}] 8.485
-    apply $R li1 [expr {$dx - 0.085}] 8.0 [expr {$dx + 0.655}] 8.37
-    apply $R met1 [expr {$dx + 0.65}] [expr {$yenb - 0.19}] [expr {$dx + 0.93}] 7.525
-    apply $V [expr {$dx + 0.79}] $yenb met1 met2
-    apply $V [expr {$dx + 0.2}] 6.9 li1 met1
-    apply $R met1 [expr {$dx + 0.01}] 2.06 [expr {$dx + 0.39}] 7.09
-    apply $V [expr {$dx + 0.2}] 2.25 met1 met4
+    # drain to the capacitor's bottom plate on met3, source and ring down to the vss bus,
+    # gate onto the enb riser
+    set hh [expr {$sr_w / 2.0 + 0.63}]
+    set g [fet xsr nfet_01v8 $sr_w $sr_l 1 [expr {$x0 + 46.6}] [expr {$y0 + 6.77 + $hh}]]
+    set xd [column_to $g 0 [expr {$y0 + 6.2}]]
+    vias $xd [expr {$y0 + 6.2}] met2 met3
+    rect met3 [expr {$x0 + 44.0}] [expr {$y0 + 5.95}] [expr {$xd + 0.25}] [expr {$y0 + 6.45}]
+    set xs [column_to $g 1 [expr {$y0 + 2.25}]]
+    vias $xs [expr {$y0 + 2.25}] met2 met4
+    ring_to $g [expr {$y0 + 2.25}]
+    vias [expr {[dict get $g cx] - [dict get $g hw]}] [expr {$y0 + 2.25}] met2 met4
+    set yg [expr {6.77 + 2 * $hh + 0.5}]
+    gate_to $g [expr {$y0 + $yg}]
+    apply $R met2 45.0 [expr {$yg - 0.15}] [expr {[dict get $g cx] - $x0}] [expr {$yg + 0.15}]
 
     # en and enb rise to the buffer's switches above the OTA, crossing the gate line on met2.
     apply $R met3 49.4 0 50.0 47.35
@@ -841,15 +869,16 @@ proc draw_ota {x0 y0} {
         set x [expr {$x + 1.5}]
     }
 
-    # cascode-gate bypass: one nf 10 pfet, drains on vcas, sources on vdd, and the gate pads
-    # tied up to the guard ring (vdd) on li, as the schematic connects it
-    set g [fet xccb pfet_01v8 $ccb_w $ccb_l 10 [expr {$x + 5 * ($ccb_l + 0.29) + 0.57}] $cy]
-    for {set k 0} {$k <= 10} {incr k} {
+    # cascode-gate bypass: one multi-finger pfet, drains on vcas, sources on vdd, and the
+    # gate pads tied up to the guard ring (vdd) on li, as in the schematic
+    set nf $ccb_fingers
+    set g [fet xccb pfet_01v8 $ccb_w $ccb_l $nf [expr {$x + $nf * ($ccb_l + 0.29) / 2.0 + 0.57}] $cy]
+    for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? "vcas" : "vdd"}]
         dict lappend taps "below $net" [column_to $g $k [dict get $below $net]]
     }
-    for {set k 0} {$k < 10} {incr k} {
-        set xf [expr {[dict get $g cx] + ($k - 4.5) * ($ccb_l + 0.29)}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set xf [expr {[dict get $g cx] + ($k - ($nf - 1) / 2.0) * ($ccb_l + 0.29)}]
         rect li1 [expr {$xf - 0.085}] [expr {[dict get $g pad] - 0.085}] [expr {$xf + 0.085}] \
             [expr {[dict get $g cy] + [dict get $g hh]}]
     }
