@@ -21,7 +21,7 @@ XMCR vcas vcas r vdd sky130_fd_pr__pfet_01v8 L=0.17 W=8 nf=2 ad='int((nf+1)/2) *
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * vcas bypass to vdd, about 1.3 pF
-XCCB vcas vdd vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29'
+XCCB vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCS vcas nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
