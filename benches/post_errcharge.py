@@ -1,28 +1,34 @@
 """Post script of the errcharge bench: the error charge of each passive path on the rail.
 
 errcharge.dat holds the supply (source and macro pin), the rail, the ring's tap, the pass gate,
-the Miller node, and the pass device's and the bleeder's parameters against time;
-errcharge_caps.txt holds Cc and Cdec. Every charge is counted into the rail over the 50 ns from the
-start of the supply edge, against the mean over the 200 ns before it. Waveforms read at an
-instant (the capacitive paths, the rail) are first averaged over each ring period.
+the cascode's source (x) and gate (vcas), the buffer's source (s), and the parameters of the pass
+device, the cascode, the MOS part of Cdec and the bleeder against time; errcharge_caps.txt holds
+Cc and the MIM part of Cdec. Every charge is counted into the rail over the 50 ns from the start
+of the supply edge, against the mean over the 200 ns before it. Waveforms read at an instant (the
+capacitive paths, the rail) are first averaged over each ring period.
 
-Paths of the first structure (Miller Cc from the rail to the pass gate):
-  pass_gds       gds (dvdd - drail), integrated
-  pass_gate      the rest of the pass device's channel charge, the integral of its drain current's
-                 change less pass_gds: the gate's lag behind vdd, with the square law's excess
-  pass_junction  capbd (dvdd - drail): the drain junction in the vdd well
-  pass_cgd       cgdo (dgate - drail): the gate overlap onto the rail
-  miller_cc      Cc (dncc - drail)
-  bleeder        minus the integral of the bleeder's change
+Paths (the pass device under a cascode, Cc returned into the current buffer's source):
+  pass_gate         the pass device's channel charge less its conductance's share: the gate's lag
+                    behind vdd, with the square law's excess
+  cascode_gate      gds_p (dvdd - dvcas): the pass device's Vsd moved by the cascode gate's lag
+  stack             gds_p (dvcas - dx) plus the charge that x takes up (the cascode's drain
+                    current less the pass device's): the cascode's own finite gain
+  cascode_junction  capbd (dvdd - drail): the cascode's drain junction in the vdd well
+  cascode_cgd       cgdo (dvcas - drail): the cascode's gate overlap onto the rail
+  cc                Cc (ds - drail)
+  bleeder           minus the integral of the bleeder's change
 Each prints as PATH_fc with PATH_pct, its share of the sum. pass_gate_linear_fc is
 gm (dvdd - dgate) integrated, beside pass_gate_fc, to show how far the edge is from small signal.
 
-Consistency: the sum of the paths (sum_fc) must equal the charge that the rail takes up, Cdec times
-its change at 50 ns (cdec_fc) plus the ring's extra current, g_ring times the integral of the
-rail's change (ring_fc), where g_ring comes from the ring's mean current at the two settled control
-levels after the edge. unexplained_pct is sum_fc less those two, in % of sum_fc; what remains is
-the ring's own capacitance, the rail's other junctions and the OTA's input. budget_fc is 3 mV
-times Cdec.
+Consistency: the sum of the paths (sum_fc) must equal the charge that the rail takes up, C_L times
+its change at 50 ns (cdec_fc, C_L the MIM and the MOS capacitor at its operating point) plus the
+ring's extra current, g_ring times the integral of the rail's change (ring_fc), where g_ring comes
+from the ring's mean current at the two settled control levels after the edge. unexplained_pct is
+sum_fc less those two, in % of sum_fc; what remains is the ring's own capacitance, the rail's
+other junctions and the OTA's input. budget_fc is 3 mV times C_L.
+
+The first structure's figures (Miller Cc onto the pass gate, no cascode) are recorded in
+doc/supply-rejection.md from the run of this bench at that structure.
 """
 import os
 import sys
@@ -39,8 +45,8 @@ LEVELS = ((0.35e-6, 0.55e-6), (1.2e-6, 1.4e-6))
 integral = getattr(np, "trapezoid", None) or np.trapz
 
 COLUMNS = ["v(vdd_src)", "v(vdd_m)", "v(xdut.rail)", "v(xdut.xm.tap)", "v(xdut.xm.xcore.gate)",
-           "v(xdut.xm.xcore.ncc)", "pass_id", "pass_gm", "pass_gds", "pass_cbd", "pass_cgdo",
-           "bleed_id"]
+           "v(xdut.xm.xcore.x)", "v(xdut.xm.xcore.vcas)", "v(xdut.xm.xcore.s)", "pass_id", "pass_gm",
+           "pass_gds", "cas_id", "cas_cbd", "cas_cgdo", "mos_cgg", "bleed_id"]
 
 
 class Edge:
@@ -79,17 +85,21 @@ class Edge:
         return integral(values[m], self.t[m]) / (self.t[m][-1] - self.t[m][0])
 
 
-def first_structure(e, caps):
+def regulator_paths(e, caps):
     dvdd, drail = e.delta("v(vdd_m)"), e.delta("v(xdut.rail)")
-    dgate, dncc = e.delta("v(xdut.xm.xcore.gate)"), e.delta("v(xdut.xm.xcore.ncc)")
-    gds = e.q(e.op("pass_gds") * (dvdd - drail))
+    dgate, dx = e.delta("v(xdut.xm.xcore.gate)"), e.delta("v(xdut.xm.xcore.x)")
+    dvcas, ds = e.delta("v(xdut.xm.xcore.vcas)"), e.delta("v(xdut.xm.xcore.s)")
+    gds = e.op("pass_gds")
+    conductance = e.q(gds * (dvdd - dx))
     channel = e.q(e.delta("pass_id"))
+    x_charge = e.q(e.delta("cas_id") - e.delta("pass_id"))
     return {
-        "pass_gate": channel - gds,
-        "pass_gds": gds,
-        "pass_junction": e.op("pass_cbd") * e.at_end(dvdd - drail),
-        "pass_cgd": e.op("pass_cgdo") * e.at_end(dgate - drail),
-        "miller_cc": caps["cc"] * e.at_end(dncc - drail),
+        "pass_gate": channel - conductance,
+        "cascode_gate": e.q(gds * (dvdd - dvcas)),
+        "stack": e.q(gds * (dvcas - dx)) + x_charge,
+        "cascode_junction": e.op("cas_cbd") * e.at_end(dvdd - drail),
+        "cascode_cgd": e.op("cas_cgdo") * e.at_end(dvcas - drail),
+        "cc": caps["cc"] * e.at_end(ds - drail),
         "bleeder": -e.q(e.delta("bleed_id")),
     }, {"pass_gate_linear": e.q(e.op("pass_gm") * (dvdd - dgate))}
 
@@ -141,7 +151,7 @@ def main():
     edges = crossings(t, d["v(xdut.xm.tap)"], level, "rise")
     e = Edge(t, d, t0, edges)
 
-    paths, extra = first_structure(e, caps)
+    paths, extra = regulator_paths(e, caps)
     total = sum(paths.values())
     print(f"step_mv = {step * 1e3:.4g}")
     for name, q in paths.items():
@@ -154,15 +164,16 @@ def main():
     # what the rail takes up
     drail = e.delta("v(xdut.rail)")
     drail_end = e.at_end(drail)
-    ring_i = d["pass_id"] - d["bleed_id"]
+    ring_i = d["cas_id"] - d["bleed_id"]
     (a0, a1), (b0, b1) = ((t0 + p, t0 + q) for p, q in LEVELS)
     dv = period_mean(t, rail, edges, b0, b1, 10) - period_mean(t, rail, edges, a0, a1, 10)
     if abs(dv) < 5e-3:
         raise MeasureError(f"the control step moved the rail by {dv * 1e3:.2f} mV only")
     g_ring = (period_mean(t, ring_i, edges, b0, b1, 10) - period_mean(t, ring_i, edges, a0, a1, 10)) / dv
-    cdec_q = caps["cdec"] * drail_end
+    c_load = caps["cdec"] + e.op("mos_cgg")
+    cdec_q = c_load * drail_end
     ring_q = g_ring * e.q(drail)
-    print(f"cdec_pf = {caps['cdec'] * 1e12:.4g}")
+    print(f"cdec_pf = {c_load * 1e12:.4g}")
     print(f"cc_pf = {caps['cc'] * 1e12:.4g}")
     print(f"g_ring_us = {g_ring * 1e6:.4g}")
     inside = edges[(edges >= t0) & (edges <= e.t1)]
@@ -172,7 +183,7 @@ def main():
     print(f"cdec_fc = {cdec_q * 1e15:.4g}")
     print(f"ring_fc = {ring_q * 1e15:.4g}")
     print(f"unexplained_pct = {(total - cdec_q - ring_q) / total * 100:.3g}")
-    print(f"budget_fc = {BUDGET_V * caps['cdec'] * 1e15:.4g}")
+    print(f"budget_fc = {BUDGET_V * c_load * 1e15:.4g}")
 
 
 if __name__ == "__main__":
