@@ -4,7 +4,8 @@
 * where that ring runs at 17 MHz or more. vctrl at {vctrl} (0.5 or 1.1 V).
 * The post script prints t_start_ns after each en rise, to a full-swing, steady divided output
 * that holds until en falls again, and pd_ua, the macro's mean supply current (i(vim)) over the
-* last 1 us of the 2 us power-down.
+* last 1 us of the 2 us power-down, and after each rise the rail's peak over its final value and
+* its 5 mV settling time.
 .param vctrl = 0.5
 .param thigh = {vdd < 1.7 ? 2.5u : 1.2u}
 .param r1 = 0.2u
@@ -27,8 +28,8 @@ VC vc_src 0 {vctrl}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en_m) v(clk_out) v(vdd_m) i(vim)
+save v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail)
 tran 50p $&tstop 0 100p
-wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vim)
+wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail)
 .endc
 .end

@@ -10,13 +10,15 @@ Block runs give the model's parameters, and the whole macro is the reference it 
    and vt with temperature from the second run.
 3. The whole macro (benches/model_macro.sp) is stepped through CHECK_VC, the midpoints of the fit
    points, with CHECK_SUPPLY_VC also run at the off-nominal vdd; none of these points is fitted on.
-   Its start-up from the en rise gives the model's start-up delay.
+   Its start-up from the en rise gives the model's start-up delay. A second, short macro run
+   holds TEMP_CHECK_VC at the other end of 0-70 C.
 4. The model runs in Icarus (model/ilixor_vco_sweep_tb.sv) at the same points, and fit_err_pct is
    the largest error of its clk_out frequency against the macro's where the macro's ring runs at
-   200-400 MHz. Fewer than two such points voids the run.
+   200-400 MHz. Fewer than two such points voids the run. temp_check_err_pct, the error at the
+   other temperature, is printed beside it and judged by no row.
 
-Prints the parameters, each point's figures and fit_err_pct; exits 1 when a simulation fails or a
-figure cannot be measured. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the
+Prints the parameters, each point's figures, fit_err_pct and temp_check_err_pct; exits 1 when a
+simulation fails or a figure cannot be measured. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the
 corner's SIGNOFF_VDD and SIGNOFF_TEMP set.
 """
 import os
@@ -37,6 +39,7 @@ SUPPLY_VC = (0.85, 0.95)
 TEMP_VC = (0.75, 0.85, 0.95)
 CHECK_VC = (0.70, 0.80, 0.90, 1.00)
 CHECK_SUPPLY_VC = 0.90
+TEMP_CHECK_VC = 0.80     # between the fit points at both temperatures
 BAND = (200.0, 400.0)
 
 # STEP TIMING
@@ -183,6 +186,19 @@ def icarus(run, params, points):
     return np.array([out[k] for k in range(len(points))])
 
 
+def macro_start(d, steps, vdd):
+    """en rise to a steady clk_out in a macro run's first step; it must come before the window."""
+    t = d["time"]
+    en_rise = crossings(t, d["v(en_m)"], vdd / 2, "rise")
+    if en_rise.size != 1:
+        raise MeasureError(f"en rises {en_rise.size} times in the macro run, the deck has 1")
+    m = t <= steps[0][1]
+    t_start = clock_start(t[m], d["v(clk_out)"][m], vdd, en_rise[0])
+    if en_rise[0] + t_start > steps[0][1] - WINDOW:
+        raise MeasureError(f"the macro starts {t_start * 1e9:.0f} ns after en, inside the window")
+    return t_start
+
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -243,27 +259,33 @@ def main():
         "HEADER": header, "NETLIST": netlist, "VDD_PWL": pwl(macro, 1, SUPPLY_EDGE),
         "VC_PWL": pwl(macro, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{macro[-1][1] + 2e-9:.6g}",
         "OUT": "model_macro.dat"})
-    ngspice(run, "model_macro")
-    dm = read_wrdata(os.path.join(run, "model_macro.dat"),
-                     ["v(vc_src)", "v(vdd_src)", "v(vctrl_m)", "v(vdd_m)", "v(clk_out)",
-                      "v(xdut.xm.tap)", "v(xdut.rail)", "v(en_m)"])
+    # one point at the other temperature, for the temperature terms
+    other = schedule(FIRST_MACRO, [(TEMP_CHECK_VC, vdd0)])
+    write_deck("model_macro.sp", os.path.join(run, "model_macro_t1.sp"), {
+        "HEADER": header_t1, "NETLIST": netlist, "VDD_PWL": pwl(other, 1, SUPPLY_EDGE),
+        "VC_PWL": pwl(other, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{other[-1][1] + 2e-9:.6g}",
+        "OUT": "model_macro_t1.dat"})
+    for name in ("model_macro", "model_macro_t1"):
+        ngspice(run, name)
+    cols = ["v(vc_src)", "v(vdd_src)", "v(vctrl_m)", "v(vdd_m)", "v(clk_out)", "v(xdut.xm.tap)",
+            "v(xdut.rail)", "v(en_m)"]
+    dm = read_wrdata(os.path.join(run, "model_macro.dat"), cols)
+    dt1 = read_wrdata(os.path.join(run, "model_macro_t1.dat"), cols)
     # one whole period is enough here: a clock with fewer than ten in the window is outside the band
     f_clk = step_frequencies(dm, macro, "v(clk_out)", lambda m: dm["v(vdd_m)"][m].mean() / 2, 1)
     f_ring = step_frequencies(dm, macro, "v(xdut.xm.tap)",
                               lambda m: dm["v(xdut.rail)"][m].mean() / 2, 1)
-    t = dm["time"]
-    en_rise = crossings(t, dm["v(en_m)"], vdd0 / 2, "rise")
-    if en_rise.size != 1:
-        raise MeasureError(f"en rises {en_rise.size} times in the macro run, the deck has 1")
-    m = t <= macro[0][1]
-    t_start = clock_start(t[m], dm["v(clk_out)"][m], vdd0, en_rise[0])
-    if en_rise[0] + t_start > macro[0][1] - WINDOW:
-        raise MeasureError(f"the macro starts {t_start * 1e9:.0f} ns after en, inside the window")
-    params["T_START_NS"] = t_start * 1e9
+    f_clk_t1 = step_frequencies(dt1, other, "v(clk_out)",
+                                lambda m: dt1["v(vdd_m)"][m].mean() / 2, 1)[0]
+    f_ring_t1 = step_frequencies(dt1, other, "v(xdut.xm.tap)",
+                                 lambda m: dt1["v(xdut.rail)"][m].mean() / 2, 1)[0]
+    params["T_START_NS"] = macro_start(dm, macro, vdd0) * 1e9
+    macro_start(dt1, other, vdd0)
 
     # MODEL IN ICARUS
-    points = [(vc, vd, t0) for _, _, vc, vd in macro]
+    points = [(vc, vd, t0) for _, _, vc, vd in macro] + [(TEMP_CHECK_VC, vdd0, t1)]
     f_model = icarus(run, params, points)
+    f_model, f_model_t1 = f_model[:-1], f_model[-1]
 
     # FIGURES
     for key, val in params.items():
@@ -297,6 +319,16 @@ def main():
         raise MeasureError(f"{len(errs)} comparison points inside 200-400 MHz, need 2")
     print(f"fit_points_in_band = {len(errs)}")
     print(f"fit_err_pct = {max(errs):.4g}")
+    err = (f_model_t1 / f_clk_t1 - 1) * 100
+    inband = BAND[0] <= f_ring_t1 <= BAND[1]
+    print(f"# compared at the other temperature: macro vctrl {TEMP_CHECK_VC:.3f} V, vdd "
+          f"{vdd0:.3f} V, {t1:g} C (the corner is at {t0:g} C): ring {f_ring_t1:.2f} MHz, clk_out "
+          f"{f_clk_t1:.3f} MHz, model {f_model_t1:.3f} MHz, {err:+.3f}%"
+          f"{'' if inband else ' (outside band)'}")
+    print(f"temp_check_temp_c = {t1:g}")
+    print(f"temp_check_vctrl_v = {TEMP_CHECK_VC:.3f}")
+    print(f"temp_check_ring_mhz = {f_ring_t1:.5g}")
+    print(f"temp_check_err_pct = {err:.4g}")
 
 
 if __name__ == "__main__":

@@ -3,13 +3,16 @@
 The reference moment is the end of the supply ramp, read from v(vdd_src). t_ref_ns: the last
 moment the voltage across the reference's resistor (so its current) is outside 10% of its value
 at the end of the run, less the ramp end, and 0 if earlier. Also prints t_rail_ns, the
-rail's settling within 5% of vctrl.
+rail's settling within 5% of vctrl, and from ilixor_meas.rail_start, with the rail's final value
+read over the last 200 ns of the run: rail_peak_mv, its highest value after the ramp end less
+that final value, and rail_settle_ns, the last moment it is more than 5 mV from it, less the ramp
+end. A rail still moving in those 200 ns fails the run: it is too short for a figure.
 """
 import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, clock_start, settle_time, run_post  # noqa: E402
+from ilixor_meas import read_wrdata, clock_start, settle_time, rail_start, run_post  # noqa: E402
 
 
 def main():
@@ -29,6 +32,9 @@ def main():
     vctrl = d["v(vctrl_m)"][-1]
     ok = np.abs(rail - vctrl) <= 0.05 * vctrl
     print(f"t_rail_ns = {settle_time(t, ok, t_end) * 1e9:.4g}")
+    peak, settle = rail_start(t, rail, t_end, t[-1])
+    print(f"rail_peak_mv = {peak * 1e3:.4g}")
+    print(f"rail_settle_ns = {settle * 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -5,14 +5,16 @@ div_duty_pct, ring_duty_pct (the last only where the ring runs inside 200-400 MH
 per step the ring frequency, rail - vctrl and the macro's own supply current (i(vim), macro.inc).
 div_err_pct is |f(clk_out) - f(ring)/2| / (f(ring)/2) in %, and 100 where clk_out is not a
 full-swing clock in the window (below 10% and above 90% of vdd every period); div_duty_pct is then
-printed as 0. A ring that cannot be measured at a step voids the run (exit 1).
+printed as 0. A step whose window is too short to judge voids the run (exit 1): fewer than eight
+ring periods, or fewer than five periods of half the ring's frequency, where even a working
+divider would show too few. So does a ring that cannot be measured at a step.
 """
 import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
 from ilixor_meas import (read_wrdata, frequency, duty, divided, kvco_ratio, steps,  # noqa: E402
-                         MeasureError, run_post)
+                         MeasureError, ShortWindow, run_post)
 
 SETTLE = 300e-9      # loop filter and regulator settling after a 50 mV step
 MIN_STEP = 400e-9    # intervals of the stepped source shorter than this are its edges
@@ -35,11 +37,17 @@ def main():
         m = (t >= a) & (t <= t1)
         rail = d["v(xdut.rail)"][m].mean()
         vdd = d["v(vdd_m)"][m].mean()
-        f_ring = frequency(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) / 1e6
-        r_duty = duty(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) * 100
+        where = f"vctrl {v:.2f} V, window {a * 1e6:.3f}-{t1 * 1e6:.3f} us"
+        try:
+            f_ring = frequency(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) / 1e6
+            r_duty = duty(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) * 100
+        except MeasureError as e:
+            raise MeasureError(f"{where}: ring: {e}")
         i_step = d["i(vim)"][m].mean() * 1e6   # the macro alone (macro.inc)
         try:
             err, d_div = divided(t, d["v(clk_out)"], vdd, f_ring * 1e6, a, t1)
+        except ShortWindow as e:
+            raise MeasureError(f"{where}: {e}: too short to judge the divider")
         except MeasureError as e:
             print(f"post_tune: vctrl {v:.2f} V: clk_out is not a full-swing clock ({e})",
                   file=sys.stderr)

@@ -2,10 +2,12 @@
 * The macro is instantiated as ilixor_lb, whose OTA + input (fb) is brought out beside the rail;
 * a chain of 16 series sources between rail and fb (a bench probe, 0 V at DC) injects 1 mV tones
 * at 1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50 and 60 MHz, Schroeder phases (low crest
-* factor), from t = 0. The loop settles for 1.5 us; the post script takes the Fourier transform of
-* rail and fb over the 1 us window from 1.5 to 2.5 us (whole periods of every tone) and gives
-* T(f) = -V(rail) / V(fb), so pm_deg and gm_db at the crossover. It also reads the ring's
-* frequency over the window: a ring that does not run voids the run.
+* factor), from t = 0. The loop settles for 3 us; the post script takes the Fourier transform of
+* rail and fb over the 2 us window from 3 to 5 us and gives T(f) = -V(rail) / V(fb), so pm_deg
+* and gm_db at the crossover. The window is 2 us so that each half holds whole periods of every
+* tone: the rail's mean over a half then carries none of them, and a difference between the
+* halves' means of more than 1 mV is a loop still settling, which voids the run. It also reads
+* the ring's frequency over the window: a ring that does not run voids the run.
 * Then .ac at the DC operating point (the ring stalled at mid-rail, so this is printed
 * apart and judged by nothing) on the first source's AC 1: pm_ac_deg and t0_ac_db.
 .param vctrl = 0.8
@@ -43,7 +45,7 @@ VI16 i15 rail_b SIN(0 1m 60meg 0 0 -2700)
 set wr_singlescale
 set wr_vecnames
 save v(rail_b) v(fb_b) v(xdut.tap)
-tran 20p 2.5u 0 50p
+tran 20p 5u 0 50p
 wrdata regpm.dat v(rail_b) v(fb_b) v(xdut.tap)
 ac dec 40 100k 1g
 let tmag = mag(-v(rail_b) / v(fb_b))

@@ -12,16 +12,19 @@ VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 * STEP LENGTHS
-* The low steps are long for the slow corners (1.62 V), whose ring runs at ~6 MHz at 0.5 V:
-* 0.5 V holds 5.0 us (start-up, then a 3 us window), 0.55 V 2.0 us, 0.60 V 1.2 us, 0.65 V
-* 0.8 us. At 1.8 V and above (tt, ff_hot, fs_hot) the ring runs at 17 MHz or more at 0.5 V, so
-* those steps are cut to 1.6, 0.8, 0.6 and 0.6 us. From 0.70 V every step holds 0.6 us. A slow
-* corner at a high supply would leave too few periods in the short windows and void the run.
-.param slow = {vdd < 1.7 ? 1 : 0}
-.param e1 = {slow ? 5.0u : 1.6u}
-.param e2 = {e1 + (slow ? 2.0u : 0.8u)}
-.param e3 = {e2 + (slow ? 1.2u : 0.6u)}
-.param e4 = {e3 + (slow ? 0.8u : 0.6u)}
+* The low steps are long wherever the ring can be slow at 0.5 V: 0.5 V holds 5.0 us (start-up,
+* then a 3 us window), 0.55 V 2.0 us, 0.60 V 1.2 us, 0.65 V 0.8 us. That covers 1.62 V (about
+* 6 MHz at ss_cold) and cold at a high supply (9.7 MHz at fs, 1.98 V, 0 C, low passives). Only
+* at 1.8 V and above and 27 C and above (tt, ff_hot, fs_hot: 22 MHz or more) are those steps
+* cut to 1.6, 0.8, 0.6 and 0.6 us. From 0.70 V every step holds 0.6 us. A window with too few
+* ring or divided periods voids the run.
+* The corner's temperature is not a parameter: the control block reads it and sets warm.
+.param warm = 0
+.param short = {vdd >= 1.7 && warm ? 1 : 0}
+.param e1 = {short ? 1.6u : 5.0u}
+.param e2 = {e1 + (short ? 0.8u : 2.0u)}
+.param e3 = {e2 + (short ? 0.6u : 1.2u)}
+.param e4 = {e3 + (short ? 0.6u : 0.8u)}
 .param e5 = {e4 + 0.6u}
 .param e6 = {e5 + 0.6u}
 .param e7 = {e6 + 0.6u}
@@ -39,6 +42,10 @@ VC vc_src 0 PWL(0 0.5 {e1} 0.5 {e1 + 1n} 0.55 {e2} 0.55 {e2 + 1n} 0.60 {e3} 0.60
 .csparam tstop = {e13}
 .options num_threads=1
 .control
+if $temp >= 27
+  alterparam warm = 1
+  reset
+end
 set wr_singlescale
 set wr_vecnames
 save v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota_d1) v(xdut.xm.itail)

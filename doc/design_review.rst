@@ -294,10 +294,12 @@ costs more than its device count: the first extraction had 246 MOS instances and
 tune at tt took 17 minutes against 6.2 on the schematic.
 
 Trimmed, because nothing reads it: the pass device, input pair and boost mirror were redrawn with
-fewer, wider fingers in the same model bin (144 MOS instances); tune's four lowest steps, the time
-powerup runs after the ramp and enable's high intervals are shorter at 1.8 V and above, where the
-slowest ring runs at 17 MHz or more; the divider fault runs two short runs instead of a tune; the
-model bench reads its macro at four control points and its core at ten, in 400-700 ns steps.
+fewer, wider fingers in the same model bin (144 MOS instances); the time powerup runs after the
+ramp and enable's high intervals are shorter at 1.8 V and above, where the slowest ring runs at
+17 MHz or more at the locked corners; tune's four lowest steps are shorter only at 1.8 V and above
+and 27 C and above (22 MHz or more at 0.5 V), because fs at 1.98 V and 0 C runs at 9.7 MHz there;
+the divider fault runs two short runs instead of a tune; the model bench reads its macro at four
+control points and its core at ten, in 400-700 ns steps.
 
 Not trimmed, because a figure would move: the mismatch window (the ring is still 0.1% off its
 final frequency 0.3 us earlier, scratch read of the CI's mismatch traces), the push bench's

@@ -18,7 +18,8 @@ def tone_phasors(t, v, freqs, t_from, t_to, dt=None):
         raise MeasureError("the trace does not cover the Fourier window")
     span = t_to - t_from
     cycles = freqs * span
-    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6 * np.maximum(cycles, 1)) or np.any(cycles < 1):
+    whole = np.round(cycles)
+    if np.any(np.abs(cycles - whole) > 1e-6 * np.maximum(cycles, 1)) or np.any(whole < 1):
         raise MeasureError("the window does not hold whole periods of every tone")
     if dt is None:
         dt = 1.0 / (200.0 * freqs.max())

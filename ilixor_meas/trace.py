@@ -7,6 +7,10 @@ class MeasureError(Exception):
     """A figure could not be measured; the caller must report the run as failed."""
 
 
+class ShortWindow(MeasureError):
+    """The window is too short to hold the periods a figure needs, whatever the signal does."""
+
+
 def read_wrdata(path, names=None):
     """Return {name: array} (names in lower case) from a wrdata file with one time column and a
     header of names.

@@ -1,6 +1,6 @@
-"""Figures from sampled waveforms: crossings, frequency, duty, swing, settling, KVCO ratio."""
+"""Figures from sampled waveforms: crossings, frequency, duty, swing, settling, drift, KVCO."""
 import numpy as np
-from .trace import MeasureError
+from .trace import MeasureError, ShortWindow
 
 
 def crossings(t, v, level, edge):
@@ -74,13 +74,43 @@ def divided(t, clk, vdd, f_ring, t_from, t_to):
     """Divider check over a window: (error of f(clk) against f_ring / 2 in %, duty of clk in %).
 
     clk must be a full-swing clock (below 10% and above 90% of vdd every period) with at least
-    four whole periods in the window, or MeasureError.
+    four whole periods in the window, or MeasureError. A window shorter than five periods of
+    f_ring / 2 raises ShortWindow first: there a working divider could not show four.
     """
+    held = (t_to - t_from) * f_ring / 2
+    if held < 5:
+        raise ShortWindow(f"the window holds {held:.2f} periods of half the ring's "
+                          f"{f_ring / 1e6:.4g} MHz, need 5")
     if not swing_ok(t, clk, 0.1 * vdd, 0.9 * vdd, t_from, t_to):
         raise MeasureError("clk_out does not reach 10%/90% of vdd every period")
     f_div = frequency(t, clk, vdd / 2, t_from, t_to, min_periods=4)
     d_div = duty(t, clk, vdd / 2, t_from, t_to, min_periods=4)
     return abs(f_div - f_ring / 2) / (f_ring / 2) * 100, d_div * 100
+
+
+def mean_over(t, v, t_from, t_to):
+    """Time-weighted mean of v over [t_from, t_to] (trapezoids, ends interpolated)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("trace too short or columns of unequal length")
+    if t[0] > t_from or t[-1] < t_to or t_to <= t_from:
+        raise MeasureError(f"the trace ({t[0]:.4g}-{t[-1]:.4g} s) does not cover "
+                           f"{t_from:.4g}-{t_to:.4g} s")
+    inside = (t > t_from) & (t < t_to)
+    tw = np.concatenate([[t_from], t[inside], [t_to]])
+    vw = np.concatenate([[np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]])
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (t_to - t_from))
+
+
+def halves_drift(t, v, t_from, t_to):
+    """Mean of v over the second half of [t_from, t_to] less its mean over the first half.
+
+    A settled node gives about zero. Periodic content cancels exactly when each half holds whole
+    periods of it.
+    """
+    mid = 0.5 * (t_from + t_to)
+    return mean_over(t, v, mid, t_to) - mean_over(t, v, t_from, mid)
 
 
 def settle_time(t, ok, t_ref):
@@ -101,6 +131,36 @@ def settle_time(t, ok, t_ref):
     # the condition is met from the sample after the last failing one
     t_fail = t[min(bad[-1] + 1, t.size - 1)]
     return max(0.0, t_fail - t_ref)
+
+
+def rail_start(t, v, t_ref, t_end, tol=5e-3, hold=200e-9, drift_max=1e-3):
+    """Peak over the final value and settling time of a rail that starts at t_ref: (peak, settle).
+
+    The final value is the mean over the last hold of [t_ref, t_end]. peak: the highest value in
+    the interval less the final value. settle: the last moment the rail is more than tol from the
+    final value, less t_ref (0 if never). The rail must stay within tol through the last hold and
+    its mean must not move by more than drift_max between that stretch's halves, or MeasureError:
+    the interval is too short for a figure.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t_end - t_ref <= hold:
+        raise MeasureError(f"interval of {(t_end - t_ref) * 1e9:.0f} ns, not longer than the "
+                           f"{hold * 1e9:.0f} ns the final value is read over")
+    final = mean_over(t, v, t_end - hold, t_end)
+    drift = halves_drift(t, v, t_end - hold, t_end)
+    m = (t >= t_ref) & (t <= t_end)
+    tw, vw = t[m], v[m]
+    if tw.size < 2:
+        raise MeasureError("no samples in the interval")
+    off = np.abs(vw - final) > tol
+    t_off = tw[np.nonzero(off)[0][-1]] if off.any() else t_ref
+    if t_off > t_end - hold or abs(drift) > drift_max:
+        raise MeasureError(f"the rail is still moving in the last {hold * 1e9:.0f} ns before "
+                           f"{t_end * 1e9:.0f} ns (more than {tol * 1e3:g} mV off at "
+                           f"{t_off * 1e9:.0f} ns, drift {drift * 1e3:.2g} mV): the interval is "
+                           f"too short for a figure")
+    return float(vw.max() - final), max(0.0, float(t_off - t_ref))
 
 
 def kvco_ratio(vctrl, freq, band):

@@ -6,8 +6,9 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from ilixor_meas import (MeasureError, read_wrdata, frequency, duty, settle_time,  # noqa: E402
-                         kvco_ratio, swing_ok, steps, clock_start, divided)
+from ilixor_meas import (MeasureError, ShortWindow, read_wrdata, frequency, duty,  # noqa: E402
+                         settle_time, kvco_ratio, swing_ok, steps, clock_start, divided,
+                         halves_drift, rail_start)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 F, D, VDD = 100e6, 0.30, 1.8
@@ -165,3 +166,67 @@ def test_clock_with_a_late_glitch_counts_from_the_glitch():
     v = np.where((t > 1.0e-6) & (t < 1.005e-6), 0.0, v)     # a runt high pulse split in two
     s = clock_start(t, v, 1.8, t_ref=0.5e-6)
     assert 0.5e-6 < s < 0.56e-6
+
+
+def test_divided_window_too_short_is_void():
+    # fs, 1.98 V, 0 C: a 9.65 MHz ring and a working divider, 0.96 us window (4.6 divided periods)
+    t, v = _clock(t_on=0.1e-6, f=9.65e6 / 2, vdd=1.98)
+    with pytest.raises(ShortWindow):
+        divided(t, v, 1.98, 9.65e6, 0.64e-6, 1.6e-6)
+
+
+def test_divided_missing_clock_is_not_a_short_window():
+    t = np.arange(0, 2e-6, 0.1e-9)
+    with pytest.raises(MeasureError) as e:
+        divided(t, np.zeros_like(t), 1.98, 22e6, 0.64e-6, 1.6e-6)
+    assert not isinstance(e.value, ShortWindow)
+
+
+def test_drift_of_whole_period_tones_is_zero():
+    t = np.linspace(3e-6, 5e-6, 40001)
+    v = 0.5 + sum(1e-3 * np.sin(2 * np.pi * f * t + f / 1e6) for f in (1e6, 3e6, 5e6, 25e6))
+    assert halves_drift(t, v, 3e-6, 5e-6) == pytest.approx(0, abs=1e-6)
+
+
+def test_drift_of_a_ramp_is_half_its_rise():
+    t = np.sort(np.random.default_rng(2).uniform(0, 2e-6, 5000))
+    t = np.concatenate([[0.0], t, [2e-6]])
+    v = 0.5 + 2e-3 * t / 2e-6
+    assert halves_drift(t, v, 0, 2e-6) == pytest.approx(1e-3, rel=1e-3)
+
+
+def _rail(t_end, fast=10e-9, slow=150e-9, over=0.2, t_rise=0.2e-6):
+    """0.8 V rail that rises at t_rise: 0.8 + over e^(-x/slow) - (0.8 + over) e^(-x/fast)."""
+    t = np.arange(0, t_end, 0.5e-9)
+    x = np.maximum(t - t_rise, 0)
+    v = 0.8 + over * np.exp(-x / slow) - (0.8 + over) * np.exp(-x / fast)
+    return t, np.where(t < t_rise, 0.0, v)
+
+
+def test_rail_start_overshoot():
+    t, v = _rail(2e-6)
+    peak, settle = rail_start(t, v, 0.2e-6, t[-1])
+    x = np.log(0.2 / 150 * 10 / 1.0) / (1 / 150 - 1 / 10) * 1e-9   # where the rail peaks
+    assert peak == pytest.approx(0.2 * np.exp(-x / 150e-9) - np.exp(-x / 10e-9), abs=0.5e-3)
+    assert settle == pytest.approx(150e-9 * np.log(0.2 / 5e-3), abs=2e-9)
+
+
+def test_rail_start_clean():
+    t, v = _rail(2e-6, over=0.0, fast=20e-9)
+    peak, settle = rail_start(t, v, 0.2e-6, t[-1])
+    assert peak == pytest.approx(0, abs=1e-6)
+    assert settle == pytest.approx(20e-9 * np.log(0.8 / 5e-3), abs=2e-9)
+
+
+def test_rail_start_interval_too_short_fails():
+    t, v = _rail(0.8e-6)                    # still 5 mV off 553 ns after the rise
+    with pytest.raises(MeasureError, match="too short"):
+        rail_start(t, v, 0.2e-6, t[-1])
+
+
+def test_rail_start_slow_creep_fails():
+    t, v = _rail(2e-6, over=0.0, fast=20e-9)
+    v = v + 0.02 * t / 1e-6                 # 20 mV/us: within 5 mV over 200 ns, drifting 2 mV
+    with pytest.raises(MeasureError, match="too short"):
+        rail_start(t, v, 0.2e-6, t[-1])
+

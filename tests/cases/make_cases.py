@@ -1,8 +1,9 @@
 """Writes the measurement's test traces into this folder (run: python3 tests/cases/make_cases.py).
 
-The files it writes (square.dat, square_swapped.dat, truncated.dat, garbled.dat) are generated:
-committed with this generator, not edited by hand. Format: ngspice wrdata with wr_singlescale and
-wr_vecnames (a header of names, then one row per time point).
+The files it writes (square.dat, square_swapped.dat, truncated.dat, garbled.dat, regpm_settled.dat,
+regpm_drifting.dat) are generated: committed with this generator, not edited by hand. Format:
+ngspice wrdata with wr_singlescale and wr_vecnames (a header of names, then one row per time
+point).
 """
 import os
 import numpy as np
@@ -38,9 +39,56 @@ def write(name, t, v, garble_at=None):
                 fh.write(f"{a:.9e} {b:.6e}\n")
 
 
+REGPM_TONES = np.array([1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60]) * 1e6
+REGPM_DT = 1e-9
+RAIL = 0.5
+RING = 20e6
+
+
+def two_pole(f, a0=1000.0, f1=10e3, f2=20e6):
+    s = 1j * f
+    return a0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def regpm(drift):
+    """benches/regpm.sp's trace from 2.9 us to its end: the deck's tones through two_pole(), so
+    rail = -T / (1 + T) x injection and fb = injection / (1 + T), on a 0.5 V rail with a 1 mV,
+    100 MHz ripple and a 20 MHz ring on the tap. The drifting rail adds 0.1 V decaying over 1 us:
+    its mean falls by about 2 mV between the halves of the 3-5 us window."""
+    t = np.arange(2.9e-6, 5e-6 + REGPM_DT / 2, REGPM_DT)
+    loop = two_pole(REGPM_TONES)
+    rail = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    for k, (f, T) in enumerate(zip(REGPM_TONES, loop)):
+        phase = np.radians(-180 * k * (k + 1) / 16)        # the deck's Schroeder phases
+        to_rail, to_fb = -T / (1 + T), 1 / (1 + T)
+        rail += 1e-3 * abs(to_rail) * np.sin(2 * np.pi * f * t + phase + np.angle(to_rail))
+        fb += 1e-3 * abs(to_fb) * np.sin(2 * np.pi * f * t + phase + np.angle(to_fb))
+    level = RAIL + 0.26 * np.exp(-t / 0.3e-6) + 1e-3 * np.sin(2 * np.pi * 5 * RING * t)
+    if drift:
+        level += 0.1 * np.exp(-t / 1e-6)
+    rail += level
+    fb += level
+
+    # ring tap: a trapezoid from 0 to the rail, 1 ns edges
+    phase = (t * RING) % 1.0
+    edge = 1e-9 * RING
+    tap = RAIL * np.clip(np.minimum(phase / edge, (0.5 - phase) / edge + 1), 0, 1)
+    return t, [("v(rail_b)", rail), ("v(fb_b)", fb), ("v(xdut.tap)", tap)]
+
+
+def write_columns(name, t, columns):
+    with open(os.path.join(HERE, name), "w") as fh:
+        fh.write(" ".join(["time"] + [c for c, _ in columns]) + "\n")
+        for i, a in enumerate(t):
+            fh.write(f"{a:.9e} " + " ".join(f"{v[i]:.7e}" for _, v in columns) + "\n")
+
+
 if __name__ == "__main__":
     write("square.dat", *square(PERIODS))
     write("square_swapped.dat", *square(PERIODS, invert=True))
     write("truncated.dat", *square(5))
     t, v = square(PERIODS)
     write("garbled.dat", t, v, garble_at=len(t) // 2)
+    write_columns("regpm_settled.dat", *regpm(drift=False))
+    write_columns("regpm_drifting.dat", *regpm(drift=True))

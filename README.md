@@ -101,7 +101,7 @@ doc/failures.md. CI took 41 minutes on eight cores, over its 30 minute aim
 | DRC | the core: no errors in KLayout's or Magic's rules | the blocks not drawn |
 | LVS | the core matches its schematic | the blocks not drawn |
 | extracted simulation | every macro row runs on the extracted core (capacitance only) | the other blocks are schematics with estimated wire loads; no wire resistance |
-| model | model/ilixor_vco.sv, fitted at each corner from block runs of the core; model_fit met at the five corners | no regulator settling, noise or mismatch in the model | extracted |
+| model | model/ilixor_vco.sv, fitted at each corner from block runs of the core; model_fit met at the five corners | no regulator settling, noise or mismatch in the model |
 | datasheet | doc/datasheet.md with its curves | - |
 
 Known issues, in plain words:
