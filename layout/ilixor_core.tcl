@@ -7,9 +7,12 @@ set cc_side 19          ;# um, six units in three columns beside the OTA
 set cc_units 6
 
 # small devices, w and l in um
-set mirror_w 2          ;# unit of the buffer's mirrors: MPD 2, MPS 6, MPN 2, MND 2, MBS 6 units
+set mirror_w 2          ;# unit of the buffer's mirrors: MPD 2, MPS 6, MPN 2, MND 8, MBS 24, MCS 4 units
 set mirror_l 2
-set mcs_w 2             ;# cascode-gate sink, one mirror unit
+set nmirror_block {bs nd bs bs cs bs bs nd bs}   ;# nfet mirror units, four blocks in one row
+set nmirror_blocks 4
+set mbb_w 8             ;# buffer boost, per finger
+set mbb_l 0.5
 set mcg_w 5             ;# common gate, four units
 set mcg_l 0.5
 set mcr_w 4             ;# cascode-gate replica, two units
@@ -521,7 +524,8 @@ proc draw_pass {x0 y0} {
         vss [list [list met3 $x0 [expr {$ydc - 8.0}] [expr {$mx0 + 0.5}] [expr {$ydc - 2.0}]] [list met3 $mx0 [expr {$my1 - 0.5}] [expr {$x0 + 5.0}] $y1]]]]
 }
 proc draw_ota {x0 y0} {
-    global cc_side sr_w sr_l mirror_w mirror_l mcs_w mcg_w mcg_l mcr_w mcr_l ccb_w ccb_l ccb_fingers \
+    global cc_side sr_w sr_l mirror_w mirror_l nmirror_block nmirror_blocks mbb_w mbb_l mcg_w mcg_l \
+        mcr_w mcr_l ccb_w ccb_l ccb_fingers \
         mak_w mak_l mai_w mai_l mab_w mab_l sg_w sg_l sp_w sp_l scs_w scs_l sv_w sv_l sn_w sn_l \
         ss_w ss_l rcd_segments rcd_l cdm_w cdm_l cdm_fingers
     # shapes, vias and devices relative to the corner
@@ -740,6 +744,22 @@ proc draw_ota {x0 y0} {
     apply $R met1 [expr {$mbx - 0.19}] 2.06 [expr {$mbx + 0.19}] [expr {$my0 + 0.19}]
     apply $V $mbx 2.25 met1 met4
 
+    # BUFFER BOOST
+    # A third copy of MD one pitch left of MB, its gate on the same bd strap. Sources join MB's
+    # source strap; the drain leaves on met2 at ybb and rises on met3 to the buffer's ibias link.
+    set bbx [expr {$mbx - 3.3}]
+    set ybb [expr {$my0 + 5.6}]
+    apply $P xmbb nfet_01v8_lvt $bbx $my0 w $mbb_w l $mbb_l nf 2
+    apply $R met1 [expr {$bbx + 0.735}] [expr {$my0 + 0.395}] [expr {$bbx + 1.985}] [expr {$my0 + 0.625}]
+    apply $V [expr {$bbx + 1.36}] [expr {$my0 + 0.27}] met1 met2
+    apply $R met2 [expr {$bbx + 1.17}] [expr {$my0 + 0.02}] [expr {$mbx + 1.55}] [expr {$my0 + 0.52}]
+    foreach xs {0.57 2.15} {
+        apply $V [expr {$bbx + $xs}] $ysrc met1 met2
+    }
+    apply $V $bbx $ysrc li1 met2
+    apply $R met2 [expr {$bbx - 0.19}] [expr {$ysrc - 0.25}] [expr {$mbx + 0.19}] [expr {$ysrc + 0.25}]
+    apply $V [expr {$bbx + 1.36}] $ybb met1 met2
+
     # BOOST RESISTOR AND SWITCHES
     # Segments 1-2 are joined below and 2-3 above, which puts bp at the head of segment 1,
     # right under the switches.
@@ -827,13 +847,6 @@ proc draw_ota {x0 y0} {
     set taps [dict create]
     set groups {}
 
-    # nfet mirror units, common centroid: BS BS ND BS BS ND BS BS, with the cascode-gate sink first
-    set nmirror {}
-    lappend nmirror [list xmcs nfet_01v8 $mcs_w $mirror_l nb vcas vss vss]
-    foreach unit {bs bs nd bs bs nd bs bs} k {0 1 2 3 4 5 6 7} {
-        set drain [expr {$unit eq "bs" ? "s" : "nb"}]
-        lappend nmirror [list xm${unit}_$k nfet_01v8 $mirror_w $mirror_l nb $drain vss vss]
-    }
     set mcg {}
     foreach k {0 1 2 3} {lappend mcg [list xmcg_$k nfet_01v8_lvt $mcg_w $mcg_l nb gate s vss]}
     set nswitch [list [list xsv nfet_01v8 $sv_w $sv_l enb vcas vss vss] \
@@ -853,7 +866,7 @@ proc draw_ota {x0 y0} {
     # nfets from x -10 on, links in the gaps; pfets from 51.5 on
     set x [expr {$x0 - 10.0}]
     set links {}
-    foreach group [list $nmirror $mcg [list [list xmai nfet_01v8 $mai_w $mai_l s k vss vss]] $nswitch] link {nb k {} {}} {
+    foreach group [list $mcg [list [list xmai nfet_01v8 $mai_w $mai_l s k vss vss]] $nswitch] link {k {} {}} {
         lassign [fet_row $x $cy $group $tracks] x t
         dict for {key xs} $t {dict lappend taps $key {*}$xs}
         if {$link ne ""} {lappend links $link [expr {$x + 0.75}]}
@@ -869,23 +882,70 @@ proc draw_ota {x0 y0} {
         set x [expr {$x + 1.5}]
     }
 
-    # cascode-gate bypass: one multi-finger pfet, drains on vcas, sources on vdd, and the
-    # gate pads tied up to the guard ring (vdd) on li, as in the schematic
+    # cascode-gate bypass: one multi-finger pfet, gate on vcas, every column and the ring on vdd
     set nf $ccb_fingers
     set g [fet xccb pfet_01v8 $ccb_w $ccb_l $nf [expr {$x + $nf * ($ccb_l + 0.29) / 2.0 + 0.57}] $cy]
     for {set k 0} {$k <= $nf} {incr k} {
-        set net [expr {$k % 2 ? "vcas" : "vdd"}]
-        dict lappend taps "below $net" [column_to $g $k [dict get $below $net]]
+        dict lappend taps "below vdd" [column_to $g $k [dict get $below vdd]]
     }
-    for {set k 0} {$k < $nf} {incr k} {
-        set xf [expr {[dict get $g cx] + ($k - ($nf - 1) / 2.0) * ($ccb_l + 0.29)}]
-        rect li1 [expr {$xf - 0.085}] [expr {[dict get $g pad] - 0.085}] [expr {$xf + 0.085}] \
-            [expr {[dict get $g cy] + [dict get $g hh]}]
-    }
+    gate_to $g [dict get $above vcas]
+    dict lappend taps "above vcas" [dict get $g cx]
     ring_to $g [dict get $below vdd]
     set pend [expr {[dict get $g cx] + [dict get $g hw]}]
     apply $R nwell [expr {$pstart - $x0 - 0.265}] [expr {66.3 - [dict get $g hh] - 0.265}] \
         [expr {$pend - $x0 + 0.265}] [expr {66.3 + [dict get $g hh] + 0.265}]
+
+    # NFET MIRROR ROW
+    # Every unit of MND, MBS and MCS in one row above the buffer row, drains on the left column
+    # and gates on nb, with its own tracks. Risers at 14, 16 and 18 um join its nb, s and vss
+    # tracks to the buffer row's; the vcas riser at -12 um reaches its vcas track.
+    set mcy [expr {$y0 + 82.3}]
+    set mbelow [dict create vss 77.5 nb 78.2 s 78.9 vcas 79.6]
+    dict for {net y} $mbelow {dict set mbelow $net [expr {$y0 + $y}]}
+    set mtracks [dict create below $mbelow above [dict create nb [expr {$y0 + 84.6}]]]
+    set mtaps [dict create]
+    set units {}
+    for {set b 0} {$b < $nmirror_blocks} {incr b} {lappend units {*}$nmirror_block}
+    set x [expr {$x0 - 24.0}]
+    set hw [expr {$mirror_l / 2.0 + 0.715}]
+    # end dummies: gate tied up to the ring on li, both columns and the ring on vss
+    set dummy {{inst x} {
+        upvar mirror_w mirror_w mirror_l mirror_l mcy mcy mbelow mbelow mtaps mtaps hw hw
+        set g [fet $inst nfet_01v8 $mirror_w $mirror_l 1 [expr {$x + $hw}] $mcy]
+        foreach k {0 1} {dict lappend mtaps "below vss" [column_to $g $k [dict get $mbelow vss]]}
+        ring_to $g [dict get $mbelow vss]
+        dict lappend mtaps "below vss" $x
+        rect li1 [expr {$x + $hw - 0.085}] [expr {[dict get $g pad] - 0.085}] [expr {$x + $hw + 0.085}] \
+            [expr {$mcy + [dict get $g hh]}]
+        return [expr {$x + 2 * $hw}]
+    }}
+    set x [apply $dummy xmnx_0 $x]
+    set entries {}
+    foreach unit $units {
+        set k [llength $entries]
+        set drain [dict get {nd nb bs s cs vcas} $unit]
+        lappend entries [list xm${unit}_$k nfet_01v8 $mirror_w $mirror_l nb $drain vss vss]
+    }
+    lassign [fet_row $x $mcy $entries $mtracks] x t
+    dict for {key xs} $t {dict lappend mtaps $key {*}$xs}
+    apply $dummy xmnx_1 $x
+    foreach {net xr ya yb} [list nb 14.0 56.0 84.6 s 16.0 74.0 78.9 vss 18.0 53.9 77.5] {
+        apply $R met3 [expr {$xr - 0.25}] $ya [expr {$xr + 0.25}] $yb
+        apply $V $xr $ya met2 met3
+        apply $V $xr $yb met2 met3
+        set band [expr {$ya < 70 ? "below" : "above"}]
+        dict lappend taps "$band $net" [expr {$x0 + $xr}]
+        dict lappend mtaps "[expr {$net eq "nb" ? "above" : "below"}] $net" [expr {$x0 + $xr}]
+    }
+    apply $V 14.0 73.3 met2 met3
+    dict lappend taps "above nb" [expr {$x0 + 14.0}]
+    apply $V 14.0 78.2 met2 met3
+    dict lappend mtaps "below nb" [expr {$x0 + 14.0}]
+    dict lappend mtaps "below vcas" [expr {$x0 - 12.0}]
+    dict for {key xs} $mtaps {
+        lassign $key band net
+        track [dict get [dict get $mtracks $band] $net] $xs
+    }
 
     # cascode-gate resistor: series segments, both ends at the bottom
     set rx [expr {-18.4}]
@@ -923,10 +983,16 @@ proc draw_ota {x0 y0} {
         dict lappend taps "below $net" $xk
         set linkx($net) $xk
     }
+    # the buffer boost's drain up the ibias link
+    set xk $linkx(ibias)
+    apply $R met2 [expr {$xk - $x0 - 0.25}] [expr {$ybb - 0.25}] [expr {$bbx + 1.55}] [expr {$ybb + 0.25}]
+    vias $xk [expr {$y0 + $ybb}] met2 met3
+    rect met3 [expr {$xk - 0.25}] [expr {$y0 + $ybb}] [expr {$xk + 0.25}] [dict get $below ibias]
     set xv [expr {$x0 - 12.0}]
     apply $V -12.0 58.8 met2 met3
     apply $V -12.0 76.8 met2 met3
-    apply $R met3 -12.25 58.8 -11.75 76.8
+    apply $V -12.0 79.6 met2 met3
+    apply $R met3 -12.25 58.8 -11.75 79.6
     dict lappend taps "above vcas" $xv
     dict lappend taps "below vcas" $xv
     # s from the capacitor's top plate on met4
@@ -1020,7 +1086,7 @@ proc draw_ota {x0 y0} {
 # TOP CELL
 # The ring row sits under the pass device and its Cdec; the OTA sits to their right, raised so
 # that its gate terminal (48.55 um above its corner) lines up with the pass device's. The
-# buffer row lies above the OTA and the rail MOS capacitor below it.
+# buffer row and the nfet mirror row lie above the OTA, the rail MOS capacitor below it.
 load ilixor_core
 
 set ring [draw_ring 0 0]

@@ -202,13 +202,15 @@ buffer-input dummy. The device-by-device table and its reasons are in doc/portin
 
 ## Layout
 
-The drawn core, ilixor_core, is 244.1 x 107.1 um (26,150 um2), drawn by layout/ilixor_core.tcl
+The drawn core, ilixor_core, is 244.1 x 111.7 um (27,260 um2), drawn by layout/ilixor_core.tcl
 with the kit's device generators. The pass device (40 fingers of 35 um) and its cascode (20
 fingers, the rail on 10 shared drain columns) share one n-well under the decoupling MIM, with a
 row of the rail's MOS capacitor below them. The ring row of five identical stages, with a dummy
 stage at each end, lies below that. To the right are the OTA with its common-centroid input pair
 and the six-unit Cc, one row above it with the current buffer, the cascode-gate bias, the slew
-clamp and the power-down switches, and two rows of the MOS capacitor below it. DRC is clean in
+clamp and the power-down switches, a row of the buffer's 36 nfet mirror units in common centroid
+above that, and two rows of the MOS capacitor below it. The buffer's start-up copy of the OTA's
+boost diode sits beside that diode. DRC is clean in
 KLayout and Magic, and LVS matches (signoff/core.toml). The other blocks are not drawn yet.
 
 ![ilixor_core layout](ilixor_core.png)
