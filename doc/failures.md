@@ -125,6 +125,52 @@ are not kept.
   Not mended: within the limit, and a hold on the bias would add the reference's start-up to every
   en rise.
 
+## Regulator, second structure (cascode and current buffer)
+
+Figures here come from a block deck (the schematic core with its ring and buffer load, bias
+currents from ideal sources into kit mirrors; the scratch decks are not kept) unless a bench is
+named.
+
+- **The pass gate lagged vdd behind the OTA's output device.** With the 480 um input pair, the
+  gate had about 0.26 pF to vss and vctrl (the pair's drain junction and overlap) against about
+  2 pF to vdd, so it lagged 11 mV at the end of a 10 ns, 100 mV edge and the pass device drove
+  15 uA into the rail: push 3.7% (tt) and 4.8% (ss_cold). Fix: the pair at 120 um and L 0.5
+  (tail headroom at 0.5 V control, ss_cold, 66 mV instead of 104 mV); push 1.9-2.6%.
+- **A MOS capacitor from the pass gate to vdd adds little.** A pfet_01v8_lvt of 240 um2 with its
+  gate on the pass gate gave 0.5 pF, because its Vsg is the pass device's own, near threshold at
+  light load. It was dropped; the pass device's Cgs is the gate's capacitance to vdd.
+- **The rail overshot by 0.85 V at en's rise.** With the buffer's source parked at vss, the
+  common-gate device pulled the gate down while it charged Cc, the OTA's boosted tail did the
+  same, the rail rose 1.1 V in 10 ns and lifted s above the common gate's gate, and the class-A
+  buffer (12 uA) was cut off: nothing but the OTA brought the gate back. Fixes: a slew clamp (MAI,
+  MAK, MAB), which pulls the gate up when s rises past an nfet threshold (peak 90-121 mV, but it
+  then relaxes for some 300 ns); and the OTA's start-up boost copied into the buffer's bias (MBB),
+  so that the buffer carries about 40 uA while the rail rises and stays class A. Peak 14-32 mV,
+  settled to 5 mV in 460-490 ns at the five corners.
+- **The buffer's sink and source did not match.** At a 1:3 mirror with the nfet copies at 12 uA
+  and W 12, the sink sat at 80 mV of Vds, out of saturation, and the 10% difference held the rail
+  18 mV above vctrl (tt). Fix: the nfet copies four times wider (MND 16, MBS 48, MCS 8); the rail
+  is within 3-7 mV of vctrl at every corner and control.
+- **The cascode-gate bypass had its gate on vdd.** XCCB was written with its drain on vcas and its
+  gate on vdd, so vcas had only junction capacitance to vdd and lagged 11 mV at the edge; found
+  when the core was drawn. With its gate on vcas, x follows vdd to 97-98% at 20 ns instead of 85%,
+  and push fell from 1.8% to 1.5% at ss_cold (block deck).
+- **The rail's noise aim is missed.** At tt, 0.8 V, the block deck's .noise puts 72 nV/rtHz on the
+  rail at 1 MHz, against the aim of 12 and the first structure's 24.9. The OTA's pair and mirror
+  give about 25 of it; the buffer's bias sources give the rest (MND 54, MBS 28, MPN 23 and MPS 15
+  nV each), because their noise currents enter the pass gate beside the OTA's and are referred to
+  the input by gm1. Tried: source degeneration of the buffer's mirrors (37-47 nV), which lifts s
+  to 0.46 V and made the gate lag again (push 4.1-5.3% at the cold corners); an RC filter on the
+  sink's gate (50 nV), which delays the sink at start-up; a 12 or 18 uA OTA tail (41 and 30 nV),
+  which moves the crossover up and leaves 27-44 deg of margin. The damping of the buffer's pole
+  pair needs gm_c in proportion to Cc and Cc in proportion to gm1, so the buffer's noise scales
+  with the OTA's: reaching 12 nV needs a tail and a buffer several times today's, beyond the
+  supply budget. The datasheet gives the rail term beside the stage estimate.
+- **errcharge read a cascode gate that was still moving.** With its edge at 1.2 us, vcas still
+  drifted up by 60 mV a microsecond after the edge: the OTA's start-up boost, copied into the
+  buffer's bias, decays with a 0.44 us time constant and sets the cascode-gate current with it.
+  The edge is now at 2 us, where the push bench puts its first edge.
+
 ## Drawn core (layout/ilixor_core.tcl) and its extraction
 
 - **The extracted ring was 17% slow.** The first extraction put 10.5-12.2 fF of wiring on each

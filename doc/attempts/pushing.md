@@ -1,6 +1,7 @@
 # Row pushing (push.push_pct <= 3% per 100 mV step): attempts
 
-The row is unmet. push_pct is the largest change of any single ring period from the supply edge
+The first structure (below, first part) missed the row at every corner; the second structure
+(second part) meets it. push_pct is the largest change of any single ring period from the supply edge
 onward, against the mean frequency before the edge (benches/post_push.py), so the disturbance
 during the edge counts, not only the settled shift.
 
@@ -42,3 +43,32 @@ other blocks schematic) the figures are: tt 25.95% on the +99.9 mV step and 22.3
 -99.8 mV step, ss_cold 34.78%, sf_cold 35.78% (up), ff_hot 17.84%, fs_hot 20.68% (down). The
 wider pass-device fingers and the larger ring moved them by under 1 percentage point; the cause
 is unchanged.
+
+## Second structure: cascode, current-buffer compensation, MOS Cdec
+
+The regulator was rebuilt so that no capacitor ties the pass gate to the rail: a pfet_01v8
+cascode (2 x 350 um, L 0.17) between the pass drain (x) and the rail, its gate (vcas) a replica
+drop below vdd and bypassed to vdd, and Cc (six 19 um MIM units, 4.3 pF) returned from the rail
+into the source (s) of a common-gate nfet whose drain is the pass gate. Cdec is the old 6 pF of
+MIM plus an nfet MOS capacitor (800 um x 4 um, 23 pF at 0.8 V). The attempts below were judged on
+a block deck (the schematic core with its ring and the buffer load, bias currents from ideal
+sources into kit mirrors, the push edge of benches/push.sp at 2 us, 0.8 V control; the scratch
+decks are not kept) and, where named, on the push bench itself.
+
+1. **Pair of 480 um, cascode as wide as the pass device, buffer 12 uA, Cdec 6 + 12 pF.** Push
+   3.7% at tt and 4.8% at ss_cold (block deck). The pass gate lagged vdd by 11 mV at the end of
+   the edge: the OTA's 480 um output device put about 0.26 pF from the gate to vss and vctrl
+   against about 2 pF to vdd, and that lag alone drove 15 uA into the rail during the edge. A
+   2 pF lvt pfet from the gate to vdd added only 0.5 pF, because at the pass device's own Vsg it
+   is barely inverted, and moved nothing.
+2. **Input pair cut to 120 um (same L), the gate's capacitance to vss and vctrl about 60 fF.**
+   Push 1.94% at tt, 2.58% at ss_cold and sf_cold, 1.59% at ff_hot, 1.84% at fs_hot (block deck).
+   The gate now followed vdd to within 4 mV; the cascode's drain junction (about 40 fC) and the
+   lag of x (about 17 fC) were next.
+3. **Cascode halved to 2 x 350 um and the MOS capacitor doubled to 800 um x 4 um.** Push 1.81% at
+   ss_cold (block deck); on the whole macro (schematic, push bench) 0.75-1.05% at the five
+   corners. The cascode-gate bypass was then found wired with its gate on vdd (so it was only
+   junction capacitance) while the core was drawn; with its gate on vcas, x follows vdd to 97-98%
+   at 20 ns instead of 85% and the block deck reads 1.19% (tt), 1.52% (ss_cold), 1.49% (sf_cold).
+
+The row's figures on the extracted core are in the CI run that the README names.
