@@ -9,7 +9,8 @@ largest |rail / vdd| over the tones, and f_ring_mhz.
 
 The run is void when the ring does not run in the window, when the rail has not settled (its mean
 with the tones removed differs by more than 1 mV between the two halves of the window), or when a
-tone's reading is less than 6 dB above its floor (the tone is too small to read).
+tone's reading is less than 6 dB above its floor (the tone is too small to read); every tone is
+printed before it does.
 """
 import os
 import sys
@@ -54,6 +55,7 @@ def main():
     floor = dict(zip(beside, np.abs(tone_phasors(t, d["v(xdut.rail)"], beside, *window))))
 
     ratio = np.abs(rail / vdd)
+    unread = []
     for k, f in enumerate(TONES):
         fl = max(floor.get(f - 1e6, 0.0), floor[f + 1e6]) / abs(vdd[k])
         print(f"psrr_f_mhz = {f / 1e6:.4g}")
@@ -61,12 +63,16 @@ def main():
         print(f"psrr_ratio = {ratio[k]:.4g}")
         print(f"floor_db = {20 * np.log10(fl):.4g}")
         if 20 * np.log10(ratio[k] / fl) < FLOOR_DB:
-            raise MeasureError(f"the {f / 1e6:g} MHz tone stands less than {FLOOR_DB:g} dB above "
-                               "its floor: raise vtone")
+            unread.append(f / 1e6)
     k = int(np.argmax(ratio))
     print(f"psrr_worst_db = {20 * np.log10(ratio[k]):.4g}")
     print(f"psrr_worst_f_mhz = {TONES[k] / 1e6:.4g}")
 
+    # every tone is printed first, so that one tone under its floor still leaves the others read
+    if unread:
+        tones = ", ".join(f"{f:g}" for f in unread)
+        raise MeasureError(f"the tones at {tones} MHz stand less than {FLOOR_DB:g} dB above their "
+                           "floor: their rejection is at or below it, and the run is void")
 
 if __name__ == "__main__":
     run_post(main, "post_psrr")

@@ -131,7 +131,8 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 run: `make ring-corners` (doc/ring-corners.md), `make crossings` (doc/crossings.md),
 `make regstep`, the regulator's step response (doc/design_review.rst, D1), `make porting`, the
 published ring's sizes on the kit (doc/porting.md), and `make kvco-record`, the model in 1 mV
-control steps at every corner (doc/kvco-record.md). `make plots` draws the datasheet's curves
+control steps at every corner (doc/kvco-record.md), and the supply-rejection records `make psrr`,
+`make errcharge` and `make railnoise` (doc/supply-rejection.md). `make plots` draws the datasheet's curves
 from a run folder, `make layout` draws the core alone and `make png` renders its picture.
 
 ## Tools the project needs
