@@ -9,13 +9,14 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from ilixor_meas import MeasureError, read_wrdata  # noqa: E402
+from ilixor_meas import MeasureError, read_wrdata, crossings  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot", "fs_hot"]
 BAND = (200.0, 400.0)
 LOOP_CONTROLS = [0.5, 0.8, 1.1]
 STARTUP = {"vctrl": 1.1, "tramp": 1e-7}
-FIGURES = {"tune": "tune", "kvco": "tune", "startup": "powerup", "loopgain": "regpm"}
+FIGURES = {"tune": "tune", "kvco": "tune", "startup": "powerup", "loopgain": "regpm", "push": "push"}
+PUSH_SPAN = (-0.2e-6, 0.6e-6)   # around the first supply edge
 TICKS = [1, 2, 5, 10, 20, 50]   # MHz
 SIZE = (6.4, 4.2)   # inches at 100 dpi
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -312,6 +313,57 @@ def plot_loopgain(plt, curves, path):
     finish(plt, figure, title, source([run for run, *_ in curves], ["tt"]), path)
 
 
+def push_trace(runs):
+    run = pick(runs, "tt")
+    trace = os.path.join(run.path, "push.dat")
+    try:
+        data = read_wrdata(trace, ["v(vdd_src)", "v(xdut.xm.tap)", "v(xdut.rail)"])
+    except MeasureError as error:
+        raise PlotError(str(error))
+    time, supply = data["time"], data["v(vdd_src)"]
+    moved = np.nonzero(np.abs(supply - supply[0]) > 1e-4)[0]
+    if moved.size == 0:
+        raise PlotError(f"{trace}: no supply edge")
+    edge = time[moved[0] - 1]
+    lo, hi = edge + PUSH_SPAN[0], edge + PUSH_SPAN[1]
+    if time[-1] < hi:
+        raise PlotError(f"{trace}: ends before {hi * 1e6:.3g} us")
+    rail = data["v(xdut.rail)"]
+    before = (time >= lo) & (time < edge)
+    rises = crossings(time, data["v(xdut.xm.tap)"], rail[before].mean() / 2, "rise")
+    rises = rises[(rises >= lo) & (rises <= hi)]
+    if rises.size < 10:
+        raise PlotError(f"{trace}: {rises.size} ring edges around the supply edge")
+    periods = np.diff(rises)
+    f0 = 1.0 / periods[rises[1:] < edge].mean()
+    print(f"read {os.path.relpath(trace, ROOT)}: edge at {edge * 1e6:.4g} us, {rises.size} ring edges "
+          f"shown; push_pct {run.values('push_pct')[0]:g} from post.log")
+    return run, data, edge, rises, periods, f0
+
+
+def plot_push(plt, trace, path):
+    run, data, edge, rises, periods, f0 = trace
+    time = data["time"]
+    shown = (time >= edge + PUSH_SPAN[0]) & (time <= edge + PUSH_SPAN[1])
+    ns = (time[shown] - edge) * 1e9
+    figure, (top, middle, bottom) = new_figure(plt, rows=3)
+    top.plot(ns, data["v(vdd_src)"][shown], linewidth=1.0, color="C0")
+    top.set_ylabel("vdd (V)")
+    rail = data["v(xdut.rail)"][shown]
+    middle.plot(ns, (rail - rail[ns < 0].mean()) * 1e3, linewidth=0.6, color="C1")
+    middle.set_ylabel("rail change (mV)")
+    mid = (rises[1:] + rises[:-1]) / 2
+    bottom.plot((mid - edge) * 1e9, (1.0 / periods / f0 - 1) * 100, marker="o", markersize=2,
+                linewidth=0.8, color="C2")
+    bottom.axhline(3, color="0.5", linestyle="--", linewidth=0.8, label="row limit")
+    bottom.axhline(-3, color="0.5", linestyle="--", linewidth=0.8)
+    bottom.set_ylabel("period's freq. (%)")
+    bottom.set_xlabel("time from the supply edge (ns)")
+    bottom.legend(fontsize=8, frameon=False, loc="upper right")
+    title = "Supply pushing: a 100 mV, 10 ns edge at 0.8 V control"
+    finish(plt, figure, title, source([run], ["tt"]), path)
+
+
 # COMMAND LINE
 
 def main():
@@ -345,7 +397,7 @@ def main():
     else:
         wanted = [name for name, bench in FIGURES.items() if runs[bench]]
         if not wanted:
-            raise PlotError("no tune, regpm or powerup runs in " + ", ".join(folders))
+            raise PlotError("no tune, regpm, powerup or push runs in " + ", ".join(folders))
     if missing := sorted({FIGURES[name] for name in wanted if not runs[FIGURES[name]]}):
         raise PlotError(f"no runs of {', '.join(missing)} in " + ", ".join(folders))
     if skipped := [name for name in FIGURES if name not in wanted]:
@@ -353,7 +405,7 @@ def main():
         print(f"not made: {', '.join(skipped)} ({reason})")
 
     # every input is read before the first PNG is written
-    curves = trace = loop = None
+    curves = trace = loop = pushed = None
     if "tune" in wanted or "kvco" in wanted:
         if args.corners:
             corners = args.corners.split(",")
@@ -367,6 +419,8 @@ def main():
         trace = startup_trace(runs["powerup"])
     if "loopgain" in wanted:
         loop = loop_curves(runs["regpm"])
+    if "push" in wanted:
+        pushed = push_trace(runs["push"])
 
     import matplotlib
     matplotlib.use("Agg")
@@ -382,6 +436,8 @@ def main():
         plot_startup(plt, trace, png["startup"])
     if "loopgain" in wanted:
         plot_loopgain(plt, loop, png["loopgain"])
+    if "push" in wanted:
+        plot_push(plt, pushed, png["push"])
 
 
 if __name__ == "__main__":

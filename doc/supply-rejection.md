@@ -12,8 +12,9 @@ from the runs named with each table.
 | `make railnoise` | benches/railnoise.sp, post_railnoise.py | extracted | the regulator's noise on the rail and its phase-noise term at 1 MHz |
 
 Each target runs the five locked corners, three runs at a time; `SUPPLY_CORNERS=tt` runs one.
-All figures here are from runs of 2026-12-25 with the benches of commit f5cfcf1, on today's
-regulator (Miller Cc from the rail to the pass gate).
+The first structure's figures are from runs of 2026-12-25 with the benches of commit f5cfcf1 (Miller
+Cc from the rail to the pass gate); the second structure's from runs of the same day at commit
+b464cfa, with the post scripts of a6151a3 (cascode, current-buffer compensation, MOS Cdec).
 
 ## Methods
 
@@ -65,7 +66,7 @@ corner's own 0.8-0.9 V span (295 MHz in the middle at tt, about 200 MHz at the c
 a factor of 1.3 across the band. The phase-noise term is L(1 MHz) = 0.5 (KVCO v_n / 1 MHz)^2 with
 v_n the rail's density at 1 MHz.
 
-## Today's regulator
+## First structure: Miller Cc onto the pass gate
 
 ### Supply rejection
 
@@ -149,28 +150,82 @@ pair, about 2.3% each at tt. At tt the figure agrees with the 24.5 nV/rtHz of th
 ring stage estimate of the phase-noise row (-101.1 to -104.3), and misses the 12 nV/rtHz aim of the
 second structure by a factor of 1.9-2.4. A run took 0.6 minutes at tt.
 
-## The second structure in these records
+## Second structure: cascode and current buffer
 
-psrr needs no change: it reads only vdd and the rail. railnoise holds the ring's nodes, which the
-second structure keeps. If the new parts take bias currents through new ports of ilixor_core,
-the deck's core line and benches/core_bias.inc must provide them.
+### Supply rejection
 
-errcharge needs the new probes in its deck and the new paths in its post script. Inside
-ilixor_core the new nets are x (pass drain, cascode source), vcas (cascode gate) and s (current
-buffer's source), and on the schematic they read as v(xdut.xm.xcore.x), v(xdut.xm.xcore.vcas) and
-v(xdut.xm.xcore.s); the cascode's parameters read like the pass device's. The paths then become:
+|rail / vdd| in dB (ratio), `make psrr`, extracted core, 2 mV tones, 0.8 V control. A dash marks a
+tone that stood less than 6 dB above its floor, so its rejection is at or below the floor given
+beside it; the post script prints every tone and then voids the run.
 
-| path | charge into the rail |
-|---|---|
-| stack | gds_stack (dvdd - drail), gds_stack = gds_p gds_c / (gm_c + gmbs_c + gds_c + gds_p) |
-| cascode_gate | gm_c (dvdd - dvcas), integrated: the cascode gate's lag behind vdd |
-| pass_gate | the integral of the cascode's drain current change, less stack and cascode_gate |
-| cascode_junction | capbd_c (dvdd - drail) at 50 ns |
-| cascode_cgd | cgdo_c (dvcas - drail) at 50 ns |
-| miller_cc | Cc (ds - drail) at 50 ns |
-| bleeder | as today |
+| tone (MHz) | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| 1 | - (floor -29.7) | - (floor -33.7) | - (floor -34.1) | -26.2 (0.049) | - (floor -31.1) |
+| 3 | - (floor -29.7) | - (floor -33.7) | - (floor -34.1) | - (floor -33.6) | - (floor -31.1) |
+| 5 | - (floor -36.0) | -33.4 (0.021) | -32.6 (0.023) | -32.1 (0.025) | - (floor -37.7) |
+| 7 | -29.8 (0.033) | -31.4 (0.027) | -30.3 (0.031) | -29.7 (0.033) | -30.0 (0.032) |
+| 11 | -24.3 (0.061) | -25.9 (0.051) | -26.9 (0.045) | -25.3 (0.055) | -25.3 (0.054) |
+| 15 | -24.8 (0.057) | -29.0 (0.036) | -29.6 (0.033) | -23.0 (0.071) | -23.8 (0.064) |
+| 21 | -30.6 (0.029) | -33.7 (0.021) | -34.0 (0.020) | -27.3 (0.043) | -28.7 (0.037) |
+| 31 | -32.8 (0.023) | -34.9 (0.018) | -35.1 (0.018) | -31.4 (0.027) | -32.0 (0.025) |
+| 41 | -35.7 (0.016) | -37.3 (0.014) | -37.2 (0.014) | -33.9 (0.020) | -34.7 (0.018) |
+| 51 | -36.7 (0.015) | -38.0 (0.013) | -37.8 (0.013) | -35.1 (0.018) | -35.9 (0.016) |
+| 71 | -37.7 (0.013) | -38.7 (0.012) | -38.3 (0.012) | -36.6 (0.015) | -37.4 (0.014) |
+| 99 | -38.8 (0.011) | -39.0 (0.011) | -38.6 (0.012) | -38.2 (0.012) | -39.0 (0.011) |
+| ring (MHz) | 227.3 | 139.4 | 143.1 | 314.0 | 255.2 |
 
-The pass device's junction and Cgd land on x, so they leave the list. The check needs no change.
-Where the budget is near, the paths should be read at tt and ss_cold at least, and
-pass_gate_linear (gm_p (dvdd - dgate)) should agree with pass_gate within a few percent, which
-shows that the edge is small signal there.
+The worst tone is now 23.0-26.9 dB down (11-15 MHz), against 1.5-2.5 dB for the first structure.
+The low tones sink into a floor of about -30 to -38 dB that does not fall with the tone's size:
+with 8 mV tones the 1 MHz reading at tt is -40.3 dB against a floor of -41.5 dB. Above 20 MHz the
+rail's 29 pF and the ring's conductance hold the ratio near -35 to -39 dB.
+
+### Error charge
+
+`make errcharge`, schematic core, 0.8 V control, edge at 2 us, charge into the rail over the first
+50 ns in fC. The fast corners step down, so their charges are negative.
+
+| path | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| pass_gate | 22.4 | 30.4 | 22.7 | 42.5 | -3.7 |
+| cascode_gate | -3.3 | 1.1 | 0.3 | -58.6 | -35.3 |
+| stack | 28.3 | 14.8 | 23.0 | -40.2 | -19.6 |
+| cascode_junction | 15.6 | 17.5 | 18.0 | -13.8 | -13.4 |
+| cascode_cgd | 5.1 | 4.9 | 5.1 | -4.5 | -4.4 |
+| cc | 1.8 | 2.2 | 1.4 | -1.3 | -1.8 |
+| bleeder | -49.6 | -53.0 | -44.5 | 47.7 | 57.0 |
+| sum | 20.2 | 17.9 | 25.9 | -28.3 | -21.3 |
+| pass_gate_linear | 21.4 | 29.4 | 21.9 | 41.6 | -4.8 |
+| budget, 3 mV x C_L | 86.9 | 89.1 | 90.2 | 84.8 | 83.6 |
+
+| check | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| C_L, MIM and MOS (pF) | 29.0 | 29.7 | 30.1 | 28.3 | 27.9 |
+| g_ring (uS) | 327 | 260 | 269 | 386 | 361 |
+| rail peak in 50 ns (mV) | 1.73 | 1.51 | 1.49 | -1.94 | -1.79 |
+| unexplained | -21.7% | -18.5% | -12.6% | -13.3% | -16.1% |
+
+Each path is now within the budget, and the sum is 18-28 fC against 84-90 fC (the first
+structure's sum was 779-910 fC). pass_gate_linear agrees with pass_gate within 1 fC, so the edge
+is small signal. The paths cancel in part: the bleeder's change (about 1 uA, the bias tree's
+copies following vdd) opposes the others at every corner. At the fast corners, which step down,
+the cascode gate lags vdd by more than at the slow ones and is the largest path. The unexplained share is larger than before because the sum
+is small; in absolute terms it is 3-5 fC. A run took about 3 minutes.
+
+### Rail noise
+
+`make railnoise`, extracted core, ideal bias currents, 0.8 V control:
+
+| corner | ring current (uA) | load (kOhm) | 100 kHz (nV/rtHz) | 1 MHz | 10 MHz | KVCO (MHz/V) | L(1 MHz) (dBc/Hz) |
+|---|---|---|---|---|---|---|---|
+| tt | 65.2 | 12.0 | 109.0 | 76.8 | 65.1 | 1013 | -85.2 |
+| ss_cold | 35.8 | 21.7 | 102.3 | 69.9 | 62.9 | 915 | -86.9 |
+| sf_cold | 37.0 | 21.2 | 99.8 | 68.5 | 60.6 | 969 | -86.6 |
+| ff_hot | 109.1 | 7.2 | 119.1 | 87.1 | 65.8 | 1038 | -83.9 |
+| fs_hot | 88.0 | 8.8 | 122.3 | 89.5 | 73.5 | 1012 | -83.9 |
+
+The second structure's rail is about 10 dB noisier than the first's. The current buffer's bias
+sources inject their noise at the pass gate beside the OTA's output, and the OTA's gm refers it to
+the rail: in a .noise run of the schematic core at tt, the buffer's sink diode and copy (MND, MBS)
+and its pfet copies (MPN, MPS) give 54, 28, 23 and 15 nV/rtHz against about 25 from the OTA.
+Flicker noise is 12-15% of the total at 1 MHz. doc/failures.md has the changes tried and why they
+were not kept. A run took 0.6 minutes at tt.
