@@ -166,6 +166,13 @@ named.
   pair needs gm_c in proportion to Cc and Cc in proportion to gm1, so the buffer's noise scales
   with the OTA's: reaching 12 nV needs a tail and a buffer several times today's, beyond the
   supply budget. The datasheet gives the rail term beside the stage estimate.
+- **The old bias-tree fault became unmeasurable.** fault_circuit_2 drew the second row of bleeder
+  units onto the bleeder's diode (bleeder under 2 uA). On the second structure that loop no longer
+  holds a margin to read: in the CI run of a6151a3, regpm at ss_cold and sf_cold with low passives
+  read a loop gain leading by 143 deg at 1 MHz and voided the run, and signoff does not count a
+  void as a caught fault. The fault now draws one of the four new regulator-bias units onto the
+  same diode (buffer bias 2 uA instead of 4, bleeder 13 uA), a slip of the kind the new row
+  invites; reg_pm_cross then reads 41.9 deg (sf) and 47.6 deg (ss), extracted core.
 - **errcharge read a cascode gate that was still moving.** With its edge at 1.2 us, vcas still
   drifted up by 60 mV a microsecond after the edge: the OTA's start-up boost, copied into the
   buffer's bias, decays with a 0.44 us time constant and sets the cascode-gate current with it.
