@@ -10,16 +10,18 @@ OTA gate. The output, clk_out, is the ring divided by two: 100-200 MHz at even d
 ## Block diagram
 
 ```
- vdd ─────┬──────────────┬─────────────────────┬───────────────────┬───────────────┐
-          │              │                     │                   │               │
- en ──►[bias_ref]──►[bias_tree]──itail──►[ota]──gate──►[pass pfet_01v8]          [buf]──►[div2]──► clk_out
-      beta multiplier  cascoded        5T NMOS-in  │ common source     rail     AC-coupled  TSPC /2
-      res_high_po      mirrors ──bleed─┐ ▲    ▲    └─Cc+Rz──────────────┤      self-biased + enable
-      + start-up                       │ vctrl rail ◄───────────────────┤      inverter       ▲
-                                       └──────────────────── (20 uA) ───┤ Cdec cap_mim_m3_1  │
-                                                                        ▼                    │
-                                                        [ring: 5 x 3T XOR, b = rail] ──tap───┘
- vss ──────────────────────────────────────────────────────────────────────────────────────────────
+ vdd ──┬──────────────┬──────────────────────────┬────────────────────────────┬──────────────┐
+       │              │                          │                            │              │
+ en ─►[bias_ref]──►[bias_tree]─itail─►[ota]─────gate─────►[pass pfet_01v8]─x─►[cascode]─┐ [buf]──►[div2]──► clk_out
+    beta multiplier  cascoded     5T NMOS-in ▲  ▲   ▲                       gate vcas:  │ AC-coupled TSPC /2
+    res_high_po      mirrors   vctrl ────────┘  │   │                       replica,    │ self-biased + enable
+    + start-up          │      rail (fb) ───────┘   │                       bypassed    │ inverter    ▲
+                        │                        [current buffer]◄─s── Cc ◄──────────── rail          │
+                        ├─ibias─────────────────────►┘                                  │             │
+                        └─bleed (20 uA)─────────────────────────────────────────────────┤ Cdec MIM+MOS│
+                                                                                        ▼             │
+                                                            [ring: 5 x 3T XOR, b = rail] ──tap────────┘
+ vss ─────────────────────────────────────────────────────────────────────────────────────────────────
 ```
 
 en enters through ilixor_en, which buffers it for the reference and the bias tree and holds the
@@ -31,18 +33,18 @@ after an en rise.
 |---|---|---|
 | enable buffer and power-on hold | xschem/ilixor_en.sch | xschem leaf |
 | beta-multiplier reference with start-up | xschem/ilixor_bias_ref.sch | xschem leaf |
-| cascoded bias tree (OTA tail, 20 uA rail bleeder) | xschem/ilixor_bias_tree.sch | xschem leaf |
+| cascoded bias tree (OTA tail, 20 uA rail bleeder, 4 uA regulator bias) | xschem/ilixor_bias_tree.sch | xschem leaf |
 | five-transistor OTA with start-up boost | xschem/ilixor_ota.sch | xschem leaf, drawn in the core |
 | XOR delay cell | xschem/ilixor_xor.sch | xschem leaf, drawn in the core |
 | ring (five XOR instances, buffer-input dummies) | spice/ilixor_ring.spice | SPICE, drawn in the core |
-| core (OTA, pass device, Cc + Rz, Cdec, power-down switches, ring) | spice/ilixor_core.spice, layout/ilixor_core.tcl | SPICE and Magic layout, simulated extracted |
+| core (OTA, pass device and cascode, current buffer and Cc, Cdec of MIM and MOS, slew clamp, power-down switches, ring) | spice/ilixor_core.spice, layout/ilixor_core.tcl | SPICE and Magic layout, simulated extracted |
 | AC-coupled self-biased buffer | xschem/ilixor_buf.sch | xschem leaf |
 | TSPC divide-by-2 with enable | xschem/ilixor_div2.sch | xschem leaf |
 | top (`ilixor`: vdd vss vctrl en clk_out) | spice/ilixor.spice | SPICE |
 
-The core is drawn by one Magic script with the kit's device generators: the pass device under
-its decoupling capacitor, the ring row below them, and the OTA with its Miller capacitor to the
-right. DRC is clean in KLayout's and Magic's rules, LVS matches, and every macro row simulates the
+The core is drawn by one Magic script with the kit's device generators: the pass device and its
+cascode under the decoupling MIM, the ring row below them, and the OTA, Cc, the current buffer and
+the rail's MOS capacitor to the right. DRC is clean in KLayout's and Magic's rules, LVS matches, and every macro row simulates the
 extracted core. Picture: doc/ilixor_core.png (`make png`).
 
 ![ilixor_core](doc/ilixor_core.png)

@@ -21,16 +21,18 @@ Every figure below names the run that made it and says what was simulated:
 ## Block diagram
 
 ```
- vdd ─────┬──────────────┬─────────────────────┬───────────────────┬───────────────┐
-          │              │                     │                   │               │
- en ──►[bias_ref]──►[bias_tree]──itail──►[ota]──gate──►[pass pfet_01v8]          [buf]──►[div2]──► clk_out
-      beta multiplier  cascoded        5T NMOS-in  │ common source     rail     AC-coupled  TSPC /2
-      res_high_po      mirrors ──bleed─┐ ▲    ▲    └─Cc+Rz──────────────┤      self-biased + enable
-      + start-up                       │ vctrl rail ◄───────────────────┤      inverter       ▲
-                                       └──────────────────── (20 uA) ───┤ Cdec cap_mim_m3_1  │
-                                                                        ▼                    │
-                                                        [ring: 5 x 3T XOR, b = rail] ──tap───┘
- vss ──────────────────────────────────────────────────────────────────────────────────────────────
+ vdd ──┬──────────────┬──────────────────────────┬────────────────────────────┬──────────────┐
+       │              │                          │                            │              │
+ en ─►[bias_ref]──►[bias_tree]─itail─►[ota]─────gate─────►[pass pfet_01v8]─x─►[cascode]─┐ [buf]──►[div2]──► clk_out
+    beta multiplier  cascoded     5T NMOS-in ▲  ▲   ▲                       gate vcas:  │ AC-coupled TSPC /2
+    res_high_po      mirrors   vctrl ────────┘  │   │                       replica,    │ self-biased + enable
+    + start-up          │      rail (fb) ───────┘   │                       bypassed    │ inverter    ▲
+                        │                        [current buffer]◄─s── Cc ◄──────────── rail          │
+                        ├─ibias─────────────────────►┘                                  │             │
+                        └─bleed (20 uA)─────────────────────────────────────────────────┤ Cdec MIM+MOS│
+                                                                                        ▼             │
+                                                            [ring: 5 x 3T XOR, b = rail] ──tap────────┘
+ vss ─────────────────────────────────────────────────────────────────────────────────────────────────
 ```
 
 ## Ports
