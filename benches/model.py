@@ -15,7 +15,8 @@ Block runs give the model's parameters, and the whole macro is the reference it 
 4. The model runs in Icarus (model/ilixor_vco_sweep_tb.sv) at the same points, and fit_err_pct is
    the largest error of its clk_out frequency against the macro's where the macro's ring runs at
    200-400 MHz. Fewer than two such points voids the run. temp_check_err_pct, the error at the
-   other temperature, is printed beside it and judged by no row.
+   other temperature, is printed beside it and judged by no row; where the macro does not run at
+   that temperature the bench says so in its log and on stderr, and the row's figure stands.
 
 Prints the parameters, each point's figures, fit_err_pct and temp_check_err_pct; exits 1 when a
 simulation fails or a figure cannot be measured. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the
@@ -275,17 +276,26 @@ def main():
     f_clk = step_frequencies(dm, macro, "v(clk_out)", lambda m: dm["v(vdd_m)"][m].mean() / 2, 1)
     f_ring = step_frequencies(dm, macro, "v(xdut.xm.tap)",
                               lambda m: dm["v(xdut.rail)"][m].mean() / 2, 1)
-    f_clk_t1 = step_frequencies(dt1, other, "v(clk_out)",
-                                lambda m: dt1["v(vdd_m)"][m].mean() / 2, 1)[0]
-    f_ring_t1 = step_frequencies(dt1, other, "v(xdut.xm.tap)",
-                                 lambda m: dt1["v(xdut.rail)"][m].mean() / 2, 1)[0]
     params["T_START_NS"] = macro_start(dm, macro, vdd0) * 1e9
-    macro_start(dt1, other, vdd0)
+    # the other temperature is a printed comparison that no row reads: a macro that does not run
+    # there is reported, and leaves the row's figure standing
+    try:
+        f_clk_t1 = step_frequencies(dt1, other, "v(clk_out)",
+                                    lambda m: dt1["v(vdd_m)"][m].mean() / 2, 1)[0]
+        f_ring_t1 = step_frequencies(dt1, other, "v(xdut.xm.tap)",
+                                     lambda m: dt1["v(xdut.rail)"][m].mean() / 2, 1)[0]
+        macro_start(dt1, other, vdd0)
+        temp_check = None
+    except MeasureError as e:
+        temp_check = str(e)
 
     # MODEL IN ICARUS
-    points = [(vc, vd, t0) for _, _, vc, vd in macro] + [(TEMP_CHECK_VC, vdd0, t1)]
+    points = [(vc, vd, t0) for _, _, vc, vd in macro]
+    if temp_check is None:
+        points.append((TEMP_CHECK_VC, vdd0, t1))
     f_model = icarus(run, params, points)
-    f_model, f_model_t1 = f_model[:-1], f_model[-1]
+    if temp_check is None:
+        f_model, f_model_t1 = f_model[:-1], f_model[-1]
 
     # FIGURES
     for key, val in params.items():
@@ -319,6 +329,12 @@ def main():
         raise MeasureError(f"{len(errs)} comparison points inside 200-400 MHz, need 2")
     print(f"fit_points_in_band = {len(errs)}")
     print(f"fit_err_pct = {max(errs):.4g}")
+    if temp_check is not None:
+        note = (f"model: no comparison at the other temperature ({t1:g} C, vctrl "
+                f"{TEMP_CHECK_VC:.3f} V): {temp_check}")
+        print(f"# {note}")
+        print(note, file=sys.stderr)
+        return
     err = (f_model_t1 / f_clk_t1 - 1) * 100
     inband = BAND[0] <= f_ring_t1 <= BAND[1]
     print(f"# compared at the other temperature: macro vctrl {TEMP_CHECK_VC:.3f} V, vdd "
