@@ -2,10 +2,12 @@ Design review
 =============
 
 Every finding of the design reviews has a row here: the review of the plan (D1-D12), the cases
-held against the second plan (R1, R2) and the review of the first cut (F1-F8). Each row gives the
+held against the second plan (R1, R2), the review of the first cut (F1-F8), the review of the
+regulator's second structure and its feasibility runs (S1-S5, N3) and the review of the drawn core
+and the model (N1, N2). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, its
-figure and its status. Unless a row names another run, figures come from the CI run described
-under `CI run`_ below, in which every macro row runs with the core extracted from
+figure and its status. Unless a row names another run, figures come from the CI run of commit
+a6151a3 (see `CI run`_ below), in which every macro row runs with the core extracted from
 layout/ilixor_core.tcl and the other blocks as schematics.
 
 Severity: *high* breaks a locked row or voids its figure; *medium* leaves a row met for the wrong
@@ -30,15 +32,17 @@ reason or without margin; *low* costs time or clarity only.
        series between rail and the OTA's + input, Fourier over whole periods; `.ac` printed apart
      - regpm at vctrl 0.5, 0.8, 1.1 V at every corner; the bench fails a run whose ring stalls;
        `make regstep` for the step response (a record)
-     - pm_deg 67.6-108.8 deg over five corners and three controls (least ss_cold, 0.5 V), gain margin >= 13.5 dB; at the stalled DC point pm_ac_deg >= 62.5 deg (printed, judged by nothing). Step run (`make regstep`, extracted core, 2026-12-25): overshoot <= 0.15% and settling to 10% in 76-176 ns wherever the step holds 20 ring periods; at 0.5 V, ss_cold and sf_cold it holds 7-8 and those two runs fail by design
+     - pm_deg 63.3-96.0 deg over five corners and three controls (least fs_hot, 0.5 V), gain margin >= 12.5 dB; at the stalled DC point pm_ac_deg >= 60.0 deg (printed, judged by nothing). Step run of the first structure (`make regstep`, extracted core, 2026-12-25; not rerun on the second): overshoot <= 0.15% and settling to 10% in 76-176 ns wherever the step holds 20 ring periods; at 0.5 V, ss_cold and sf_cold it holds 7-8 and those two runs fail by design
      - met
    * - D2
      - at vctrl 0.5 V a plain Miller Cc of about 1 pF left ~42 deg at tt and near 0 at ss_cold
      - high
-     - Cc 2.9 pF (four 19 um MIM units) with Rz 10.9 kOhm, rail bleeder 20 uA
+     - first structure: Cc 2.9 pF with Rz, bleeder 20 uA; second structure: current-buffer
+       compensation sized at the light load (S1)
      - regpm at 0.5 V at every corner; signoff/cross.toml row reg_pm_cross (ss and sf, 1.62 V,
        0 C, res and cap low)
-     - pm_deg at 0.5 V: ss_cold 67.6, sf_cold 69.2 deg; cross corners 60.3 (ss) and 62.4 (sf) deg
+     - pm_deg at 0.5 V: tt 66.8, ss_cold 71.3, sf_cold 70.6, ff_hot 65.3, fs_hot 63.3 deg; cross
+       corners 63.3 (ss) and 59.2 (sf) deg
      - met
    * - D3
      - start-up figures negative or void when the clock runs before the ramp ends
@@ -46,22 +50,22 @@ reason or without margin; *low* costs time or clarity only.
      - every time figure is max(0, last failure - reference) and the condition must hold to the
        end of the run, else an error
      - pytest (settles before, after, never); powerup with the 10 us ramp
-     - pytest 33 cases pass; 10 us ramp: t_ref_ns 0 at every corner, t_start_ns 0 at 1.1 V and 34-211 ns at 0.5 V
+     - pytest passes; 10 us ramp: t_ref_ns 0 at every corner, t_start_ns 0 at tt and the hot corners and 31-475 ns at the cold corners
      - met
    * - D4
      - power-down left the pass gate floating, the pass device fighting the rail pull-down
      - high
-     - en = 0 pulls the pass gate and the Cc node to vdd, the rail to vss
+     - en = 0 pulls the pass gate to vdd, the rail, vcas, the buffer's bias and its source to vss
      - enable: en low for 50 ns and for 2 us between three rises; pd_ua printed
-     - t_start_ns after the three rises at most 699 ns (ss_cold, 0.5 V); pd_ua 0.023-0.033 uA at tt and cold, 0.33-0.78 uA at fs_hot and ff_hot; clk_out under 0.06 mV while en is low
-     - met
+     - t_start_ns after the three rises at most 678 ns where read (sf_cold, 0.5 V; void at ss_cold, 0.5 V, S2); pd_ua 0.037-0.50 uA
+     - power-down met; start at ss_cold, 0.5 V open (S2)
    * - D5
      - pushing had no step at tt and the wrong sign at the fast corners
      - medium
      - tt steps up then down, slow corners up, fast corners down, all inside 1.62-1.98 V
      - push, both steps printed at tt
      - tt +99.9 mV 25.95%, -99.8 mV 22.35%; ss_cold 34.78, sf_cold 35.78 (up); ff_hot 17.84, fs_hot 20.68% (down)
-     - the bench answers the finding; the row is unmet (F1)
+     - the bench answers the finding; the row is met (F1)
    * - D6
      - a model compared with its own fit reads ~0% by construction
      - high
@@ -71,9 +75,9 @@ reason or without margin; *low* costs time or clarity only.
        and at 0.90 V on the second vdd; the log names both sets of points
      - model bench (benches/model.py) at the five corners, signoff/ilixor.toml; fault_circuit_1
        in signoff/model.toml
-     - fit_err_pct 0.20-1.51% (sf_cold), three or two macro points in the band a corner; the
-       equation itself misses its own fit points by up to 0.97% at sf_cold; with
-       fault_circuit_1 72.07% at tt (its fault run in CI) and 27.1% at sf_cold (scratch run)
+     - fit_err_pct 0.19-2.16% (sf_cold), three or two macro points in the band a corner; at the
+       other end of 0-70 C the model is within 0.55-1.33% (printed); with fault_circuit_1 (half-width
+       tail copies) 12.66% at tt (scratch run)
      - met, extracted
    * - D7
      - the ring nearly stops at 0.5 V at the slow cold corners
@@ -82,7 +86,7 @@ reason or without margin; *low* costs time or clarity only.
        buffer, divider and start-up benches are sized for the slow ring instead
      - `make ring-corners` (schematic ring alone); tune reads div_err_pct at 0.5 V at ss_cold
        and sf_cold
-     - ring alone 7.6 MHz at ss_cold; whole macro f_lo 5.78 MHz at ss_cold, 7.11 at sf_cold; div_err_pct at the 0.5 V step 0.0002 and 0.0004%
+     - ring alone 7.6 MHz at ss_cold (first structure); whole macro f_lo 3.59 MHz at ss_cold, 5.27 at sf_cold, with the rail 18-30 mV under vctrl; div_err_pct at the 0.5 V step 0.0067 and 0.0011%
      - floor not met (recorded); the divider counts right at the slow ring
    * - D8
      - OTA and pass-device headroom at vctrl 1.1 V, 1.62 V, cold
@@ -90,7 +94,7 @@ reason or without margin; *low* costs time or clarity only.
      - pfet_01v8_lvt L 2 mirror; pass device 1400 um at L 0.17. Its 35 um fingers need more Vsg
        than the 1 um fingers of the first cut (doc/failures.md)
      - tune prints rail - vctrl, pass_vsg_v, the pair's Vds and the tail voltage at every step
-     - at 1.1 V, pass_vsg_v 0.839 at sf_cold and 0.810 at ss_cold; rail - vctrl -5.2 to +0.4 mV over every step and corner; pair Vds >= 283 mV; tail node >= 111 mV
+     - at 1.1 V, pass_vsg_v 0.862 at sf_cold and 0.827 at ss_cold; rail - vctrl -29.4 to -17.2 mV over every step and corner (the buffer's offset, doc/failures.md); pair Vds >= 343 mV; tail node >= 66 mV (ss_cold, 0.5 V)
      - met on the rows; the plan's Vsg aim of 0.8 V is missed by 39 mV at sf_cold
    * - D9
      - the corners missed the kit's PMOS extremes (sf, fs)
@@ -104,14 +108,14 @@ reason or without margin; *low* costs time or clarity only.
      - high
      - OTA tail boost for ~0.3 us after the core is enabled; power-on hold (F3)
      - powerup prints t_rail_ns beside t_start_ns
-     - 100 ns ramp: t_rail_ns <= 222 ns at every corner; t_start_ns at most 661.8 ns (ss_cold, 0.5 V)
-     - met
+     - 100 ns ramp: t_rail_ns <= 581 ns where read; t_start_ns at most 688 ns where read (sf_cold, 0.5 V); void at ss_cold and fs_hot, 0.5 V (S2)
+     - met where read; open at ss_cold and fs_hot, 0.5 V (S2)
    * - D11
      - phase-noise stretch out of reach with a minimum ring
      - low
      - ring sized for ~60 fF a stage; the binding current row wins
      - tune idd_400_ua; pnoise bench (benches/pnoise.sp), an estimate from .noise of one stage
-     - idd_400_ua 199.3 uA at tt; pn_1m_dbc -101.1 to -104.3 dBc/Hz (estimate, schematic stage
+     - idd_400_ua 220.6 uA at tt; pn_1m_dbc -101.1 to -104.3 dBc/Hz (estimate, schematic stage
        with 9 fF of estimated wiring), figure of merit 162.4-164.8 dB
      - met; the phase-noise figure is an estimate
    * - D12
@@ -126,25 +130,28 @@ reason or without margin; *low* costs time or clarity only.
      - high
      - signoff/hot.toml, row band_high_hot, at ss and sf, 1.62 V, 70 C, now on the extracted core
      - fhi bench
-     - 469.2 MHz at ss_hot, 500.0 at sf_hot
+     - 444.4 MHz at ss_hot, 480.3 at sf_hot
      - met, extracted
    * - R2
      - Cc passes a fast supply edge to the rail, and push_pct had no read time
      - high
-     - push_pct is the largest single-period change from the edge onward
+     - push_pct is the largest single-period change from the edge onward; the regulator's second
+       structure (F1) removes the capacitor from the pass gate
      - push
-     - tt +99.9 mV 25.95%, -99.8 mV 22.35%; ss_cold 34.78, sf_cold 35.78 (up); ff_hot 17.84, fs_hot 20.68% (down)
-     - definition in place; the row is unmet (F1)
+     - 1.23-1.75% at the five corners (worst sf_cold, up-step); tt +99.9 mV 1.44%, -99.8 mV 1.42%
+     - met, extracted
    * - F1
      - pushing is structural: Cc holds the gate to the rail, the pass device's Cgd leaves a quarter
        of the edge on Vsg, and its gds moves the current 10% for 100 mV
      - high
-     - none yet: the structural fix (a cascode with its gate on vdd, compensation off the pass gate,
-       a larger Cdec) comes after the whole specification is built; the core script keeps the pass
-       device, Cc and Cdec as parameters for it
-     - push at every corner; three attempts in doc/attempts/pushing.md
-     - tt +99.9 mV 25.95%, -99.8 mV 22.35%; ss_cold 34.78, sf_cold 35.78 (up); ff_hot 17.84, fs_hot 20.68% (down)
-     - unmet, on signoff/pending
+     - second structure: a pfet_01v8 cascode (2 x 350 um) between the pass device and the rail,
+       its gate a replica drop below vdd bypassed to vdd; Cc (4.3 pF) returned into a common-gate
+       current buffer; an input pair of 120 um so that the gate follows vdd; Cdec 6 pF of MIM and
+       23 pF of nfet; attempts in doc/attempts/pushing.md
+     - push at every corner; `make errcharge` and `make psrr` (doc/supply-rejection.md)
+     - push 1.23-1.75%; error charge 18-28 fC in the first 50 ns against a budget of 84-90 fC
+       (first structure 779-910 fC), schematic, runs at b464cfa
+     - met, extracted
    * - F2
      - extraction has only ~9% on the band top
      - high
@@ -152,7 +159,7 @@ reason or without margin; *low* costs time or clarity only.
        out, N1 and P2 went up by a quarter and the ring row was redrawn at a 4.1 um pitch (8.1-9.6
        fF of wiring a stage)
      - core.toml row core_band_high; band_high and band_high_hot on the extracted core
-     - core alone 465.1-657.5 MHz (least ss_cold); band_high 464.5 MHz at ss_cold; band_high_hot 469.2 MHz at ss_hot
+     - core alone 442.0-634.4 MHz (least ss_cold); band_high 442.8 MHz at ss_cold; band_high_hot 444.4 MHz at ss_hot
      - met, extracted
    * - F3
      - start-up at ss_cold, 0.5 V, 100 ns ramp took 840 ns, leaning on the bleeder
@@ -161,8 +168,8 @@ reason or without margin; *low* costs time or clarity only.
        A power-on hold in ilixor_en keeps the core in power-down until the end of a fast ramp,
        the bias starts first, and the core then starts as after an en rise, boost included
      - powerup and enable at every corner, extracted; crossings (doc/crossings.md)
-     - powerup at most 661.8 ns (ss_cold, 0.5 V, 100 ns ramp); enable at most 699 ns (ss_cold, 0.5 V); crossing sf_cold_rlow 768.9 ns
-     - met at the five locked corners; the crossing sf_cold_rlow is over the aim and under the limit (recorded)
+     - powerup at most 688 ns and enable at most 678 ns where read; void at ss_cold and fs_hot, 0.5 V (S2); crossing sf_cold_rlow 768.9 ns on the first structure (not rerun)
+     - open at ss_cold and fs_hot, 0.5 V (S2); the crossings were not rerun on the second structure
    * - F4
      - CI time with the extracted core and the faults; 1,400 pass fingers would simulate as 1,400
        devices
@@ -182,12 +189,14 @@ reason or without margin; *low* costs time or clarity only.
      - high
      - the model's parameters come from block runs of the core alone on bench mirrors and are
        compared with the whole macro at points not fitted on; circuit faults in blocks that stay
-       schematic: fault_circuit_1 (the OTA-tail copies of the bias tree drawn 0.42 um wide),
-       fault_circuit_2 in the bias tree's bleeder, the divider fault in ilixor_div2
+       schematic: fault_circuit_1 (the OTA-tail copies of the bias tree drawn 2 um wide instead of
+       4), fault_circuit_2 (one of the four regulator-bias units of the bias tree on the bleeder's
+       diode), the divider fault in ilixor_div2
      - [[fault]] entries in signoff/model.toml, signoff/cross.toml and signoff/divider.toml
-     - fault_circuit_1: the macro's rail 10-148 mV under vctrl at the read time, fit_err_pct
-       72.07% at tt against 0.30% without it; fault_circuit_2: reg_pm_cross reads 0.6
-       and 2.6 deg; fault_divider: div_err_pct 100%; all caught in CI
+     - scratch runs on the extracted core: fault_circuit_1 model_fit_tt 12.66% at tt against
+       0.63% without it, fault_circuit_2 reg_pm_cross 41.9 (sf) and 47.6 (ss) deg; fault_divider
+       div_err_pct 100% (CI run of a6151a3). The earlier circuit faults voided their benches on the
+       second structure instead of failing them and were aimed again (doc/failures.md)
      - met
    * - F6
      - a layout fault can crash a bench that probes an unlabelled inner net
@@ -214,6 +223,78 @@ reason or without margin; *low* costs time or clarity only.
      - core_band_high against band_high at ss_cold
      - ss_cold: core alone 465.1 MHz, whole macro 464.5 MHz
      - met
+   * - S1
+     - the current buffer leaves about 30 deg at the light load (ss and sf, 1.62 V, 0 C, 0.5 V)
+     - high
+     - buffer at 12 uA (gm_c about 0.3 mS), Cc 4.3 pF, the input pair cut to 120 um so the gate's
+       capacitance stays near the pass device's own; the pole pair's damping grows with gm_c and
+       falls with Cc, so Cc stopped at six units
+     - regpm at 0.5, 0.8 and 1.1 V at every corner; reg_pm_cross; `make regstep` not run on the
+       second structure
+     - pm_deg 63.3-96.0 deg (least fs_hot, 0.5 V); at 0.5 V ss_cold 71.3, sf_cold 70.6; cross
+       corners 63.3 and 59.2 deg
+     - met, extracted
+   * - S2
+     - the new nodes' power-down states break start-up
+     - high
+     - en = 0 parks vcas, the buffer's bias (nb) and its source (s) at vss and opens the
+       cascode-gate chain; the OTA's start-up boost is copied into the buffer's bias (MBB)
+     - enable and powerup at every corner
+     - at most 688 ns after a supply ramp and 678 ns after en where read; void at ss_cold (both)
+       and fs_hot (powerup), 0.5 V: the rail's offset (S5)
+     - open at ss_cold and fs_hot, 0.5 V (signoff/pending)
+   * - S3
+     - the cascode's drain junction, its Cgd and its gate's lag are uncounted supply paths
+     - high
+     - cascode of half the pass width with its drains on the fewest stripes; vcas bypassed to vdd
+       by a pfet MOS capacitor (1.4-2.1 pF, gate on vcas); Cdec 29 pF
+     - `make errcharge`, `make psrr` (doc/supply-rejection.md), runs at b464cfa
+     - cascode junction 13-18 fC, Cgd 4-5 fC, gate lag up to 59 fC at ff_hot (down-step), sum
+       18-28 fC against 84-90 fC; worst supply tone -23.0 dB (ff_hot, 15 MHz)
+     - met
+   * - S4
+     - the MOS capacitor does not fit under the MIM
+     - medium
+     - 78 um of its 800 um width under the pass device's MIM, the rest in two rows of its own
+       under the OTA; the core grows by 15%
+     - the core's area; core_band_high at ss_cold
+     - 27,260 um2 (aim about 31,000); core_band_high 442.0 MHz at ss_cold
+     - met, extracted
+   * - S5
+     - the rail overshoots at start-up (1.3-1.6 V in the feasibility runs)
+     - high
+     - a slew clamp (MAI, MAK, MAB) pulls the gate up when the buffer's source rises past a
+       threshold, and the buffer's bias gets the OTA's boost so that it stays class A while the
+       rail rises
+     - enable and powerup print rail_peak_mv and rail_settle_ns (aims 50 mV, 700 ns)
+     - peak 0.3-108 mV over the final value, settled to 5 mV in 0-738 ns; over the aims at
+       ss_cold and sf_cold, 1.1 V, after en (106.5 and 108.2 mV, up to 738 ns)
+     - limits met where read; the aims are missed at the cold corners (doc/failures.md)
+   * - N1
+     - the regulator's noise is missing from the phase-noise estimate, and dominates it
+     - high
+     - `make railnoise`; the datasheet gives the rail term beside the stage estimate, and their sum
+     - railnoise at the five corners, extracted core, runs at b464cfa
+     - 68.5-89.5 nV/rtHz at 1 MHz (aim 12), rail term -83.9 to -86.9 dBc/Hz, sum -83.8 to -86.8
+     - the aim is missed: the buffer's bias sources (doc/failures.md)
+   * - N2
+     - tune's short low steps read a working divider as failed
+     - medium
+     - the short steps need 1.7 V or more and 27 C or more; a window with fewer than five divided
+       periods voids the run, a missing clock still reads 100%
+     - pytest cases for both; tune at fs, 1.98 V, 0 C, low passives (benches/crossings.toml)
+     - pytest passes; fs_cold ran the long steps, div_err_pct 0.0055% at most (first structure,
+       extracted); with the short steps forced the run is void with the window named
+     - met
+   * - N3
+     - regpm can read a loop that has not settled
+     - high
+     - tones read over 3-5 us; the post script prints rail_drift_mv and voids a run that drifts by
+       more than 1 mV between the window's halves
+     - regpm at every corner; pytest cases of a settled and a drifting rail
+     - rail_drift_mv at most 0.0055 mV; pytest passes
+     - met
+
 
 CI time of each bench
 ---------------------

@@ -51,55 +51,65 @@ extracted core. Picture: doc/ilixor_core.png (`make png`).
 
 ## Results
 
-Every figure below is from the CI run of commit 33d064c on 2026-12-25 (`.ci/run` on a clean clone
+Every figure below is from the CI run of commit a6151a3 on 2026-12-25 (`.ci/run` on a clean clone
 with an empty HOME), copied from signoff's spec/table.md of signoff/ilixor.toml, with the rows of
 signoff/core.toml (the core alone), cross.toml, divider.toml, hot.toml and model.toml below it.
 The figures are extracted: every macro row simulates the core as extracted from its layout, with
 the other blocks (enable, reference, bias tree, buffer, divider) as schematics, which is why
 signoff's table words them "on the schematic". The model row compares the real-number model with
 that macro, and the phase noise is an estimate from `.noise` of one schematic stage. "Worst" is
-over the five locked corners (and the control points or samples that a row names). Verdicts of
-that run: core, cross, divider, hot and model SIGNOFF PASS; ilixor SIGNOFF OPEN (pushing unmet,
-the one row on signoff/pending). Nothing here is signed off as a whole. The datasheet
+over the five locked corners (and the control points or samples that a row names).
+
+That run exited with an error. Its circuit faults fault_circuit_1 and fault_circuit_2 were not
+caught, because the faulty macros no longer ran or no longer settled and their benches voided
+instead of reading a failing figure; both faults were aimed again (doc/failures.md). Three
+start-up runs were void (below). Every other row is met, pushing among them. The circuit and the
+benches of every row above are unchanged at the commit of the final CI run, which the closing
+lines of doc/design_review.rst name. Nothing here is signed off as a whole. The datasheet
 (doc/datasheet.md) gives the same rows with their margins, and the curves.
 
 | configuration | row | limit | worst | unit | where | least | greatest | status (signoff) | figure |
 |---|---|---|---|---|---|---|---|---|---|
-| ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 63.01 | MHz | ff_hot | 5.7842 | 63.01 | met on the schematic | extracted |
-| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 464.52 | MHz | ss_cold | 464.52 | 658.21 | met on the schematic | extracted |
-| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.097 |  | sf_cold | 1.024 | 1.097 | met on the schematic | extracted |
-| ilixor | Supply current with the ring at 400 MHz | at most 250 | 199.33 | uA | tt | 199.33 | 199.33 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.06044 | % | tt | 0.0001956 | 0.06044 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.06044 | % | tt | 0.0001136 | 0.06044 | met on the schematic | extracted |
-| ilixor | Duty cycle of the divided output | at least 45, at most 55 | 52.67 | % | fs_hot | 50.02 | 52.67 | met on the schematic | extracted |
-| ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.74 | % | fs_hot | 47.38 | 52.74 | met on the schematic (stretch) | extracted |
-| ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.0078079 |  | tt, sigma/mean of 30 samples | 0.0078079 | 0.0078079 | met on the schematic | extracted |
-| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 67.56 | deg | ss_cold vctrl=0.5 | 67.56 | 108.8 | met on the schematic | extracted |
-| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 35.78 | % | sf_cold | 17.84 | 35.78 | missed on the schematic | extracted |
-| ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 661.8 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 661.8 | met on the schematic | extracted |
-| ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 | 88.3 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 88.3 | met on the schematic | extracted |
-| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 699 | ns | ss_cold vctrl=0.5 | 82.65 | 699 | met on the schematic | extracted |
+| ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 49.867 | MHz | ff_hot | 3.589 | 49.867 | met on the schematic | extracted |
+| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 442.76 | MHz | ss_cold | 442.76 | 635.33 | met on the schematic | extracted |
+| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.08 |  | ss_cold | 1.024 | 1.08 | met on the schematic | extracted |
+| ilixor | Supply current with the ring at 400 MHz | at most 250 | 220.61 | uA | tt | 220.61 | 220.61 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.07069 | % | tt | 0.0003627 | 0.07069 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.08857 | % | fs_hot | 6.902e-05 | 0.08857 | met on the schematic | extracted |
+| ilixor | Duty cycle of the divided output | at least 45, at most 55 | 52.55 | % | fs_hot | 50.02 | 52.55 | met on the schematic | extracted |
+| ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 53.03 | % | fs_hot | 47.46 | 53.03 | met on the schematic (stretch) | extracted |
+| ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.015348 |  | tt, sigma/mean of 30 samples | 0.015348 | 0.015348 | met on the schematic | extracted |
+| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 63.29 | deg | fs_hot vctrl=0.5 | 63.29 | 95.97 | met on the schematic | extracted |
+| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 1.749 | % | sf_cold | 1.225 | 1.749 | met on the schematic | extracted |
+| ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 |  | ns |  |  |  | not measured (3 of 20 runs void) | extracted |
+| ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 |  | ns |  |  |  | not measured (3 of 20 runs void) | extracted |
+| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 |  | ns |  |  |  | not measured (1 of 10 runs void) | extracted |
 | ilixor | Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 | -101.1 | dBc/Hz | ff_hot | -104.3 | -101.1 | met on the schematic (stretch) | estimate (schematic stage) |
-| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.508 | % | sf_cold | 0.198 | 1.508 | met on the schematic | model against extracted |
-| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 465.12 | MHz | ss_cold | 465.12 | 657.55 | met | extracted |
-| cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 60.3 | deg | ss_cold_rlow vctrl=0.5 | 60.3 | 62.36 | met on the schematic | extracted |
-| divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003239 | % | ff_lv_hot vctrl=1.1 | 0.0001361 | 0.0003239 | met on the schematic | extracted |
-| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.23 | MHz | ss_hot | 469.23 | 500 | met on the schematic | extracted |
-| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.3042 | % | tt | 0.3042 | 0.3042 | met on the schematic | model against extracted |
+| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 2.157 | % | sf_cold | 0.189 | 2.157 | met on the schematic | model against extracted |
+| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 442.03 | MHz | ss_cold | 442.03 | 634.35 | met | extracted |
+| cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 59.17 | deg | sf_cold_rlow vctrl=0.5 | 59.17 | 63.27 | met on the schematic | extracted |
+| divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 4.43e-05 | % | ff_lv_hot vctrl=1.1 | 4.12e-05 | 4.43e-05 | met on the schematic | extracted |
+| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 444.43 | MHz | ss_hot | 444.43 | 480.27 | met on the schematic | extracted |
+| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.6299 | % | tt | 0.6299 | 0.6299 | met on the schematic | model against extracted |
 
-Unmet: supply pushing, 17.8-35.8% against 3% (doc/attempts/pushing.md). Start-up is at most
-661.8 ns after a supply ramp and 699 ns after an enable rise. The crossings of process, supply,
-temperature and passives beyond the five corners are in doc/crossings.md, the review findings
-with each one's run and figure in doc/design_review.rst, and the design failures in
-doc/failures.md. CI took 41 minutes on eight cores, over its 30 minute aim
-(doc/design_review.rst, F4).
+Open: the start-up rows are void at ss_cold (supply ramp and enable) and fs_hot (supply ramp), 0.5 V
+control, and stand on signoff/pending. The current buffer's sink copy works at the edge of
+saturation, so the rail sits 18-30 mV under vctrl in the extracted core (5 mV in the schematic
+written as single wide devices, which hid it). At ss_cold the ring then runs at 3.6 MHz at 0.5 V,
+too slow for the start-up benches' runs at 1.62 V (a scratch powerup run of 5 us there reads
+1100 ns, over the 1000 ns limit), and at fs_hot the rail stays outside the 5%
+band that the powerup bench reads. The fix is a size change in the drawn mirror row
+(doc/failures.md). Elsewhere start-up takes at most 688 ns after a supply ramp and 678 ns after an
+enable rise. The crossings of process, supply, temperature and passives beyond the five corners
+are in doc/crossings.md (run on the first regulator structure), the review findings with each
+one's run and figure in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## Status
 
 | view | done | open |
 |---|---|---|
-| schematic | every block: seven xschem leaves and the SPICE levels above them, simulated at the five locked corners and the crossings | - |
-| layout | the core (OTA, pass device, Cc, Rz, Cdec, power-down switches, ring with dummies), one Magic script | enable buffer, reference, bias tree, buffer, divider and the top level are not drawn |
+| schematic | every block: seven xschem leaves and the SPICE levels above them, simulated at the five locked corners, and at the crossings on the first regulator structure | the crossings on the second structure |
+| layout | the core (OTA, pass device and cascode, current buffer, Cc, Cdec of MIM and MOS, slew clamp, power-down switches, ring with dummies), one Magic script | enable buffer, reference, bias tree, buffer, divider and the top level are not drawn |
 | DRC | the core: no errors in KLayout's or Magic's rules | the blocks not drawn |
 | LVS | the core matches its schematic | the blocks not drawn |
 | extracted simulation | every macro row runs on the extracted core (capacitance only) | the other blocks are schematics with estimated wire loads; no wire resistance |
@@ -108,18 +118,20 @@ doc/failures.md. CI took 41 minutes on eight cores, over its 30 minute aim
 
 Known issues, in plain words:
 
-- Supply pushing misses its limit at every corner (17.8-35.8% against 3%). The Miller capacitor
-  holds the pass gate to the rail, so a fast supply edge moves the rail; the fix is a change of
-  regulator structure (doc/attempts/pushing.md).
-- CI takes 41-50 minutes on eight cores, over its 30 minute aim, and would take over three
-  hours on two cores.
-- The phase-noise figure is an estimate from `.noise` of one schematic stage, not a periodic
-  noise analysis.
-- The pass device needs 0.839 V of Vsg at sf_cold with a 1.1 V rail, over the 0.8 V design aim,
-  and at the crossing of sf with high resistors start-up takes 769 ns, over the 700 ns aim
-  (both within their limits; doc/failures.md, doc/crossings.md).
-- At 0.5 V control the ring runs at about 6 MHz at the slow cold corners, far below the band; the
-  buffer and divider are sized to count it.
+- The rail sits 18-30 mV under vctrl, because the current buffer's sink copy is at the edge of
+  saturation. At 0.5 V control this makes the ring too slow to start within the start-up benches
+  at ss_cold, and the rail misses the powerup bench's 5% band at fs_hot; the three start-up rows
+  are open there (signoff/pending).
+- The rail's noise is 68-90 nV/rtHz at 1 MHz, about 10 dB above the first regulator's and far
+  above the 12 nV/rtHz aim: the current buffer's bias sources add to the OTA's noise
+  (doc/supply-rejection.md, doc/failures.md). Through KVCO that is -84 to -87 dBc/Hz at 1 MHz
+  from about 300 MHz, the macro's dominant phase-noise term.
+- CI takes about an hour on eight cores, over its 30 minute aim, and would take several hours on
+  two cores.
+- The phase-noise row is an estimate from `.noise` of one schematic stage, not a periodic noise
+  analysis, and leaves the rail's noise out.
+- At 0.5 V control the ring runs at 3.6-50 MHz over the corners, far below the band; the buffer
+  and divider are sized to count it.
 
 ## Use
 
@@ -171,4 +183,4 @@ failure is on the open list, signoff/pending, which CI prints.
 - `doc/` the datasheet (datasheet.md) with its plots and their script (plots.py), the review
   table (design_review.rst), design failures (failures.md), the crossings (crossings.md), the
   ring corner record (ring-corners.md), the porting record (porting.md), the KVCO record
-  (kvco-record.md), the attempts on an unmet row (attempts/) and the layout picture
+  (kvco-record.md), the attempts on the pushing row (attempts/), the supply-rejection record (supply-rejection.md) and the layout picture

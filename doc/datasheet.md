@@ -3,15 +3,17 @@
 Ilixor is a voltage-controlled oscillator hard macro for the clock-synthesis PLL of a
 general-purpose microcontroller, on SKY130 (sky130A). Its ring has five three-transistor XOR
 delay cells. The second input of every cell is a regulated rail, so the rail sets both the
-stage's high level and its drive. An OTA and a pfet_01v8 pass device copy the control voltage
-vctrl onto that rail, so the loop filter sees one OTA gate and nothing of the ring's current. The
+stage's high level and its drive. An OTA and a pfet_01v8 pass device under a pfet cascode copy
+the control voltage vctrl onto that rail, so the loop filter sees one OTA gate and nothing of the
+ring's current. The loop is compensated through a current buffer, so no capacitor ties the pass
+gate to the rail and a supply edge reaches the ring only through small passive paths. The
 ring drives an AC-coupled, resistively self-biased buffer and a true-single-phase-clock
 divide-by-2, and clk_out runs at half the ring frequency, 100-200 MHz over the band, full swing.
 
 Every figure below names the run that made it and says what was simulated:
 
-- *extracted*: the whole macro in ngspice with the drawn core (OTA, pass device, Cc, Rz, Cdec
-  and ring) as Magic extracts it from layout/ilixor_core.tcl (capacitance only), and the other
+- *extracted*: the whole macro in ngspice with the drawn core (OTA, pass device and cascode,
+  current buffer and Cc, Cdec, slew clamp and ring) as Magic extracts it from layout/ilixor_core.tcl (capacitance only), and the other
   blocks (enable buffer, reference, bias tree, buffer, divider) as schematics with estimated wire
   loads;
 - *schematic*: the xschem and SPICE netlists alone;
@@ -59,44 +61,45 @@ capacitors high, and ff and fs at 1.98 V and 70 C with resistors and capacitors 
 
 ## Characteristics
 
-All figures in this table are from the CI run of commit 33d064c (`.ci/run` on a clean clone,
-2026-12-25), read from signoff's spec/table.md of each configuration. "Worst" is over the five locked
-corners and the control points, ramps or samples that the row names; the margin is the distance
-from the worst figure to the limit. The macro rows are extracted (the drawn core extracted, the
-other blocks schematic).
+All figures in this table are from the CI run of commit a6151a3 (`.ci/run` on a clean clone,
+2026-12-25), read from signoff's spec/table.md of each configuration. "Worst" is over the five
+locked corners and the control points, ramps or samples that the row names; the margin is the
+distance from the worst figure to the limit. The macro rows are extracted (the drawn core
+extracted, the other blocks schematic).
 
 | row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| ring frequency at 0.5 V control (band_low) | at most 200 MHz | 63.0 MHz | ff_hot | 137.0 MHz | extracted |
-| ring frequency at 1.1 V control (band_high) | at least 400 MHz | 464.5 MHz | ss_cold | 64.5 MHz | extracted |
-| largest over smallest KVCO in the 200-400 MHz band (kvco_ratio) | at most 3 | 1.097 | sf_cold | 1.90 | extracted |
-| supply current with the ring at 400 MHz (supply_current) | at most 250 uA | 199.3 uA | tt | 50.7 uA | extracted |
-| clk_out against half the ring frequency, full swing (divided_tt, divided) | at most 1% | 0.060% | tt | 0.94% | extracted |
-| duty cycle of clk_out (divided_duty) | 45-55% | 50.02-52.67% | fs_hot | 2.33% | extracted |
-| ring duty cycle in the band (ring_duty, stretch) | 45-55% | 47.38-52.74% | fs_hot | 2.26% | extracted |
-| mismatch sigma over mean at 0.8 V, 30 seeded samples (mismatch) | at most 0.03 | 0.0078 | tt | 0.022 | extracted |
-| regulator phase margin at 0.5, 0.8, 1.1 V (reg_pm) | at least 50 deg | 67.6 deg | ss_cold, 0.5 V | 17.6 deg | extracted |
-| supply pushing at 0.8 V for a 100 mV step (pushing) | at most 3% | 35.8% | sf_cold | **unmet**, 32.8% over | extracted |
-| supply ramp end to full-swing clk_out (startup_supply) | at most 1000 ns | 661.8 ns | ss_cold, 100 ns ramp, 0.5 V | 338 ns | extracted |
-| supply ramp end to the reference current (reference_start) | at most 1000 ns | 88.3 ns | ss_cold, 100 ns ramp, 0.5 V | 912 ns | extracted |
-| en rise to full-swing clk_out (startup_enable) | at most 1000 ns | 699 ns | ss_cold, 0.5 V | 301 ns | extracted |
-| phase noise at 1 MHz from 300 MHz (phase_noise, stretch) | at most -95 dBc/Hz | -101.1 dBc/Hz | ff_hot, fs_hot | 6.1 dB | estimate (schematic stage) |
-| model against the macro at points not fitted on (model_fit) | at most 3% | 1.51% | sf_cold | 1.49% | model against extracted |
-| core alone at 1.1 V control (core_band_high, signoff/core.toml) | at least 400 MHz | 465.1 MHz | ss_cold | 65.1 MHz | extracted |
-| regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 60.3 deg | ss, 1.62 V, 0 C, res and cap low, 0.5 V | 10.3 deg | extracted |
-| clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.0003% | ff, 1.62 V, 70 C | 1.0% | extracted |
-| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 469.2 MHz | ss, 1.62 V, 70 C | 69.2 MHz | extracted |
-| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.30% | tt | 2.70% | model against extracted |
+| ring frequency at 0.5 V control (band_low) | at most 200 MHz | 49.9 MHz | ff_hot | 150.1 MHz | extracted |
+| ring frequency at 1.1 V control (band_high) | at least 400 MHz | 442.8 MHz | ss_cold | 42.8 MHz | extracted |
+| largest over smallest KVCO in the 200-400 MHz band (kvco_ratio) | at most 3 | 1.08 | ss_cold | 1.92 | extracted |
+| supply current with the ring at 400 MHz (supply_current) | at most 250 uA | 220.6 uA | tt | 29.4 uA | extracted |
+| clk_out against half the ring frequency, full swing (divided_tt, divided) | at most 1% | 0.089% | fs_hot | 0.91% | extracted |
+| duty cycle of clk_out (divided_duty) | 45-55% | 50.02-52.55% | fs_hot | 2.45% | extracted |
+| ring duty cycle in the band (ring_duty, stretch) | 45-55% | 47.46-53.03% | fs_hot | 1.97% | extracted |
+| mismatch sigma over mean at 0.8 V, 30 seeded samples (mismatch) | at most 0.03 | 0.0153 | tt | 0.0147 | extracted |
+| regulator phase margin at 0.5, 0.8, 1.1 V (reg_pm) | at least 50 deg | 63.3 deg | fs_hot, 0.5 V | 13.3 deg | extracted |
+| supply pushing at 0.8 V for a 100 mV step (pushing) | at most 3% | 1.75% | sf_cold | 1.25% | extracted |
+| supply ramp end to full-swing clk_out (startup_supply) | at most 1000 ns | 688 ns where read | sf_cold, 100 ns ramp, 0.5 V | **open**: void at ss_cold and fs_hot, 0.5 V | extracted |
+| supply ramp end to the reference current (reference_start) | at most 1000 ns | 80.4 ns where read | ss_cold | **open**: the same void runs | extracted |
+| en rise to full-swing clk_out (startup_enable) | at most 1000 ns | 678 ns where read | sf_cold, 0.5 V | **open**: void at ss_cold, 0.5 V | extracted |
+| phase noise at 1 MHz from 300 MHz (phase_noise, stretch) | at most -95 dBc/Hz | -101.1 dBc/Hz | ff_hot, fs_hot | 6.1 dB | estimate (schematic stage, without the rail's noise) |
+| model against the macro at points not fitted on (model_fit) | at most 3% | 2.16% | sf_cold | 0.84% | model against extracted |
+| core alone at 1.1 V control (core_band_high, signoff/core.toml) | at least 400 MHz | 442.0 MHz | ss_cold | 42.0 MHz | extracted |
+| regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 59.2 deg | sf, 1.62 V, 0 C, res and cap low, 0.5 V | 9.2 deg | extracted |
+| clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.00004% | ff, 1.62 V, 70 C | 1.0% | extracted |
+| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 444.4 MHz | ss, 1.62 V, 70 C | 44.4 MHz | extracted |
+| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.63% | tt | 2.37% | model against extracted |
 
-The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml). Each
-configuration's planted fault was caught in the same run: fault_layout (core LVS),
-fault_circuit_2 (reg_pm_cross), fault_divider (divided_top) and fault_circuit_1 (model_fit_tt).
-Supply pushing is the one unmet row; it needs a change of regulator structure (a cascode with
-its gate on vdd and compensation off the pass gate), and its three attempts are recorded in
-doc/attempts/pushing.md.
+The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml), and
+fault_layout (core LVS) and fault_divider (divided_top) were caught in the same run. The two
+circuit faults of that run voided their benches instead of failing them and were aimed again;
+the final CI run catches all four (doc/design_review.rst). Start-up at 0.5 V control is open at
+ss_cold and fs_hot: the rail sits 18-30 mV under vctrl because the current buffer's sink copy is
+at the edge of saturation, and at ss_cold the ring then runs at 3.6 MHz at 0.5 V (a scratch run of
+the powerup deck lengthened to 5 us reads 1100 ns there, over the limit).
 
-The same run gives, beside the rows: 22.2-571.4 MHz over 0.5-1.1 V at tt, the band between 0.75
-and 0.95 V there, and KVCO of 957-1075 MHz/V inside the band at tt (tune bench, 50 mV steps).
+The same run gives, beside the rows: 15.7-549.4 MHz over 0.5-1.1 V at tt, and a rail 21-23 mV
+under vctrl over the whole control range at tt (tune bench, 50 mV steps).
 
 ## Curves
 
@@ -115,9 +118,15 @@ injected tones):
 
 ![regulator loop gain](ilixor_loopgain.png)
 
-The four curves are drawn by doc/plots.py from the run folder of signoff/ilixor.toml in the CI
-run of commit 33d064c, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
-PLOTS_ARGS="--run 'CI run of 33d064c'"`.
+Supply pushing at tt, extracted (push bench): the supply edge, the rail's change and each single
+ring period's frequency against the mean before the edge. The rail rises 3.5 mV and each period
+stays within 1.5% of the frequency before the edge:
+
+![supply pushing](ilixor_push.png)
+
+The five curves are drawn by doc/plots.py from the run folder of signoff/ilixor.toml in the CI
+run of commit a6151a3, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
+PLOTS_ARGS="--run 'CI run of a6151a3'"`.
 
 ## Real-number model
 
@@ -134,24 +143,28 @@ inside the range fit kv, and three steps at the other end of 0-70 C fit kk and k
 the whole macro's start-up from an en rise at 0.70 V. The model bench then runs the model in
 Icarus at 0.70, 0.80, 0.90 and 1.00 V and at 0.90 V on the second supply, none of them fitted on,
 and compares clk_out with the whole macro, extracted; fit_err_pct is the largest error where the
-macro's ring runs at 200-400 MHz. The temperature terms are fitted on the core but not compared
-with the macro at the second temperature.
+macro's ring runs at 200-400 MHz. One more macro run at the other end of 0-70 C compares the
+temperature terms with the macro; that figure is printed and judged by no row.
 
-The parameters fitted in the CI run of commit 33d064c (model bench, signoff/ilixor.toml):
+The parameters fitted in the CI run of commit a6151a3 (model bench, signoff/ilixor.toml), with
+the model against the macro at the other end of 0-70 C at 0.80 V control (printed, no row):
 
-| corner | K (MHz) | vt (V) | alpha | kv (1/V) | kk (1/C) | kt (mV/C) | t_start (ns) | fit_err_pct | in-band points |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1344 | 0.414 | 2.02 | 0.0045 | -0.0031 | -1.05 | 191 | 0.30 | 3 |
-| ss_cold | 1426 | 0.466 | 2.23 | 0.0094 | -0.0035 | -1.29 | 405 | 1.13 | 3 |
-| sf_cold | 1521 | 0.461 | 2.31 | 0.0133 | -0.0042 | -1.63 | 378 | 1.51 | 3 |
-| ff_hot | 1239 | 0.338 | 1.99 | 0.0074 | -0.0036 | -0.92 | 112 | 0.31 | 2 |
-| fs_hot | 1340 | 0.441 | 1.74 | 0.0083 | -0.0032 | -0.76 | 125 | 0.20 | 3 |
+| corner | K (MHz) | vt (V) | alpha | kv (1/V) | kk (1/C) | kt (mV/C) | t_start (ns) | fit_err_pct | in-band points | other temperature, error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1372 | 0.437 | 2.00 | 0.0125 | -0.0041 | -1.31 | 201 | 0.63 | 3 | 70 C: 1.28 |
+| ss_cold | 1461 | 0.479 | 2.28 | 0.0124 | -0.0043 | -1.48 | 473 | 1.97 | 3 | 70 C: 1.33 |
+| sf_cold | 1549 | 0.469 | 2.37 | 0.0151 | -0.0049 | -1.84 | 437 | 2.16 | 3 | 70 C: 1.02 |
+| ff_hot | 1271 | 0.366 | 1.95 | 0.0015 | -0.0027 | -0.71 | 193 | 0.40 | 2 | 0 C: 0.66 |
+| fs_hot | 1367 | 0.474 | 1.70 | 0.0105 | -0.0024 | -0.55 | 319 | 0.19 | 3 | 0 C: 0.55 |
 
-Most of the error is the equation's own: at sf_cold the alpha-power law misses its five fit
-points by up to 0.97%. The rest is the regulator's settling residue, 1-6 mV below vctrl at each
-read (check_rail_err_mv in the bench's log). With the bias tree's tail mirror drawn at a tenth of
-its ratio (the planted fault_circuit_1) the macro's rail lags vctrl by 10-148 mV at the read
-time and fit_err_pct reads 72.07% at tt (fault run of signoff/model.toml in CI).
+Most of the error is the equation's own and the regulator's settling residue at each read
+(check_rail_err_mv in the bench's log, -29.5 to -17.7 mV against vctrl, most of it the
+rail's standing offset, which the core runs that fit the model share). The temperature terms,
+fitted on the core, hold the macro within 0.55-1.33% at the other temperature. With the bias
+tree's tail copies drawn at half width (the planted fault_circuit_1) the macro's rail offset
+differs from the core's and model_fit_tt reads 12.66% at tt (a scratch run of the fault's
+configuration on the extracted core; the final CI run's fault run is named in
+doc/design_review.rst).
 
 The model has no regulator dynamics: it follows vctrl at once, where the macro's rail settles a
 100 mV step with a time constant of about 70 ns. It has no noise and no mismatch. The 1 mV
@@ -172,7 +185,8 @@ weighted by 1/2N for N = 5 stages, because it moves every edge that its device d
 The stage is the schematic cell, not the extracted one. The rail for 300 MHz is found on the
 five-stage ring with the buffer itself on its tap, powered from the corner's vdd.
 
-From the pnoise bench at the five corners (CI run of commit 33d064c, signoff/ilixor.toml):
+From the pnoise bench at the five corners (CI run of commit a6151a3, signoff/ilixor.toml; the
+stage and the bench are those of earlier runs, and the figures are the same):
 
 | corner | rail for 300 MHz (V) | L(1 MHz) (dBc/Hz) | white noise only (dBc/Hz) | cycle jitter (fs rms) | figure of merit (dB) |
 |---|---|---|---|---|---|
@@ -189,6 +203,27 @@ the ring's own power (the rail times the ring's current, not the whole macro's),
 output instead, where both devices are near threshold and carry a few microamperes, the stage
 gives -109.9 dBc/Hz at tt (printed as pn_1m_sp_dbc), which understates the noise of a running
 edge.
+
+### The rail's noise, and the sum
+
+The stage estimate leaves out the regulator. The rail carries the OTA's and the current buffer's
+noise up to the loop's crossover, and KVCO turns it into phase noise: L(1 MHz) =
+0.5 (KVCO v_n / 1 MHz)^2. `make railnoise` gives v_n from `.noise` of the extracted core alone at
+0.8 V control, the ring replaced by a static load of its running current and the bias currents
+ideal (doc/supply-rejection.md, runs at commit b464cfa, same circuit as a6151a3):
+
+| corner | rail noise at 1 MHz (nV/rtHz) | KVCO (MHz/V) | rail term (dBc/Hz) | stage estimate (dBc/Hz) | sum (dBc/Hz) |
+|---|---|---|---|---|---|
+| tt | 76.8 | 1013 | -85.2 | -103.0 | -85.1 |
+| ss_cold | 69.9 | 915 | -86.9 | -104.3 | -86.8 |
+| sf_cold | 68.5 | 969 | -86.6 | -104.1 | -86.5 |
+| ff_hot | 87.1 | 1038 | -83.9 | -101.1 | -83.8 |
+| fs_hot | 89.5 | 1012 | -83.9 | -101.1 | -83.8 |
+
+The rail term dominates by about 17 dB, so the macro's phase noise at 1 MHz is about -84 to -87
+dBc/Hz, worse than the -95 dBc/Hz of the stretch row, which judges the stage estimate alone. The
+first regulator put 22-29 nV/rtHz on the rail (-93.5 to -96.4 dBc/Hz); the current buffer's bias
+sources add the rest (doc/failures.md).
 
 ## Porting from the published ring
 
@@ -219,12 +254,14 @@ KLayout and Magic, and LVS matches (signoff/core.toml). The other blocks are not
 
 ## Open items
 
-- Supply pushing: 17.8-35.8% against 3% at the five corners (extracted). A 10 ns supply edge
-  lifts the rail 40-60 mV for tens of ring periods, because the Miller capacitor holds the pass
-  gate to the rail. The structural fix is a pfet cascode with its gate referred to vdd between
-  the pass device and the rail, compensation returned to a vss-referred node, and a larger Cdec.
+- Start-up at 0.5 V control at ss_cold (supply ramp and enable) and fs_hot (supply ramp) is open:
+  the rail sits 18-30 mV under vctrl, because the current buffer's sink copy is at the edge of
+  saturation, which slows the ring at ss_cold and keeps the rail outside the powerup bench's 5%
+  band at fs_hot. The fix is a size change in the drawn mirror row (the sink and its diode at L 4,
+  the common gate at 16 units), which brings the offset to about 8 mV in the block deck.
+- The rail's noise (68-90 nV/rtHz at 1 MHz) sets the macro's phase noise near -85 dBc/Hz.
 - Only the core is drawn. The enable buffer, reference, bias tree, buffer, divider and the top
   level are schematics with estimated wire loads, and the extraction is capacitance only.
-- The phase-noise figure is an estimate from one schematic stage (above).
+- The phase-noise row is an estimate from one schematic stage (above).
 - The model follows vctrl with no regulator dynamics, and has no noise or mismatch.
-- CI takes 41-50 minutes on eight cores, over its 30 minute aim.
+- CI takes about an hour on eight cores, over its 30 minute aim.

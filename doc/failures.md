@@ -155,6 +155,21 @@ named.
   gate on vdd, so vcas had only junction capacitance to vdd and lagged 11 mV at the edge; found
   when the core was drawn. With its gate on vcas, x follows vdd to 97-98% at 20 ns instead of 85%,
   and push fell from 1.8% to 1.5% at ss_cold (block deck).
+- **The rail sits 18-30 mV under vctrl in the extracted core.** The schematic wrote the buffer's
+  mirrors as single wide devices, whose narrow-width shift against the W 2 diode happened to
+  cancel the sink's loss; the drawn units do not, so the rail offset, 5 mV on the schematic, is
+  18-30 mV extracted. The sink copy MBS works with 70-90 mV across it, at the edge of saturation,
+  and carries 10.4 of its 12 uA. At 0.5 V control this slows the ring at ss_cold to 3.6 MHz, too
+  slow to start within the start-up rows (a scratch powerup run of 5 us reads 1100 ns against
+  1000), and at fs_hot keeps the rail outside the powerup bench's 5% band, so those runs are void
+  (signoff/pending). The schematic now states the mirrors as their drawn units (m), which
+  reproduces the extracted offset. Fix, not yet drawn: MBS, MND and MCS at L 4 and the common
+  gate at 16 units of W 5, which the block deck puts at about -8 mV.
+- **The start-up aims are missed at the cold corners at 1.1 V control.** After en's rise at
+  ss_cold and sf_cold with 1.1 V control the rail peaks 106.5 and 108.2 mV over its final value
+  and settles to 5 mV in up to 738 ns (aims 50 mV and 700 ns; CI run of a6151a3). The block deck
+  that sized the slew clamp and the buffer's boost was run at 0.8 V only, where the peak is 14-32
+  mV. The start-up rows' limits are met there.
 - **The rail's noise aim is missed.** At tt, 0.8 V, the block deck's .noise puts 72 nV/rtHz on the
   rail at 1 MHz, against the aim of 12 and the first structure's 24.9. The OTA's pair and mirror
   give about 25 of it; the buffer's bias sources give the rest (MND 54, MBS 28, MPN 23 and MPS 15

@@ -28,7 +28,7 @@ To meet 3% on a single period the rail may move no more than about 12 mV at any 
    only at the edge: up-step disturbance 61 -> 38 mV, down-step unchanged; still some 10-15%:
    rejected.
 
-## Where it stands
+## Where the first structure stood
 
 Best figure: the first cut's plain Miller compensation (attempt 1), kept because it holds the
 phase margin; each CI run prints its push_pct at every corner (signoff/pending,
@@ -71,4 +71,6 @@ decks are not kept) and, where named, on the push bench itself.
    junction capacitance) while the core was drawn; with its gate on vcas, x follows vdd to 97-98%
    at 20 ns instead of 85% and the block deck reads 1.19% (tt), 1.52% (ss_cold), 1.49% (sf_cold).
 
-The row's figures on the extracted core are in the CI run that the README names.
+On the extracted core, in the CI run of a6151a3, push_pct is 1.44% (+99.9 mV) and 1.42% (-99.8 mV)
+at tt, and 1.23-1.75% over the five corners (worst sf_cold, up-step): the row is met with a third
+of its limit to spare at every corner.
