@@ -37,7 +37,7 @@ def main():
     m = (t >= WINDOW[0]) & (t <= WINDOW[1])
     vrail = d["v(rail_b)"][m].mean()
     # the loop must be measured with the ring running: frequency() fails on a stalled ring;
-    # three periods in the 2 us window (the slowest ring, ~6 MHz at 0.5 V, ss_cold, gives eleven)
+    # three periods in the 2 us window (the slowest ring, 3.6 MHz at 0.5 V, ss_cold, gives seven)
     f_ring = frequency(t, d["v(xdut.tap)"], vrail / 2, *WINDOW, min_periods=3)
     print(f"f_ring_mhz = {f_ring / 1e6:.5g}")
     rail = tone_phasors(t, d["v(rail_b)"], TONES, *WINDOW)

@@ -13,10 +13,10 @@ RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 * STEP LENGTHS
 * The low steps are long wherever the ring can be slow at 0.5 V: 0.5 V holds 5.0 us (start-up,
-* then a 3 us window), 0.55 V 2.0 us, 0.60 V 1.2 us, 0.65 V 0.8 us. That covers 1.62 V (about
-* 6 MHz at ss_cold) and cold at a high supply (9.7 MHz at fs, 1.98 V, 0 C, low passives). Only
-* at 1.8 V and above and 27 C and above (tt, ff_hot, fs_hot: 22 MHz or more) are those steps
-* cut to 1.6, 0.8, 0.6 and 0.6 us. From 0.70 V every step holds 0.6 us. A window with too few
+* then a 3 us window), 0.55 V 2.0 us, 0.60 V 1.2 us, 0.65 V 0.8 us. That covers 1.62 V (3.6 MHz
+* at ss_cold) and cold at a high supply (9.7 MHz at fs, 1.98 V, 0 C, low passives, first
+* regulator). Only at 1.8 V and above and 27 C and above (tt, ff_hot, fs_hot: 15 MHz or more)
+* are those steps cut to 1.6, 0.8, 0.6 and 0.6 us. From 0.70 V every step holds 0.6 us. A window with too few
 * ring or divided periods voids the run.
 * The corner's temperature is not a parameter: the control block reads it and sets warm.
 .param warm = 0
