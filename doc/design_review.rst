@@ -241,7 +241,8 @@ reason or without margin; *low* costs time or clarity only.
        cascode-gate chain; the OTA's start-up boost is copied into the buffer's bias (MBB)
      - enable and powerup at every corner
      - at most 688 ns after a supply ramp and 678 ns after en where read; void at ss_cold (both)
-       and fs_hot (powerup), 0.5 V: the rail's offset (S5)
+       and fs_hot (powerup), 0.5 V, from the rail's offset of 18-30 mV (doc/failures.md); scratch
+       runs lengthened to 5 us at ss_cold read 1100 ns and 853-1164 ns, over the limit
      - open at ss_cold and fs_hot, 0.5 V (signoff/pending)
    * - S3
      - the cascode's drain junction, its Cgd and its gate's lag are uncounted supply paths

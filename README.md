@@ -96,8 +96,8 @@ Open: the start-up rows are void at ss_cold (supply ramp and enable) and fs_hot 
 control, and stand on signoff/pending. The current buffer's sink copy works at the edge of
 saturation, so the rail sits 18-30 mV under vctrl in the extracted core (5 mV in the schematic
 written as single wide devices, which hid it). At ss_cold the ring then runs at 3.6 MHz at 0.5 V,
-too slow for the start-up benches' runs at 1.62 V (a scratch powerup run of 5 us there reads
-1100 ns, over the 1000 ns limit), and at fs_hot the rail stays outside the 5%
+too slow for the start-up benches' runs at 1.62 V (scratch runs lengthened to 5 us read 1100 ns
+after a supply ramp and up to 1164 ns after en, over the 1000 ns limit), and at fs_hot the rail stays outside the 5%
 band that the powerup bench reads. The fix is a size change in the drawn mirror row
 (doc/failures.md). Elsewhere start-up takes at most 688 ns after a supply ramp and 678 ns after an
 enable rise. The crossings of process, supply, temperature and passives beyond the five corners

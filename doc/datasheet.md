@@ -95,8 +95,8 @@ fault_layout (core LVS) and fault_divider (divided_top) were caught in the same 
 circuit faults of that run voided their benches instead of failing them and were aimed again;
 the final CI run catches all four (doc/design_review.rst). Start-up at 0.5 V control is open at
 ss_cold and fs_hot: the rail sits 18-30 mV under vctrl because the current buffer's sink copy is
-at the edge of saturation, and at ss_cold the ring then runs at 3.6 MHz at 0.5 V (a scratch run of
-the powerup deck lengthened to 5 us reads 1100 ns there, over the limit).
+at the edge of saturation, and at ss_cold the ring then runs at 3.6 MHz at 0.5 V (scratch runs of the
+powerup and enable decks lengthened to 5 us read 1100 and up to 1164 ns there, over the limit).
 
 The same run gives, beside the rows: 15.7-549.4 MHz over 0.5-1.1 V at tt, and a rail 21-23 mV
 under vctrl over the whole control range at tt (tune bench, 50 mV steps).

@@ -160,8 +160,8 @@ named.
   cancel the sink's loss; the drawn units do not, so the rail offset, 5 mV on the schematic, is
   18-30 mV extracted. The sink copy MBS works with 70-90 mV across it, at the edge of saturation,
   and carries 10.4 of its 12 uA. At 0.5 V control this slows the ring at ss_cold to 3.6 MHz, too
-  slow to start within the start-up rows (a scratch powerup run of 5 us reads 1100 ns against
-  1000), and at fs_hot keeps the rail outside the powerup bench's 5% band, so those runs are void
+  slow to start within the start-up rows (scratch runs lengthened to 5 us read 1100 ns after a
+  supply ramp and up to 1164 ns after en, against 1000), and at fs_hot keeps the rail outside the powerup bench's 5% band, so those runs are void
   (signoff/pending). The schematic now states the mirrors as their drawn units (m), which
   reproduces the extracted offset. Fix, not yet drawn: MBS, MND and MCS at L 4 and the common
   gate at 16 units of W 5, which the block deck puts at about -8 mV.
