@@ -392,13 +392,17 @@ over three hours.
 CI run
 ------
 
-`.ci/run` on a clean clone of commit 33d064c with an empty HOME, 2026-12-25: exit 0, 40.6
-minutes. pytest 46 passed; the model's Icarus testbench passed. Verdicts: core SIGNOFF PASS (DRC,
-LVS, extraction, core_band_high, fault_layout), cross SIGNOFF PASS (reg_pm_cross,
-fault_circuit_2), divider SIGNOFF PASS (divided_top, fault_divider), hot SIGNOFF PASS
-(band_high_hot), model SIGNOFF PASS (model_fit_tt, fault_circuit_1), ilixor SIGNOFF OPEN (13 of
-14 spec items; pushing unmet, on signoff/pending). The locked rows' figures are the same as in
-the runs of commits 0ae861e, 942ad3b and e7630dc, except model_fit (0.20-1.51%, 0.16-1.51% in
-e7630dc), which moved with the core benches' bias mirrors, now at the bias tree's density.
-phase_noise was first measured in CI in the run of e7630dc: the phase-noise deck of 942ad3b did
-not use the corner's vdd and its row read "not measured".
+`.ci/run` on a clean clone of commit a6151a3 with an empty HOME, 2026-12-25: exit 2 after 102
+minutes, with a second CI run and scratch runs sharing the eight cores for much of it. Verdicts:
+core SIGNOFF PASS, divider SIGNOFF PASS, hot SIGNOFF PASS; cross and model SIGNOFF FAIL, because
+fault_circuit_2 and fault_circuit_1 voided their benches instead of failing their rows (both
+aimed again since, doc/failures.md); ilixor SIGNOFF FAIL, because three start-up runs at 0.5 V
+(ss_cold and fs_hot) were void (now on signoff/pending). Every other locked row was met, pushing
+among them. In that run the benches took, in wall time over all runs: powerup 238 minutes (20
+runs), regpm 141 (15 runs of 5 us), push 102, tune 93, enable 77, mismatch 71 and model 50; on
+an uncrowded machine each is about half that. The table above is the first structure's, from
+the run of 33d064c.
+
+A run of commit 7255b44, with both faults aimed again and the start-up rows on the open list, was
+started on a clean clone with an empty HOME; core, cross (fault_circuit_2 caught), divider and
+hot had reached SIGNOFF PASS when this table was written, and the rest was still running.
