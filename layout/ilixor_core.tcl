@@ -15,6 +15,8 @@ set mbb_w 8             ;# buffer boost, per finger
 set mbb_l 0.5
 set mcg_w 5             ;# common gate, four units
 set mcg_l 0.5
+set mcgr_w 6.67         ;# common gate's replica, one unit at the common gate's current density
+set mcgr_l 0.5
 set mcr_w 4             ;# cascode-gate replica, two units
 set mcr_l 0.17
 set ccb_w 10            ;# cascode-gate bypass
@@ -525,7 +527,7 @@ proc draw_pass {x0 y0} {
 }
 proc draw_ota {x0 y0} {
     global cc_side sr_w sr_l mirror_w mirror_l nmirror_block nmirror_blocks mbb_w mbb_l mcg_w mcg_l \
-        mcr_w mcr_l ccb_w ccb_l ccb_fingers \
+        mcgr_w mcgr_l mcr_w mcr_l ccb_w ccb_l ccb_fingers \
         mak_w mak_l mai_w mai_l mab_w mab_l sg_w sg_l sp_w sp_l scs_w scs_l sv_w sv_l sn_w sn_l \
         ss_w ss_l rcd_segments rcd_l cdm_w cdm_l cdm_fingers
     # shapes, vias and devices relative to the corner
@@ -839,7 +841,8 @@ proc draw_ota {x0 y0} {
     # the vdd bus. Sources and drains drop to met2 tracks below the row, gates rise to tracks
     # above it, and met3 links join a net's two tracks.
     set cy [expr {$y0 + 66.3}]
-    set below [dict create vss 53.9 vdd 53.9 gate 54.6 vdd_s 55.3 nb 56.0 r 56.7 s 57.4 k 58.1 vcas 58.8 ibias 59.5]
+    set below [dict create vss 53.9 vdd 53.9 gate 54.6 vdd_s 55.3 nb 56.0 r 56.7 s 57.4 k 58.1 vcas 58.8 ibias 59.5 \
+        ndr 60.2]
     set above [dict create ibias 72.6 nb 73.3 s 74.0 k 74.7 en 75.4 enb 76.1 vcas 76.8]
     dict for {net y} $below {dict set below $net [expr {$y0 + $y}]}
     dict for {net y} $above {dict set above $net [expr {$y0 + $y}]}
@@ -847,8 +850,12 @@ proc draw_ota {x0 y0} {
     set taps [dict create]
     set groups {}
 
+    # the common gate's four units with its replica in the middle, all lvt at L 0.5
     set mcg {}
-    foreach k {0 1 2 3} {lappend mcg [list xmcg_$k nfet_01v8_lvt $mcg_w $mcg_l nb gate s vss]}
+    foreach k {0 1 2 3} {
+        if {$k == 2} {lappend mcg [list xmcgr nfet_01v8_lvt $mcgr_w $mcgr_l nb nb ndr vss]}
+        lappend mcg [list xmcg_$k nfet_01v8_lvt $mcg_w $mcg_l nb gate s vss]
+    }
     set nswitch [list [list xsv nfet_01v8 $sv_w $sv_l enb vcas vss vss] \
         [list xsn nfet_01v8 $sn_w $sn_l enb nb vss vss] [list xss nfet_01v8 $ss_w $ss_l enb s vss vss]]
     # pfet mirror units, common centroid: PS PS PD PS PN PN PS PD PS PS, then the clamp's source
@@ -897,10 +904,10 @@ proc draw_ota {x0 y0} {
 
     # NFET MIRROR ROW
     # Every unit of MND, MBS and MCS in one row above the buffer row, drains on the left column
-    # and gates on nb, with its own tracks. Risers at 14, 16 and 18 um join its nb, s and vss
-    # tracks to the buffer row's; the vcas riser at -12 um reaches its vcas track.
+    # and gates on nb, with its own tracks. Risers at 14, 16, 18 and 20 um join its nb, s, vss
+    # and ndr tracks to the buffer row's; the vcas riser at -12 um reaches its vcas track.
     set mcy [expr {$y0 + 82.3}]
-    set mbelow [dict create vss 77.5 nb 78.2 s 78.9 vcas 79.6]
+    set mbelow [dict create vss 77.5 ndr 78.2 s 78.9 vcas 79.6]
     dict for {net y} $mbelow {dict set mbelow $net [expr {$y0 + $y}]}
     set mtracks [dict create below $mbelow above [dict create nb [expr {$y0 + 84.6}]]]
     set mtaps [dict create]
@@ -923,13 +930,13 @@ proc draw_ota {x0 y0} {
     set entries {}
     foreach unit $units {
         set k [llength $entries]
-        set drain [dict get {nd nb bs s cs vcas} $unit]
+        set drain [dict get {nd ndr bs s cs vcas} $unit]
         lappend entries [list xm${unit}_$k nfet_01v8 $mirror_w $mirror_l nb $drain vss vss]
     }
     lassign [fet_row $x $mcy $entries $mtracks] x t
     dict for {key xs} $t {dict lappend mtaps $key {*}$xs}
     apply $dummy xmnx_1 $x
-    foreach {net xr ya yb} [list nb 14.0 56.0 84.6 s 16.0 74.0 78.9 vss 18.0 53.9 77.5] {
+    foreach {net xr ya yb} [list nb 14.0 56.0 84.6 s 16.0 74.0 78.9 vss 18.0 53.9 77.5 ndr 20.0 60.2 78.2] {
         apply $R met3 [expr {$xr - 0.25}] $ya [expr {$xr + 0.25}] $yb
         apply $V $xr $ya met2 met3
         apply $V $xr $yb met2 met3
@@ -939,8 +946,6 @@ proc draw_ota {x0 y0} {
     }
     apply $V 14.0 73.3 met2 met3
     dict lappend taps "above nb" [expr {$x0 + 14.0}]
-    apply $V 14.0 78.2 met2 met3
-    dict lappend mtaps "below nb" [expr {$x0 + 14.0}]
     dict lappend mtaps "below vcas" [expr {$x0 - 12.0}]
     dict for {key xs} $mtaps {
         lassign $key band net

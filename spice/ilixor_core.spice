@@ -46,18 +46,24 @@ XMPS gate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) *
 XMPN nb ibias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
-XMND nb nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+XMND ndr nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=8 m=8
 XMBS s nb vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=24 m=24
-* common gate: near weak inversion, gm about 0.3 mS at 12 uA; s sits 70-90 mV above vss, which
-* leaves MBS at the edge of saturation: it sinks about 10.4 of its 12 uA, and the difference holds
-* the rail about 20 mV below vctrl
+* common gate: near weak inversion, gm about 0.3 mS at 12 uA, four units so that its drain adds
+* little capacitance from the pass gate to vss; s sits 80-95 mV above vss, at the edge of MBS's
+* saturation
 XMCG gate nb s vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
+* replica of the common gate in MND's diode: one unit at the common gate's 0.6 uA/um, so MND's
+* drain sits at s and MBS copies MND at equal Vds. With MND's drain on nb (0.6 V) MBS sank 10.4
+* of MPS's 12 uA and the OTA's output took the rest, holding the rail 18-30 mV under vctrl
+XMCGR nb nb ndr vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6.67 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * Cc 4.3 pF as six 19 um units, from the rail into the buffer's source
 XCC1 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 XCC2 s rail sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1

@@ -155,16 +155,24 @@ named.
   gate on vdd, so vcas had only junction capacitance to vdd and lagged 11 mV at the edge; found
   when the core was drawn. With its gate on vcas, x follows vdd to 97-98% at 20 ns instead of 85%,
   and push fell from 1.8% to 1.5% at ss_cold (block deck).
-- **The rail sits 18-30 mV under vctrl in the extracted core.** The schematic wrote the buffer's
+- **The rail sat 18-30 mV under vctrl in the extracted core.** The schematic wrote the buffer's
   mirrors as single wide devices, whose narrow-width shift against the W 2 diode happened to
-  cancel the sink's loss; the drawn units do not, so the rail offset, 5 mV on the schematic, is
-  18-30 mV extracted. The sink copy MBS works with 70-90 mV across it, at the edge of saturation,
-  and carries 10.4 of its 12 uA. At 0.5 V control this slows the ring at ss_cold to 3.6 MHz, too
-  slow to start within the start-up rows (scratch runs lengthened to 5 us read 1100 ns after a
-  supply ramp and up to 1164 ns after en, against 1000), and at fs_hot keeps the rail outside the powerup bench's 5% band, so those runs are void
-  (signoff/pending). The schematic now states the mirrors as their drawn units (m), which
-  reproduces the extracted offset. Fix, not yet drawn: MBS, MND and MCS at L 4 and the common
-  gate at 16 units of W 5, which the block deck puts at about -8 mV.
+  cancel the sink's loss; the drawn units do not, so the rail offset, 5 mV on the schematic, was
+  18-30 mV extracted. The sink copy MBS worked with 70-90 mV across it, at the edge of saturation,
+  while its diode MND had 0.6 V, so MBS carried 10.4 of MPS's 12 uA and the OTA's output sank the
+  rest, which takes an input offset of about 1.6 uA / gm1. At 0.5 V control this slowed the ring at
+  ss_cold to 3.6 MHz, too slow to start within the start-up rows (scratch runs lengthened to 5 us
+  read 1100 ns after a supply ramp and up to 1164 ns after en, against 1000), and at fs_hot kept
+  the rail outside the powerup bench's 5% band, so those runs were void. The schematic now states
+  the mirrors as their drawn units (m), which reproduces the extracted offset.
+  First fix considered: MBS, MND and MCS at L 4 and the common gate at 16 units (block deck: -5 to
+  -10 mV at 0.5 V), rejected because the wider common gate's drain junction on the pass gate put
+  pushing up from 1.19 to 1.66% at tt and from 1.53 to 2.15% at ss_cold (block deck).
+  Fix: a replica of the common gate (XMCGR, one lvt unit of W 6.67 at the common gate's current
+  density) in MND's diode, so that MND's drain sits at s and MBS copies it at equal Vds. Block deck
+  at 0.5 V: the rail within -1.0 to +5.4 mV of vctrl at the five corners, phase margin 64.6-72.5
+  deg, pushing 1.08% at tt and 1.38% at ss_cold. Extracted, `signoff sim` single-corner runs:
+  powerup at ss_cold 739.6 ns and at fs_hot 465.7 ns at 0.5 V, enable at ss_cold 628.4 ns.
 - **The start-up aims are missed at the cold corners at 1.1 V control.** After en's rise at
   ss_cold and sf_cold with 1.1 V control the rail peaks 106.5 and 108.2 mV over its final value
   and settles to 5 mV in up to 738 ns (aims 50 mV and 700 ns; CI run of a6151a3). The block deck
