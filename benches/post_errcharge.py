@@ -34,7 +34,7 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, crossings, MeasureError, run_post  # noqa: E402
+from ilixor_meas import read_wrdata, read_pairs, crossings, MeasureError, run_post  # noqa: E402
 
 SPAN = 50e-9
 BEFORE = 200e-9
@@ -105,18 +105,7 @@ def regulator_paths(e, caps):
 
 
 def read_caps(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing {path}")
-    caps = {}
-    with open(path) as fh:
-        for line in fh:
-            parts = line.split()
-            if len(parts) != 2:
-                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
-            try:
-                caps[parts[0]] = float(parts[1])
-            except ValueError:
-                raise MeasureError(f"{path}: not a number in {line.strip()!r}")
+    caps = read_pairs(path)
     for name in ("cc", "cdec"):
         if not caps.get(name, 0) > 0:
             raise MeasureError(f"{path}: no positive {name}")

@@ -17,7 +17,7 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, frequency, density_at, MeasureError, run_post  # noqa: E402
+from ilixor_meas import read_wrdata, read_pairs, frequency, density_at, MeasureError, run_post  # noqa: E402
 
 RUNNING = {0.8: (0.5e-6, 0.7e-6), 0.9: (1.1e-6, 1.3e-6)}
 OFFSET = 1e6
@@ -42,22 +42,6 @@ def read_raw_ascii(path):
     except (StopIteration, ValueError, IndexError) as e:
         raise MeasureError(f"{path}: not an ASCII raw file of one real plot ({e})")
     return {n: table[:, k + 1] for k, n in enumerate(names)}
-
-
-def read_pairs(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing {path}")
-    out = {}
-    with open(path) as fh:
-        for line in fh:
-            parts = line.split()
-            if len(parts) != 2:
-                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
-            try:
-                out[parts[0]] = float(parts[1])
-            except ValueError:
-                raise MeasureError(f"{path}: not a number in {line.strip()!r}")
-    return out
 
 
 def main():

@@ -47,3 +47,25 @@ def read_wrdata(path, names=None):
         if n.lower() not in out:
             raise MeasureError(f"{path}: no column {n!r} (has {header})")
     return out
+
+
+def read_pairs(path):
+    """Return {name: value} from a file of `name value` lines, as an ngspice `echo` or `print`
+    block writes them.
+
+    Raises MeasureError for a missing file, a line that is not two fields, or a value that is not
+    a number.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing {path}")
+    out = {}
+    with open(path) as fh:
+        for line in fh:
+            parts = line.split()
+            if len(parts) != 2:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+            try:
+                out[parts[0]] = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}: not a number in {line.strip()!r}")
+    return out

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from ilixor_meas import (MeasureError, ShortWindow, read_wrdata, frequency, duty,  # noqa: E402
+from ilixor_meas import (MeasureError, ShortWindow, read_wrdata, read_pairs, frequency, duty,  # noqa: E402
                          settle_time, kvco_ratio, swing_ok, steps, clock_start, divided,
                          halves_drift, rail_start)
 
@@ -230,3 +230,18 @@ def test_rail_start_slow_creep_fails():
     with pytest.raises(MeasureError, match="too short"):
         rail_start(t, v, 0.2e-6, t[-1])
 
+
+
+def test_read_pairs():
+    p = read_pairs(os.path.join(CASES, "pairs.txt"))
+    assert p == {"cc": 4.3e-12, "cdec": 2.9e-11, "i_ring": 1.25e-04}
+
+
+def test_read_pairs_garbled_line_raises():
+    with pytest.raises(MeasureError, match="unparsed line"):
+        read_pairs(os.path.join(CASES, "pairs_garbled.txt"))
+
+
+def test_read_pairs_missing_file_raises():
+    with pytest.raises(MeasureError, match="missing"):
+        read_pairs(os.path.join(CASES, "no_such_pairs.txt"))

@@ -1,9 +1,9 @@
 """Writes the measurement's test traces into this folder (run: python3 tests/cases/make_cases.py).
 
 The files it writes (square.dat, square_swapped.dat, truncated.dat, garbled.dat, regpm_settled.dat,
-regpm_drifting.dat) are generated: committed with this generator, not edited by hand. Format:
+regpm_drifting.dat, pairs.txt, pairs_garbled.txt) are generated: committed with this generator, not edited by hand. Format:
 ngspice wrdata with wr_singlescale and wr_vecnames (a header of names, then one row per time
-point).
+point), or `name value` lines for the pairs files.
 """
 import os
 import numpy as np
@@ -77,6 +77,11 @@ def regpm(drift):
     return t, [("v(rail_b)", rail), ("v(fb_b)", fb), ("v(xdut.tap)", tap)]
 
 
+def write_pairs(name, lines):
+    with open(os.path.join(HERE, name), "w") as fh:
+        fh.write("".join(line + "\n" for line in lines))
+
+
 def write_columns(name, t, columns):
     with open(os.path.join(HERE, name), "w") as fh:
         fh.write(" ".join(["time"] + [c for c, _ in columns]) + "\n")
@@ -92,3 +97,5 @@ if __name__ == "__main__":
     write("garbled.dat", t, v, garble_at=len(t) // 2)
     write_columns("regpm_settled.dat", *regpm(drift=False))
     write_columns("regpm_drifting.dat", *regpm(drift=True))
+    write_pairs("pairs.txt", ["cc 4.3e-12", "cdec 2.9e-11", "i_ring 1.25e-04"])
+    write_pairs("pairs_garbled.txt", ["cc 4.3e-12", "cdec = 2.9e-11"])
