@@ -13,6 +13,7 @@ set nmirror_block {bs nd bs bs cs bs bs nd bs}   ;# nfet mirror units, four bloc
 set nmirror_blocks 4
 set mbb_w 8             ;# buffer boost, per finger
 set mbb_l 0.5
+set mbv_w 8             ;# cascode-gate pull-down at start-up, per finger
 set mcg_w 5             ;# common gate, four units
 set mcg_l 0.5
 set mcgr_w 6.67         ;# common gate's replica, one unit at the common gate's current density
@@ -526,7 +527,7 @@ proc draw_pass {x0 y0} {
         vss [list [list met3 $x0 [expr {$ydc - 8.0}] [expr {$mx0 + 0.5}] [expr {$ydc - 2.0}]] [list met3 $mx0 [expr {$my1 - 0.5}] [expr {$x0 + 5.0}] $y1]]]]
 }
 proc draw_ota {x0 y0} {
-    global cc_side sr_w sr_l mirror_w mirror_l nmirror_block nmirror_blocks mbb_w mbb_l mcg_w mcg_l \
+    global cc_side sr_w sr_l mirror_w mirror_l nmirror_block nmirror_blocks mbb_w mbb_l mbv_w mcg_w mcg_l \
         mcgr_w mcgr_l mcr_w mcr_l ccb_w ccb_l ccb_fingers \
         mak_w mak_l mai_w mai_l mab_w mab_l sg_w sg_l sp_w sp_l scs_w scs_l sv_w sv_l sn_w sn_l \
         ss_w ss_l rcd_segments rcd_l cdm_w cdm_l cdm_fingers
@@ -761,6 +762,26 @@ proc draw_ota {x0 y0} {
     apply $V $bbx $ysrc li1 met2
     apply $R met2 [expr {$bbx - 0.19}] [expr {$ysrc - 0.25}] [expr {$mbx + 0.19}] [expr {$ysrc + 0.25}]
     apply $V [expr {$bbx + 1.36}] $ybb met1 met2
+
+    # CASCODE-GATE PULL-DOWN
+    # A fourth copy one pitch left of MBB, gate on the same bd strap, sources on the same vss
+    # strap. The drain leaves on met2 at yvd, between the gate strap and the d1 strap, to a met3
+    # riser at xvr that reaches the buffer row's vcas track.
+    set bvx [expr {$bbx - 3.3}]
+    set yvd [expr {$my0 + 1.9}]
+    set xvr 96.0
+    apply $P xmbv nfet_01v8_lvt $bvx $my0 w $mbv_w l $mbb_l nf 2
+    apply $R met1 [expr {$bvx + 0.735}] [expr {$my0 + 0.395}] [expr {$bvx + 1.985}] [expr {$my0 + 0.625}]
+    apply $V [expr {$bvx + 1.36}] [expr {$my0 + 0.27}] met1 met2
+    apply $R met2 [expr {$bvx + 1.17}] [expr {$my0 + 0.02}] [expr {$bbx + 1.55}] [expr {$my0 + 0.52}]
+    foreach xs {0.57 2.15} {
+        apply $V [expr {$bvx + $xs}] $ysrc met1 met2
+    }
+    apply $V $bvx $ysrc li1 met2
+    apply $R met2 [expr {$bvx - 0.19}] [expr {$ysrc - 0.25}] [expr {$bbx + 0.19}] [expr {$ysrc + 0.25}]
+    apply $V [expr {$bvx + 1.36}] $yvd met1 met2
+    apply $R met2 [expr {$xvr - 0.25}] [expr {$yvd - 0.25}] [expr {$bvx + 1.55}] [expr {$yvd + 0.25}]
+    apply $V $xvr $yvd met2 met3
 
     # BOOST RESISTOR AND SWITCHES
     # Segments 1-2 are joined below and 2-3 above, which puts bp at the head of segment 1,
@@ -1000,6 +1021,10 @@ proc draw_ota {x0 y0} {
     apply $R met3 -12.25 58.8 -11.75 79.6
     dict lappend taps "above vcas" $xv
     dict lappend taps "below vcas" $xv
+    # the cascode-gate pull-down's drain up to the vcas track
+    apply $R met3 [expr {$xvr - 0.25}] $yvd [expr {$xvr + 0.25}] 58.8
+    apply $V $xvr 58.8 met2 met3
+    dict lappend taps "below vcas" [expr {$x0 + $xvr}]
     # s from the capacitor's top plate on met4
     apply $R met4 9.5 40.0 12.5 74.25
     apply $V 11.0 57.4 met2 met4
