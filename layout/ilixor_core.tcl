@@ -747,39 +747,28 @@ proc draw_ota {x0 y0} {
     apply $R met1 [expr {$mbx - 0.19}] 2.06 [expr {$mbx + 0.19}] [expr {$my0 + 0.19}]
     apply $V $mbx 2.25 met1 met4
 
-    # BUFFER BOOST
-    # A third copy of MD one pitch left of MB, its gate on the same bd strap. Sources join MB's
-    # source strap; the drain leaves on met2 at ybb and rises on met3 to the buffer's ibias link.
+    # BUFFER BOOST AND CASCODE-GATE PULL-DOWN
+    # Two more copies of MD, one and two pitches left of MB, their gates on the same bd strap and
+    # their sources on MB's source strap. The buffer boost's drain leaves on met2 at ybb and rises
+    # on met3 to the buffer's ibias link; the pull-down's leaves at yvd, between the gate strap and
+    # the d1 strap, to a met3 riser at xvr that reaches the buffer row's vcas track.
     set bbx [expr {$mbx - 3.3}]
-    set ybb [expr {$my0 + 5.6}]
-    apply $P xmbb nfet_01v8_lvt $bbx $my0 w $mbb_w l $mbb_l nf 2
-    apply $R met1 [expr {$bbx + 0.735}] [expr {$my0 + 0.395}] [expr {$bbx + 1.985}] [expr {$my0 + 0.625}]
-    apply $V [expr {$bbx + 1.36}] [expr {$my0 + 0.27}] met1 met2
-    apply $R met2 [expr {$bbx + 1.17}] [expr {$my0 + 0.02}] [expr {$mbx + 1.55}] [expr {$my0 + 0.52}]
-    foreach xs {0.57 2.15} {
-        apply $V [expr {$bbx + $xs}] $ysrc met1 met2
-    }
-    apply $V $bbx $ysrc li1 met2
-    apply $R met2 [expr {$bbx - 0.19}] [expr {$ysrc - 0.25}] [expr {$mbx + 0.19}] [expr {$ysrc + 0.25}]
-    apply $V [expr {$bbx + 1.36}] $ybb met1 met2
-
-    # CASCODE-GATE PULL-DOWN
-    # A fourth copy one pitch left of MBB, gate on the same bd strap, sources on the same vss
-    # strap. The drain leaves on met2 at yvd, between the gate strap and the d1 strap, to a met3
-    # riser at xvr that reaches the buffer row's vcas track.
     set bvx [expr {$bbx - 3.3}]
+    set ybb [expr {$my0 + 5.6}]
     set yvd [expr {$my0 + 1.9}]
     set xvr 96.0
-    apply $P xmbv nfet_01v8_lvt $bvx $my0 w $mbv_w l $mbb_l nf 2
-    apply $R met1 [expr {$bvx + 0.735}] [expr {$my0 + 0.395}] [expr {$bvx + 1.985}] [expr {$my0 + 0.625}]
-    apply $V [expr {$bvx + 1.36}] [expr {$my0 + 0.27}] met1 met2
-    apply $R met2 [expr {$bvx + 1.17}] [expr {$my0 + 0.02}] [expr {$bbx + 1.55}] [expr {$my0 + 0.52}]
-    foreach xs {0.57 2.15} {
-        apply $V [expr {$bvx + $xs}] $ysrc met1 met2
+    foreach {inst cx nx yd w} [list xmbb $bbx $mbx $ybb $mbb_w xmbv $bvx $bbx $yvd $mbv_w] {
+        apply $P $inst nfet_01v8_lvt $cx $my0 w $w l $mbb_l nf 2
+        apply $R met1 [expr {$cx + 0.735}] [expr {$my0 + 0.395}] [expr {$cx + 1.985}] [expr {$my0 + 0.625}]
+        apply $V [expr {$cx + 1.36}] [expr {$my0 + 0.27}] met1 met2
+        apply $R met2 [expr {$cx + 1.17}] [expr {$my0 + 0.02}] [expr {$nx + 1.55}] [expr {$my0 + 0.52}]
+        foreach xs {0.57 2.15} {
+            apply $V [expr {$cx + $xs}] $ysrc met1 met2
+        }
+        apply $V $cx $ysrc li1 met2
+        apply $R met2 [expr {$cx - 0.19}] [expr {$ysrc - 0.25}] [expr {$nx + 0.19}] [expr {$ysrc + 0.25}]
+        apply $V [expr {$cx + 1.36}] $yd met1 met2
     }
-    apply $V $bvx $ysrc li1 met2
-    apply $R met2 [expr {$bvx - 0.19}] [expr {$ysrc - 0.25}] [expr {$bbx + 0.19}] [expr {$ysrc + 0.25}]
-    apply $V [expr {$bvx + 1.36}] $yvd met1 met2
     apply $R met2 [expr {$xvr - 0.25}] [expr {$yvd - 0.25}] [expr {$bvx + 1.55}] [expr {$yvd + 0.25}]
     apply $V $xvr $yvd met2 met3
 
