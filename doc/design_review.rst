@@ -7,7 +7,7 @@ regulator's second structure and its feasibility runs (S1-S5, N3) and the review
 and the model (N1, N2). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, its
 figure and its status. Unless a row names another run, figures come from the CI run of commit
-a6151a3 (see `CI run`_ below), in which every macro row runs with the core extracted from
+493ca72 (see `CI run`_ below), in which every macro row runs with the core extracted from
 layout/ilixor_core.tcl and the other blocks as schematics.
 
 Severity: *high* breaks a locked row or voids its figure; *medium* leaves a row met for the wrong
@@ -32,7 +32,7 @@ reason or without margin; *low* costs time or clarity only.
        series between rail and the OTA's + input, Fourier over whole periods; `.ac` printed apart
      - regpm at vctrl 0.5, 0.8, 1.1 V at every corner; the bench fails a run whose ring stalls;
        `make regstep` for the step response (a record)
-     - pm_deg 63.3-96.0 deg over five corners and three controls (least fs_hot, 0.5 V), gain margin >= 12.5 dB; at the stalled DC point pm_ac_deg >= 60.0 deg (printed, judged by nothing). Step run of the first structure (`make regstep`, extracted core, 2026-12-25; not rerun on the second): overshoot <= 0.15% and settling to 10% in 76-176 ns wherever the step holds 20 ring periods; at 0.5 V, ss_cold and sf_cold it holds 7-8 and those two runs fail by design
+     - pm_deg 62.0-96.9 deg over five corners and three controls (least fs_hot, 0.5 V), gain margin >= 11.7 dB; at the stalled DC point pm_ac_deg >= 58.7 deg (printed, judged by nothing). Step run of the first structure (`make regstep`, extracted core, 2026-12-25; not rerun on the second): overshoot <= 0.15% and settling to 10% in 76-176 ns wherever the step holds 20 ring periods; at 0.5 V, ss_cold and sf_cold it holds 7-8 and those two runs fail by design
      - met
    * - D2
      - at vctrl 0.5 V a plain Miller Cc of about 1 pF left ~42 deg at tt and near 0 at ss_cold
@@ -41,8 +41,8 @@ reason or without margin; *low* costs time or clarity only.
        compensation sized at the light load (S1)
      - regpm at 0.5 V at every corner; signoff/cross.toml row reg_pm_cross (ss and sf, 1.62 V,
        0 C, res and cap low)
-     - pm_deg at 0.5 V: tt 66.8, ss_cold 71.3, sf_cold 70.6, ff_hot 65.3, fs_hot 63.3 deg; cross
-       corners 63.3 (ss) and 59.2 (sf) deg
+     - pm_deg at 0.5 V: tt 67.4, ss_cold 71.2, sf_cold 70.6, ff_hot 66.3, fs_hot 62.0 deg; cross
+       corners 59.2 (ss) and 57.4 (sf) deg
      - met
    * - D3
      - start-up figures negative or void when the clock runs before the ramp ends
@@ -50,15 +50,15 @@ reason or without margin; *low* costs time or clarity only.
      - every time figure is max(0, last failure - reference) and the condition must hold to the
        end of the run, else an error
      - pytest (settles before, after, never); powerup with the 10 us ramp
-     - pytest passes; 10 us ramp: t_ref_ns 0 at every corner, t_start_ns 0 at tt and the hot corners and 31-475 ns at the cold corners
+     - pytest passes; 10 us ramp: t_ref_ns 0 at every corner, t_start_ns 0 at tt and the hot corners and 4.7-176.7 ns at the cold corners
      - met
    * - D4
      - power-down left the pass gate floating, the pass device fighting the rail pull-down
      - high
      - en = 0 pulls the pass gate to vdd, the rail, vcas, the buffer's bias and its source to vss
      - enable: en low for 50 ns and for 2 us between three rises; pd_ua printed
-     - t_start_ns after the three rises at most 678 ns where read (sf_cold, 0.5 V; void at ss_cold, 0.5 V, S2); pd_ua 0.037-0.50 uA
-     - power-down met; start at ss_cold, 0.5 V open (S2)
+     - t_start_ns after the three rises at most 628.4 ns (ss_cold, 0.5 V); pd_ua 0.037-0.50 uA
+     - met
    * - D5
      - pushing had no step at tt and the wrong sign at the fast corners
      - medium
@@ -75,9 +75,11 @@ reason or without margin; *low* costs time or clarity only.
        and at 0.90 V on the second vdd; the log names both sets of points
      - model bench (benches/model.py) at the five corners, signoff/ilixor.toml; fault_circuit_1
        in signoff/model.toml
-     - fit_err_pct 0.19-2.16% (sf_cold), three or two macro points in the band a corner; at the
-       other end of 0-70 C the model is within 0.55-1.33% (printed); with fault_circuit_1 (half-width
-       tail copies) 12.66% at tt (scratch run)
+     - fit_err_pct 0.11-1.27% (sf_cold), three or two macro points in the band a corner; at the
+       other end of 0-70 C the model is within 0.27-0.54% (printed); with fault_circuit_1 (five
+       tail copies off a misspelt label) 18.97% at tt (`signoff sim` of the fault's
+       configuration); the half-width tail copies of the earlier fault read 2.485% (CI run of
+       493ca72)
      - met, extracted
    * - D7
      - the ring nearly stops at 0.5 V at the slow cold corners
@@ -86,7 +88,7 @@ reason or without margin; *low* costs time or clarity only.
        buffer, divider and start-up benches are sized for the slow ring instead
      - `make ring-corners` (schematic ring alone); tune reads div_err_pct at 0.5 V at ss_cold
        and sf_cold
-     - ring alone 7.6 MHz at ss_cold (first structure); whole macro f_lo 3.59 MHz at ss_cold, 5.27 at sf_cold, with the rail 18-30 mV under vctrl; div_err_pct at the 0.5 V step 0.0067 and 0.0011%
+     - ring alone 7.6 MHz at ss_cold (first structure); whole macro f_lo 5.74 MHz at ss_cold, 7.07 at sf_cold; div_err_pct at the 0.5 V step 0.0017 and 0.0057%
      - floor not met (recorded); the divider counts right at the slow ring
    * - D8
      - OTA and pass-device headroom at vctrl 1.1 V, 1.62 V, cold
@@ -94,7 +96,7 @@ reason or without margin; *low* costs time or clarity only.
      - pfet_01v8_lvt L 2 mirror; pass device 1400 um at L 0.17. Its 35 um fingers need more Vsg
        than the 1 um fingers of the first cut (doc/failures.md)
      - tune prints rail - vctrl, pass_vsg_v, the pair's Vds and the tail voltage at every step
-     - at 1.1 V, pass_vsg_v 0.862 at sf_cold and 0.827 at ss_cold; rail - vctrl -29.4 to -17.2 mV over every step and corner (the buffer's offset, doc/failures.md); pair Vds >= 343 mV; tail node >= 66 mV (ss_cold, 0.5 V)
+     - at 1.1 V, pass_vsg_v 0.863 at sf_cold and 0.828 at ss_cold; rail - vctrl -5.6 to +5.5 mV over every step and corner; pair Vds >= 322 mV; tail node >= 74 mV (ss_cold)
      - met on the rows; the plan's Vsg aim of 0.8 V is missed by 39 mV at sf_cold
    * - D9
      - the corners missed the kit's PMOS extremes (sf, fs)
@@ -108,14 +110,14 @@ reason or without margin; *low* costs time or clarity only.
      - high
      - OTA tail boost for ~0.3 us after the core is enabled; power-on hold (F3)
      - powerup prints t_rail_ns beside t_start_ns
-     - 100 ns ramp: t_rail_ns <= 581 ns where read; t_start_ns at most 688 ns where read (sf_cold, 0.5 V); void at ss_cold and fs_hot, 0.5 V (S2)
-     - met where read; open at ss_cold and fs_hot, 0.5 V (S2)
+     - 100 ns ramp: t_rail_ns <= 380 ns; t_start_ns at most 739.6 ns (ss_cold, 0.5 V)
+     - met
    * - D11
      - phase-noise stretch out of reach with a minimum ring
      - low
      - ring sized for ~60 fF a stage; the binding current row wins
      - tune idd_400_ua; pnoise bench (benches/pnoise.sp), an estimate from .noise of one stage
-     - idd_400_ua 220.6 uA at tt; pn_1m_dbc -101.1 to -104.3 dBc/Hz (estimate, schematic stage
+     - idd_400_ua 222.4 uA at tt; pn_1m_dbc -101.1 to -104.3 dBc/Hz (estimate, schematic stage
        with 9 fF of estimated wiring), figure of merit 162.4-164.8 dB
      - met; the phase-noise figure is an estimate
    * - D12
@@ -130,7 +132,7 @@ reason or without margin; *low* costs time or clarity only.
      - high
      - signoff/hot.toml, row band_high_hot, at ss and sf, 1.62 V, 70 C, now on the extracted core
      - fhi bench
-     - 444.4 MHz at ss_hot, 480.3 at sf_hot
+     - 469.8 MHz at ss_hot, 501.7 at sf_hot
      - met, extracted
    * - R2
      - Cc passes a fast supply edge to the rail, and push_pct had no read time
@@ -138,7 +140,7 @@ reason or without margin; *low* costs time or clarity only.
      - push_pct is the largest single-period change from the edge onward; the regulator's second
        structure (F1) removes the capacitor from the pass gate
      - push
-     - 1.23-1.75% at the five corners (worst sf_cold, up-step); tt +99.9 mV 1.44%, -99.8 mV 1.42%
+     - 1.24-1.79% at the five corners (worst sf_cold, up-step); tt +99.9 mV 1.46%, -99.8 mV 1.44%
      - met, extracted
    * - F1
      - pushing is structural: Cc holds the gate to the rail, the pass device's Cgd leaves a quarter
@@ -149,7 +151,7 @@ reason or without margin; *low* costs time or clarity only.
        current buffer; an input pair of 120 um so that the gate follows vdd; Cdec 6 pF of MIM and
        23 pF of nfet; attempts in doc/attempts/pushing.md
      - push at every corner; `make errcharge` and `make psrr` (doc/supply-rejection.md)
-     - push 1.23-1.75%; error charge 18-28 fC in the first 50 ns against a budget of 84-90 fC
+     - push 1.24-1.79%; error charge 18-28 fC in the first 50 ns against a budget of 84-90 fC
        (first structure 779-910 fC), schematic, runs at b464cfa
      - met, extracted
    * - F2
@@ -159,7 +161,7 @@ reason or without margin; *low* costs time or clarity only.
        out, N1 and P2 went up by a quarter and the ring row was redrawn at a 4.1 um pitch (8.1-9.6
        fF of wiring a stage)
      - core.toml row core_band_high; band_high and band_high_hot on the extracted core
-     - core alone 442.0-634.4 MHz (least ss_cold); band_high 442.8 MHz at ss_cold; band_high_hot 444.4 MHz at ss_hot
+     - core alone 463.7-660.3 MHz (least ss_cold); band_high 463.4 MHz at ss_cold; band_high_hot 469.8 MHz at ss_hot
      - met, extracted
    * - F3
      - start-up at ss_cold, 0.5 V, 100 ns ramp took 840 ns, leaning on the bleeder
@@ -168,8 +170,8 @@ reason or without margin; *low* costs time or clarity only.
        A power-on hold in ilixor_en keeps the core in power-down until the end of a fast ramp,
        the bias starts first, and the core then starts as after an en rise, boost included
      - powerup and enable at every corner, extracted; crossings (doc/crossings.md)
-     - powerup at most 688 ns and enable at most 678 ns where read; void at ss_cold and fs_hot, 0.5 V (S2); crossing sf_cold_rlow 768.9 ns on the first structure (not rerun)
-     - open at ss_cold and fs_hot, 0.5 V (S2); the crossings were not rerun on the second structure
+     - powerup at most 739.6 ns and enable at most 628.4 ns (both ss_cold, 0.5 V); crossings ss_cold_rlow and sf_cold_rlow at most 735.8 ns with the cascode-gate pull-down (a361639), 997 ns before it (doc/crossings.md)
+     - met at the five corners and the two cold crossings; the other crossings were not rerun on the second structure
    * - F4
      - CI time with the extracted core and the faults; 1,400 pass fingers would simulate as 1,400
        devices
@@ -189,14 +191,19 @@ reason or without margin; *low* costs time or clarity only.
      - high
      - the model's parameters come from block runs of the core alone on bench mirrors and are
        compared with the whole macro at points not fitted on; circuit faults in blocks that stay
-       schematic: fault_circuit_1 (the OTA-tail copies of the bias tree drawn 2 um wide instead of
-       4), fault_circuit_2 (one of the four regulator-bias units of the bias tree on the bleeder's
+       schematic: fault_circuit_1 (five of the bias tree's six OTA-tail copies on a misspelt drain
+       label), fault_circuit_2 (one of the four regulator-bias units of the bias tree on the bleeder's
        diode), the divider fault in ilixor_div2
      - [[fault]] entries in signoff/model.toml, signoff/cross.toml and signoff/divider.toml
-     - scratch runs on the extracted core: fault_circuit_1 model_fit_tt 12.66% at tt against
-       0.63% without it, fault_circuit_2 reg_pm_cross 41.9 (sf) and 47.6 (ss) deg; fault_divider
-       div_err_pct 100% (CI run of a6151a3). The earlier circuit faults voided their benches on the
-       second structure instead of failing them and were aimed again (doc/failures.md)
+     - fault_circuit_1 model_fit_tt 18.97% at tt against 0.22% without it (`signoff sim` of the
+       fault's configuration, extracted core); fault_circuit_2 reg_pm_cross 43.9 (sf) and 47.5
+       (ss) deg, and fault_divider and fault_layout caught (CI run of 493ca72). In that run the
+       earlier fault_circuit_1, the tail copies at half width, read model_fit_tt 2.485%, under
+       the limit: with the buffer's sink copying at equal Vds the rail no longer depends on the
+       OTA's tail, and the fault was aimed again. Its patch stays in tests/faults/
+       (tail_row_half.patch) as the record of that miss; no configuration runs it. The circuit
+       faults before it voided their benches on the second structure instead of failing them
+       (doc/failures.md)
      - met
    * - F6
      - a layout fault can crash a bench that probes an unlabelled inner net
@@ -221,7 +228,7 @@ reason or without margin; *low* costs time or clarity only.
        (ilixor_lb); benches/core.sp loads tap with ilixor_buf and 5 fF and sinks the bleeder from
        the rail through a mirror
      - core_band_high against band_high at ss_cold
-     - ss_cold: core alone 465.1 MHz, whole macro 464.5 MHz
+     - ss_cold: core alone 463.7 MHz, whole macro 463.4 MHz
      - met
    * - S1
      - the current buffer leaves about 30 deg at the light load (ss and sf, 1.62 V, 0 C, 0.5 V)
@@ -231,19 +238,21 @@ reason or without margin; *low* costs time or clarity only.
        falls with Cc, so Cc stopped at six units
      - regpm at 0.5, 0.8 and 1.1 V at every corner; reg_pm_cross; `make regstep` not run on the
        second structure
-     - pm_deg 63.3-96.0 deg (least fs_hot, 0.5 V); at 0.5 V ss_cold 71.3, sf_cold 70.6; cross
-       corners 63.3 and 59.2 deg
+     - pm_deg 62.0-96.9 deg (least fs_hot, 0.5 V); at 0.5 V ss_cold 71.2, sf_cold 70.6; cross
+       corners 59.2 and 57.4 deg
      - met, extracted
    * - S2
      - the new nodes' power-down states break start-up
      - high
      - en = 0 parks vcas, the buffer's bias (nb) and its source (s) at vss and opens the
-       cascode-gate chain; the OTA's start-up boost is copied into the buffer's bias (MBB)
+       cascode-gate chain; the OTA's start-up boost is copied into the buffer's bias (MBB). The
+       rail's offset of 18-30 mV under vctrl, which had made the ring too slow to start at
+       ss_cold, 0.5 V, went with a replica of the common gate in the sink's diode (XMCGR), so
+       that the sink copies at equal Vds (doc/failures.md)
      - enable and powerup at every corner
-     - at most 688 ns after a supply ramp and 678 ns after en where read; void at ss_cold (both)
-       and fs_hot (powerup), 0.5 V, from the rail's offset of 18-30 mV (doc/failures.md); scratch
-       runs lengthened to 5 us at ss_cold read 1100 ns and 853-1164 ns, over the limit
-     - open at ss_cold and fs_hot, 0.5 V (signoff/pending)
+     - at most 739.6 ns after a supply ramp and 628.4 ns after en (both ss_cold, 0.5 V); the
+       rail within -5.6 to +5.5 mV of vctrl (tune)
+     - met; the 700 ns aim is missed after a supply ramp at ss_cold, 0.5 V (doc/failures.md)
    * - S3
      - the cascode's drain junction, its Cgd and its gate's lag are uncounted supply paths
      - high
@@ -259,24 +268,29 @@ reason or without margin; *low* costs time or clarity only.
      - 78 um of its 800 um width under the pass device's MIM, the rest in two rows of its own
        under the OTA; the core grows by 15%
      - the core's area; core_band_high at ss_cold
-     - 27,260 um2 (aim about 31,000); core_band_high 442.0 MHz at ss_cold
+     - 27,260 um2 (aim about 31,000); core_band_high 463.7 MHz at ss_cold
      - met, extracted
    * - S5
      - the rail overshoots at start-up (1.3-1.6 V in the feasibility runs)
      - high
      - a slew clamp (MAI, MAK, MAB) pulls the gate up when the buffer's source rises past a
        threshold, and the buffer's bias gets the OTA's boost so that it stays class A while the
-       rail rises
-     - enable and powerup print rail_peak_mv and rail_settle_ns (aims 50 mV, 700 ns)
-     - peak 0.3-108 mV over the final value, settled to 5 mV in 0-738 ns; over the aims at
-       ss_cold and sf_cold, 1.1 V, after en (106.5 and 108.2 mV, up to 738 ns)
-     - limits met where read; the aims are missed at the cold corners (doc/failures.md)
+       rail rises; a second boost copy (XMBV) pulls the cascode gate down while the core starts,
+       because at low passives the power-on hold ends before a fast supply ramp and the ramp left
+       the cascode off (doc/failures.md)
+     - enable and powerup print rail_peak_mv and rail_settle_ns (aims 50 mV, 700 ns); powerup at
+       the two cold crossings with low passives (doc/crossings.md)
+     - peak 0.3-93.9 mV over the final value, settled to 5 mV in 0-546 ns; the peak is over the
+       aim at ss_cold and sf_cold, 1.1 V, after en (87.9 and 93.9 mV)
+       (CI run of 493ca72). At sf_cold_rlow, 0.5 V the peak was 441.7 mV without the pull-down and
+       is 24.5 mV with it; at ss_cold_rlow, 1.1 V it is 131.4 mV (a361639, `signoff sim`)
+     - limits met; the peak aim is missed at the cold corners and crossings, 1.1 V (doc/failures.md)
    * - N1
      - the regulator's noise is missing from the phase-noise estimate, and dominates it
      - high
      - `make railnoise`; the datasheet gives the rail term beside the stage estimate, and their sum
-     - railnoise at the five corners, extracted core, runs at b464cfa
-     - 68.5-89.5 nV/rtHz at 1 MHz (aim 12), rail term -83.9 to -86.9 dBc/Hz, sum -83.8 to -86.8
+     - railnoise at the five corners, extracted core, runs at 493ca72
+     - 64.7-83.4 nV/rtHz at 1 MHz (aim 12), rail term -84.2 to -87.3 dBc/Hz, sum -84.1 to -87.2
      - the aim is missed: the buffer's bias sources (doc/failures.md)
    * - N2
      - tune's short low steps read a working divider as failed
@@ -293,7 +307,7 @@ reason or without margin; *low* costs time or clarity only.
      - tones read over 3-5 us; the post script prints rail_drift_mv and voids a run that drifts by
        more than 1 mV between the window's halves
      - regpm at every corner; pytest cases of a settled and a drifting rail
-     - rail_drift_mv at most 0.0055 mV; pytest passes
+     - rail_drift_mv at most 0.0031 mV; pytest passes
      - met
 
 
@@ -392,17 +406,28 @@ over three hours.
 CI run
 ------
 
-`.ci/run` on a clean clone of commit a6151a3 with an empty HOME, 2026-12-25: exit 2 after 102
-minutes, with a second CI run and scratch runs sharing the eight cores for much of it. Verdicts:
-core SIGNOFF PASS, divider SIGNOFF PASS, hot SIGNOFF PASS; cross and model SIGNOFF FAIL, because
-fault_circuit_2 and fault_circuit_1 voided their benches instead of failing their rows (both
-aimed again since, doc/failures.md); ilixor SIGNOFF FAIL, because three start-up runs at 0.5 V
-(ss_cold and fs_hot) were void (now on signoff/pending). Every other locked row was met, pushing
-among them. In that run the benches took, in wall time over all runs: powerup 238 minutes (20
-runs), regpm 141 (15 runs of 5 us), push 102, tune 93, enable 77, mismatch 71 and model 50; on
-an uncrowded machine each is about half that. The table above is the first structure's, from
-the run of 33d064c.
+`.ci/run` on a clean clone of commit 493ca72 with an empty HOME, 2026-12-26: exit 2 after 74.8
+minutes, with scratch runs on two or three of the eight cores for part of it. Verdicts: core,
+cross, divider, hot and ilixor SIGNOFF PASS, with every locked row met and signoff/pending empty;
+model SIGNOFF FAIL, because its planted fault_circuit_1 (tail copies at half width) read
+model_fit_tt 2.485%, under the limit, and was not caught. Every figure in this table, the README
+and the datasheet comes from that run unless a row names another. The benches took, in wall time
+over all runs (first to last file of each run folder): regpm 126 minutes (15 runs), powerup 92
+(20), tune 87 (5), mismatch 66 (30), push 66 (5), model 58 (5) and enable 54 (10).
 
-A run of commit 7255b44, with both faults aimed again and the start-up rows on the open list, was
-started on a clean clone with an empty HOME; core, cross (fault_circuit_2 caught), divider and
-hot had reached SIGNOFF PASS when this table was written, and the rest was still running.
+fault_circuit_1 was then aimed at five tail copies on a misspelt drain label
+(tests/faults/tail_labels_misspelt.patch, model_fit_tt 18.97% in a `signoff sim` of the fault's
+configuration), with the circuit and every bench unchanged. The CI run of that commit, 06146b4,
+is given below.
+
+The CI run of 06146b4 (clean clone, empty HOME, started 03:38 on 2026-12-26, with the run below
+and scratch runs on the same cores): core, cross, divider, hot and model reached SIGNOFF PASS, all
+four planted faults caught (fault_circuit_1 in model, fault_circuit_2 in cross, fault_divider,
+fault_layout). When this table was written, at 06:03, signoff/ilixor.toml was still in its
+model bench, the last of its benches, and the run's exit status was not known.
+
+The CI run of a361639 (the cascode-gate pull-down; clean clone, empty HOME, started 04:43): core,
+cross, divider and hot reached SIGNOFF PASS with their faults caught; at 06:03 model and
+signoff/ilixor.toml were still running, so a complete green run of the final circuit is not
+shown here. 14cb099 and the commits after it change the layout script's form (same geometry by a
+KLayout XOR, same extraction) and the docs only.

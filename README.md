@@ -51,7 +51,7 @@ extracted core. Picture: doc/ilixor_core.png (`make png`).
 
 ## Results
 
-Every figure below is from the CI run of commit a6151a3 on 2026-12-25 (`.ci/run` on a clean clone
+Every figure below is from the CI run of commit 493ca72 on 2026-12-26 (`.ci/run` on a clean clone
 with an empty HOME), copied from signoff's spec/table.md of signoff/ilixor.toml, with the rows of
 signoff/core.toml (the core alone), cross.toml, divider.toml, hot.toml and model.toml below it.
 The figures are extracted: every macro row simulates the core as extracted from its layout, with
@@ -60,49 +60,51 @@ signoff's table words them "on the schematic". The model row compares the real-n
 that macro, and the phase noise is an estimate from `.noise` of one schematic stage. "Worst" is
 over the five locked corners (and the control points or samples that a row names).
 
-That run exited with an error. Its circuit faults fault_circuit_1 and fault_circuit_2 were not
-caught, because the faulty macros no longer ran or no longer settled and their benches voided
-instead of reading a failing figure; both faults were aimed again (doc/failures.md). Three
-start-up runs were void (below). Every other row is met, pushing among them. The circuit and the
-benches of every row above are unchanged at the commit of the final CI run, which the closing
-lines of doc/design_review.rst name. Nothing here is signed off as a whole. The datasheet
-(doc/datasheet.md) gives the same rows with their margins, and the curves.
+That run exited with an error for one reason: its planted fault_circuit_1 (the bias tree's tail
+copies at half width) was no longer caught, because with the current buffer's sink copying at equal
+Vds the halved tail moves model_fit_tt only to 2.485%, under its limit. The fault was aimed again
+at another slip of the tail row (doc/design_review.rst). Every row is met, pushing and the three
+start-up rows among them, and signoff/pending is empty. One device was added after that run: a
+copy of the OTA's start-up boost that pulls the cascode gate down while the core starts
+(commit a361639), which brings start-up at slow MOS with low passives, 0.5 V control, from 997 to
+579 ns and the rail's overshoot there from 442 to 24 mV (doc/crossings.md); it is active only at
+start-up, and `signoff sim` runs of it at the worst corner of each row it could move read
+startup_supply 738 ns, startup_enable 626.3 ns (ss_cold) and pushing 1.811% (sf_cold). The CI
+runs of 06146b4 and a361639, and their verdicts, are in doc/design_review.rst's closing lines. The datasheet (doc/datasheet.md) gives the same rows with their margins, and the curves.
 
 | configuration | row | limit | worst | unit | where | least | greatest | status (signoff) | figure |
 |---|---|---|---|---|---|---|---|---|---|
-| ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 49.867 | MHz | ff_hot | 3.589 | 49.867 | met on the schematic | extracted |
-| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 442.76 | MHz | ss_cold | 442.76 | 635.33 | met on the schematic | extracted |
-| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.08 |  | ss_cold | 1.024 | 1.08 | met on the schematic | extracted |
-| ilixor | Supply current with the ring at 400 MHz | at most 250 | 220.61 | uA | tt | 220.61 | 220.61 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.07069 | % | tt | 0.0003627 | 0.07069 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.08857 | % | fs_hot | 6.902e-05 | 0.08857 | met on the schematic | extracted |
-| ilixor | Duty cycle of the divided output | at least 45, at most 55 | 52.55 | % | fs_hot | 50.02 | 52.55 | met on the schematic | extracted |
-| ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 53.03 | % | fs_hot | 47.46 | 53.03 | met on the schematic (stretch) | extracted |
-| ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.015348 |  | tt, sigma/mean of 30 samples | 0.015348 | 0.015348 | met on the schematic | extracted |
-| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 63.29 | deg | fs_hot vctrl=0.5 | 63.29 | 95.97 | met on the schematic | extracted |
-| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 1.749 | % | sf_cold | 1.225 | 1.749 | met on the schematic | extracted |
-| ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 |  | ns |  |  |  | not measured (3 of 20 runs void) | extracted |
-| ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 |  | ns |  |  |  | not measured (3 of 20 runs void) | extracted |
-| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 |  | ns |  |  |  | not measured (1 of 10 runs void) | extracted |
+| ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 66.446 | MHz | ff_hot | 5.7396 | 66.446 | met on the schematic | extracted |
+| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 463.42 | MHz | ss_cold | 463.42 | 661.67 | met on the schematic | extracted |
+| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.097 |  | ss_cold | 1.025 | 1.097 | met on the schematic | extracted |
+| ilixor | Supply current with the ring at 400 MHz | at most 250 | 222.37 | uA | tt | 222.37 | 222.37 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.02826 | % | tt | 0.000156 | 0.02826 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.03801 | % | ss_cold | 1.083e-05 | 0.03801 | met on the schematic | extracted |
+| ilixor | Duty cycle of the divided output | at least 45, at most 55 | 52.69 | % | fs_hot | 50.02 | 52.69 | met on the schematic | extracted |
+| ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.67 | % | fs_hot | 47.37 | 52.67 | met on the schematic (stretch) | extracted |
+| ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.016213 |  | tt, sigma/mean of 30 samples | 0.016213 | 0.016213 | met on the schematic | extracted |
+| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 61.95 | deg | fs_hot vctrl=0.5 | 61.95 | 96.87 | met on the schematic | extracted |
+| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 1.787 | % | sf_cold | 1.244 | 1.787 | met on the schematic | extracted |
+| ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 739.6 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 739.6 | met on the schematic | extracted |
+| ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 | 80.3 | ns | ss_cold tramp=1e-07 vctrl=1.1 | 0 | 80.3 | met on the schematic | extracted |
+| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 628.4 | ns | ss_cold vctrl=0.5 | 87.51 | 628.4 | met on the schematic | extracted |
 | ilixor | Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 | -101.1 | dBc/Hz | ff_hot | -104.3 | -101.1 | met on the schematic (stretch) | estimate (schematic stage) |
-| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 2.157 | % | sf_cold | 0.189 | 2.157 | met on the schematic | model against extracted |
-| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 442.03 | MHz | ss_cold | 442.03 | 634.35 | met | extracted |
-| cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 59.17 | deg | sf_cold_rlow vctrl=0.5 | 59.17 | 63.27 | met on the schematic | extracted |
-| divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 4.43e-05 | % | ff_lv_hot vctrl=1.1 | 4.12e-05 | 4.43e-05 | met on the schematic | extracted |
-| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 444.43 | MHz | ss_hot | 444.43 | 480.27 | met on the schematic | extracted |
-| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.6299 | % | tt | 0.6299 | 0.6299 | met on the schematic | model against extracted |
+| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.266 | % | sf_cold | 0.1133 | 1.266 | met on the schematic | model against extracted |
+| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 463.71 | MHz | ss_cold | 463.71 | 660.25 | met | extracted |
+| cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 57.35 | deg | sf_cold_rlow vctrl=0.5 | 57.35 | 59.24 | met on the schematic | extracted |
+| divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003962 | % | ff_lv_hot vctrl=1.1 | 7.57e-06 | 0.0003962 | met on the schematic | extracted |
+| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.84 | MHz | ss_hot | 469.84 | 501.73 | met on the schematic | extracted |
+| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.2205 | % | tt | 0.2205 | 0.2205 | met on the schematic | model against extracted |
 
-Open: the start-up rows are void at ss_cold (supply ramp and enable) and fs_hot (supply ramp), 0.5 V
-control, and stand on signoff/pending. The current buffer's sink copy works at the edge of
-saturation, so the rail sits 18-30 mV under vctrl in the extracted core (5 mV in the schematic
-written as single wide devices, which hid it). At ss_cold the ring then runs at 3.6 MHz at 0.5 V,
-too slow for the start-up benches' runs at 1.62 V (scratch runs lengthened to 5 us read 1100 ns
-after a supply ramp and up to 1164 ns after en, over the 1000 ns limit), and at fs_hot the rail stays outside the 5%
-band that the powerup bench reads. The fix is a size change in the drawn mirror row
-(doc/failures.md). Elsewhere start-up takes at most 688 ns after a supply ramp and 678 ns after an
-enable rise. The crossings of process, supply, temperature and passives beyond the five corners
-are in doc/crossings.md (run on the first regulator structure), the review findings with each
-one's run and figure in doc/design_review.rst, and the design failures in doc/failures.md.
+Start-up takes at most 739.6 ns after a supply ramp (ss_cold, 0.5 V control) and 628.4 ns after
+an enable rise, with the rail's overshoot at most 94 mV and its settling to 5 mV within 546 ns.
+At the cold crossings with low passives, start-up takes at most 735.8 ns with the cascode-gate
+pull-down (doc/crossings.md).
+The rail follows vctrl within -5.6 to +5.5 mV over the control range at the five corners (tune
+bench). The crossings of process, supply, temperature and passives beyond the five corners are in
+doc/crossings.md (run on the first regulator structure; start-up at the two cold crossings with
+low passives also on the second), the review findings with each one's run
+and figure in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## Status
 
@@ -118,19 +120,18 @@ one's run and figure in doc/design_review.rst, and the design failures in doc/fa
 
 Known issues, in plain words:
 
-- The rail sits 18-30 mV under vctrl, because the current buffer's sink copy is at the edge of
-  saturation. At 0.5 V control this makes the ring too slow to start within the start-up benches
-  at ss_cold, and the rail misses the powerup bench's 5% band at fs_hot; the three start-up rows
-  are open there (signoff/pending).
-- The rail's noise is 68-90 nV/rtHz at 1 MHz, about 10 dB above the first regulator's and far
+- The rail's noise is 65-83 nV/rtHz at 1 MHz, about 9 dB above the first regulator's and far
   above the 12 nV/rtHz aim: the current buffer's bias sources add to the OTA's noise
   (doc/supply-rejection.md, doc/failures.md). Through KVCO that is -84 to -87 dBc/Hz at 1 MHz
   from about 300 MHz, the macro's dominant phase-noise term.
+- The design's own start-up aims are missed in three places, with the limits met: 739.6 ns after
+  a supply ramp at ss_cold, 0.5 V (aim 700 ns), and the rail's overshoot after en at ss_cold and
+  sf_cold, 1.1 V (87.9 and 93.9 mV, aim 50 mV); doc/failures.md.
 - CI takes about an hour on eight cores, over its 30 minute aim, and would take several hours on
   two cores.
 - The phase-noise row is an estimate from `.noise` of one schematic stage, not a periodic noise
   analysis, and leaves the rail's noise out.
-- At 0.5 V control the ring runs at 3.6-50 MHz over the corners, far below the band; the buffer
+- At 0.5 V control the ring runs at 5.7-66.4 MHz over the corners, far below the band; the buffer
   and divider are sized to count it.
 
 ## Use

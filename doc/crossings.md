@@ -62,3 +62,33 @@ margin, start-up, reference, divider, duty).
   between 591 and 674 MHz: about 12% above the ring's top there.
 - The ring-alone column is a schematic without wiring and reads about 18% above the drawn ring
   (doc/ring-corners.md).
+
+## Second structure: start-up at the cold crossings with low passives
+
+The record above is the first regulator structure's. On the second structure (cascode, current
+buffer and MOS Cdec) only the powerup bench was run again, at the two crossings where start-up
+was slowest, with a 100 ns ramp: `signoff sim benches/crossings.toml powerup --corner
+sf_cold_rlow,ss_cold_rlow --at vctrl=0.5,1.1 --at tramp=1e-7`, extracted core, 2026-12-26. It was
+run on three circuits: d0a48b5 (sf_cold_rlow, 0.5 V only), 493ca72 (with the common gate's
+replica in the buffer's sink diode) and a361639 (with the cascode-gate pull-down as well, the
+circuit of the final CI run).
+
+| corner, control | circuit | t_start, ns | t_ref, ns | t_rail, ns | rail peak over final, mV | rail settled to 5 mV, ns |
+|---|---|---|---|---|---|---|
+| sf_cold_rlow, 0.5 V | d0a48b5 | 1319 | 76.6 | 1017 | 376.3 | 1025 |
+| sf_cold_rlow, 0.5 V | 493ca72 | 997.0 | 76.5 | 905.7 | 441.7 | 929.4 |
+| sf_cold_rlow, 1.1 V | 493ca72 | 691.5 | 76.7 | 639.5 | 20.5 | 731.8 |
+| ss_cold_rlow, 0.5 V | 493ca72 | 984.1 | 93.5 | 759.1 | 237.1 | 797.8 |
+| ss_cold_rlow, 1.1 V | 493ca72 | 697.3 | 93.5 | 653.9 | 82.2 | 740.8 |
+| sf_cold_rlow, 0.5 V | a361639 | 578.7 | 75.9 | 277.3 | 24.5 | 292.5 |
+| sf_cold_rlow, 1.1 V | a361639 | 456.6 | 66.0 | 404.6 | 53.7 | 492.6 |
+| ss_cold_rlow, 0.5 V | a361639 | 735.8 | 93.3 | 338.9 | 18.1 | 458.7 |
+| ss_cold_rlow, 1.1 V | a361639 | 466.2 | 79.0 | 433.3 | 131.4 | 516.7 |
+
+Before the pull-down, the supply ramp lifted the cascode gate through its bypass while the
+power-on hold, which ends before a 100 ns ramp at low passives, no longer parked it; the cascode
+stayed off for about 300 ns while the OTA wound the pass gate down, and the rail then overshot
+(doc/failures.md). With the pull-down, start-up at both crossings is within the 1000 ns limit
+with 264 ns to spare and within the 700 ns aim at 0.5 V except at ss_cold_rlow (735.8 ns); the
+rail's peak is within the 50 mV aim at 0.5 V and over it at 1.1 V (53.7 and 131.4 mV). The other
+benches of this record (ring, regpm, divided) were not run again on the second structure.

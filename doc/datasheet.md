@@ -7,7 +7,9 @@ stage's high level and its drive. An OTA and a pfet_01v8 pass device under a pfe
 the control voltage vctrl onto that rail, so the loop filter sees one OTA gate and nothing of the
 ring's current. The loop is compensated through a current buffer, so no capacitor ties the pass
 gate to the rail and a supply edge reaches the ring only through small passive paths. The
-ring drives an AC-coupled, resistively self-biased buffer and a true-single-phase-clock
+buffer's sink diode carries a replica of its common gate, so that its sink and source copies
+match and the rail follows vctrl within a few millivolts, and a copy of the OTA's start-up boost
+pulls the cascode gate down while the core starts. The ring drives an AC-coupled, resistively self-biased buffer and a true-single-phase-clock
 divide-by-2, and clk_out runs at half the ring frequency, 100-200 MHz over the band, full swing.
 
 Every figure below names the run that made it and says what was simulated:
@@ -61,45 +63,52 @@ capacitors high, and ff and fs at 1.98 V and 70 C with resistors and capacitors 
 
 ## Characteristics
 
-All figures in this table are from the CI run of commit a6151a3 (`.ci/run` on a clean clone,
-2026-12-25), read from signoff's spec/table.md of each configuration. "Worst" is over the five
+All figures in this table are from the CI run of commit 493ca72 (`.ci/run` on a clean clone,
+2026-12-26), read from signoff's spec/table.md of each configuration. "Worst" is over the five
 locked corners and the control points, ramps or samples that the row names; the margin is the
 distance from the worst figure to the limit. The macro rows are extracted (the drawn core
 extracted, the other blocks schematic).
 
 | row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| ring frequency at 0.5 V control (band_low) | at most 200 MHz | 49.9 MHz | ff_hot | 150.1 MHz | extracted |
-| ring frequency at 1.1 V control (band_high) | at least 400 MHz | 442.8 MHz | ss_cold | 42.8 MHz | extracted |
-| largest over smallest KVCO in the 200-400 MHz band (kvco_ratio) | at most 3 | 1.08 | ss_cold | 1.92 | extracted |
-| supply current with the ring at 400 MHz (supply_current) | at most 250 uA | 220.6 uA | tt | 29.4 uA | extracted |
-| clk_out against half the ring frequency, full swing (divided_tt, divided) | at most 1% | 0.089% | fs_hot | 0.91% | extracted |
-| duty cycle of clk_out (divided_duty) | 45-55% | 50.02-52.55% | fs_hot | 2.45% | extracted |
-| ring duty cycle in the band (ring_duty, stretch) | 45-55% | 47.46-53.03% | fs_hot | 1.97% | extracted |
-| mismatch sigma over mean at 0.8 V, 30 seeded samples (mismatch) | at most 0.03 | 0.0153 | tt | 0.0147 | extracted |
-| regulator phase margin at 0.5, 0.8, 1.1 V (reg_pm) | at least 50 deg | 63.3 deg | fs_hot, 0.5 V | 13.3 deg | extracted |
-| supply pushing at 0.8 V for a 100 mV step (pushing) | at most 3% | 1.75% | sf_cold | 1.25% | extracted |
-| supply ramp end to full-swing clk_out (startup_supply) | at most 1000 ns | 688 ns where read | sf_cold, 100 ns ramp, 0.5 V | **open**: void at ss_cold and fs_hot, 0.5 V | extracted |
-| supply ramp end to the reference current (reference_start) | at most 1000 ns | 80.4 ns where read | ss_cold | **open**: the same void runs | extracted |
-| en rise to full-swing clk_out (startup_enable) | at most 1000 ns | 678 ns where read | sf_cold, 0.5 V | **open**: void at ss_cold, 0.5 V | extracted |
+| ring frequency at 0.5 V control (band_low) | at most 200 MHz | 66.4 MHz | ff_hot | 133.6 MHz | extracted |
+| ring frequency at 1.1 V control (band_high) | at least 400 MHz | 463.4 MHz | ss_cold | 63.4 MHz | extracted |
+| largest over smallest KVCO in the 200-400 MHz band (kvco_ratio) | at most 3 | 1.10 | ss_cold | 1.90 | extracted |
+| supply current with the ring at 400 MHz (supply_current) | at most 250 uA | 222.4 uA | tt | 27.6 uA | extracted |
+| clk_out against half the ring frequency, full swing (divided_tt, divided) | at most 1% | 0.038% | ss_cold | 0.96% | extracted |
+| duty cycle of clk_out (divided_duty) | 45-55% | 50.02-52.69% | fs_hot | 2.31% | extracted |
+| ring duty cycle in the band (ring_duty, stretch) | 45-55% | 47.37-52.67% | fs_hot | 2.33% | extracted |
+| mismatch sigma over mean at 0.8 V, 30 seeded samples (mismatch) | at most 0.03 | 0.0162 | tt | 0.0138 | extracted |
+| regulator phase margin at 0.5, 0.8, 1.1 V (reg_pm) | at least 50 deg | 62.0 deg | fs_hot, 0.5 V | 12.0 deg | extracted |
+| supply pushing at 0.8 V for a 100 mV step (pushing) | at most 3% | 1.79% | sf_cold | 1.21% | extracted |
+| supply ramp end to full-swing clk_out (startup_supply) | at most 1000 ns | 739.6 ns | ss_cold, 100 ns ramp, 0.5 V | 260.4 ns | extracted |
+| supply ramp end to the reference current (reference_start) | at most 1000 ns | 80.3 ns | ss_cold, 100 ns ramp, 1.1 V | 919.7 ns | extracted |
+| en rise to full-swing clk_out (startup_enable) | at most 1000 ns | 628.4 ns | ss_cold, 0.5 V | 371.6 ns | extracted |
 | phase noise at 1 MHz from 300 MHz (phase_noise, stretch) | at most -95 dBc/Hz | -101.1 dBc/Hz | ff_hot, fs_hot | 6.1 dB | estimate (schematic stage, without the rail's noise) |
-| model against the macro at points not fitted on (model_fit) | at most 3% | 2.16% | sf_cold | 0.84% | model against extracted |
-| core alone at 1.1 V control (core_band_high, signoff/core.toml) | at least 400 MHz | 442.0 MHz | ss_cold | 42.0 MHz | extracted |
-| regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 59.2 deg | sf, 1.62 V, 0 C, res and cap low, 0.5 V | 9.2 deg | extracted |
-| clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.00004% | ff, 1.62 V, 70 C | 1.0% | extracted |
-| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 444.4 MHz | ss, 1.62 V, 70 C | 44.4 MHz | extracted |
-| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.63% | tt | 2.37% | model against extracted |
+| model against the macro at points not fitted on (model_fit) | at most 3% | 1.27% | sf_cold | 1.73% | model against extracted |
+| core alone at 1.1 V control (core_band_high, signoff/core.toml) | at least 400 MHz | 463.7 MHz | ss_cold | 63.7 MHz | extracted |
+| regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 57.4 deg | sf, 1.62 V, 0 C, res and cap low, 0.5 V | 7.4 deg | extracted |
+| clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.0004% | ff, 1.62 V, 70 C | 1.0% | extracted |
+| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 469.8 MHz | ss, 1.62 V, 70 C | 69.8 MHz | extracted |
+| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.22% | tt | 2.78% | model against extracted |
 
 The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml), and
-fault_layout (core LVS) and fault_divider (divided_top) were caught in the same run. The two
-circuit faults of that run voided their benches instead of failing them and were aimed again;
-the final CI run catches all four (doc/design_review.rst). Start-up at 0.5 V control is open at
-ss_cold and fs_hot: the rail sits 18-30 mV under vctrl because the current buffer's sink copy is
-at the edge of saturation, and at ss_cold the ring then runs at 3.6 MHz at 0.5 V (scratch runs of the
-powerup and enable decks lengthened to 5 us read 1100 and up to 1164 ns there, over the limit).
+fault_layout (core LVS), fault_circuit_2 (reg_pm_cross) and fault_divider (divided_top) were
+caught in the same run. fault_circuit_1 was not: the half-width tail it planted moved
+model_fit_tt only to 2.485%, and it was aimed again; the final CI run catches all four
+(doc/design_review.rst).
 
-The same run gives, beside the rows: 15.7-549.4 MHz over 0.5-1.1 V at tt, and a rail 21-23 mV
-under vctrl over the whole control range at tt (tune bench, 50 mV steps).
+The cascode-gate pull-down (XMBV, commit a361639) came after that run; it acts only while the core
+starts. `signoff sim` runs of it, extracted, read 738 ns after a supply ramp and 626.3 ns after en
+at ss_cold, 0.5 V, and pushing 1.811% at sf_cold (against 739.6 ns, 628.4 ns and 1.787% in the
+table), and 578.7-735.8 ns at the cold crossings with low passives, where the circuit without it
+took up to 997 ns (doc/crossings.md).
+
+The same run gives, beside the rows: 22.7-571.4 MHz over 0.5-1.1 V at tt, and a rail within
+-3.5 to +0.8 mV of vctrl over the whole control range at tt, and within -5.6 to +5.5 mV at the
+five corners (tune bench, 50 mV steps). Start-up leaves the rail at most 94 mV over its final
+value, and within 5 mV of it by 546 ns (powerup and enable benches, rail_peak_mv and
+rail_settle_ns).
 
 ## Curves
 
@@ -119,14 +128,14 @@ injected tones):
 ![regulator loop gain](ilixor_loopgain.png)
 
 Supply pushing at tt, extracted (push bench): the supply edge, the rail's change and each single
-ring period's frequency against the mean before the edge. The rail rises 3.5 mV and each period
+ring period's frequency against the mean before the edge. The rail rises 3.8 mV and each period
 stays within 1.5% of the frequency before the edge:
 
 ![supply pushing](ilixor_push.png)
 
 The five curves are drawn by doc/plots.py from the run folder of signoff/ilixor.toml in the CI
-run of commit a6151a3, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
-PLOTS_ARGS="--run 'CI run of a6151a3'"`.
+run of commit 493ca72, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
+PLOTS_ARGS="--run 'CI run of 493ca72'"`.
 
 ## Real-number model
 
@@ -146,25 +155,25 @@ and compares clk_out with the whole macro, extracted; fit_err_pct is the largest
 macro's ring runs at 200-400 MHz. One more macro run at the other end of 0-70 C compares the
 temperature terms with the macro; that figure is printed and judged by no row.
 
-The parameters fitted in the CI run of commit a6151a3 (model bench, signoff/ilixor.toml), with
+The parameters fitted in the CI run of commit 493ca72 (model bench, signoff/ilixor.toml), with
 the model against the macro at the other end of 0-70 C at 0.80 V control (printed, no row):
 
 | corner | K (MHz) | vt (V) | alpha | kv (1/V) | kk (1/C) | kt (mV/C) | t_start (ns) | fit_err_pct | in-band points | other temperature, error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1372 | 0.437 | 2.00 | 0.0125 | -0.0041 | -1.31 | 201 | 0.63 | 3 | 70 C: 1.28 |
-| ss_cold | 1461 | 0.479 | 2.28 | 0.0124 | -0.0043 | -1.48 | 473 | 1.97 | 3 | 70 C: 1.33 |
-| sf_cold | 1549 | 0.469 | 2.37 | 0.0151 | -0.0049 | -1.84 | 437 | 2.16 | 3 | 70 C: 1.02 |
-| ff_hot | 1271 | 0.366 | 1.95 | 0.0015 | -0.0027 | -0.71 | 193 | 0.40 | 2 | 0 C: 0.66 |
-| fs_hot | 1367 | 0.474 | 1.70 | 0.0105 | -0.0024 | -0.55 | 319 | 0.19 | 3 | 0 C: 0.55 |
+| tt | 1345 | 0.416 | 2.00 | 0.0276 | -0.0035 | -1.20 | 179 | 0.22 | 3 | 70 C: 0.54 |
+| ss_cold | 1426 | 0.469 | 2.21 | 0.0213 | -0.0038 | -1.39 | 413 | 0.92 | 3 | 70 C: 0.27 |
+| sf_cold | 1523 | 0.463 | 2.30 | 0.0214 | -0.0044 | -1.73 | 395 | 1.27 | 3 | 70 C: 0.33 |
+| ff_hot | 1237 | 0.336 | 1.98 | 0.0228 | -0.0032 | -0.87 | 126 | 0.25 | 2 | 0 C: 0.51 |
+| fs_hot | 1331 | 0.436 | 1.75 | 0.0335 | -0.0029 | -0.73 | 184 | 0.11 | 3 | 0 C: 0.40 |
 
 Most of the error is the equation's own and the regulator's settling residue at each read
-(check_rail_err_mv in the bench's log, -29.5 to -17.7 mV against vctrl, most of it the
-rail's standing offset, which the core runs that fit the model share). The temperature terms,
-fitted on the core, hold the macro within 0.55-1.33% at the other temperature. With the bias
-tree's tail copies drawn at half width (the planted fault_circuit_1) the macro's rail offset
-differs from the core's and model_fit_tt reads 12.66% at tt (a scratch run of the fault's
-configuration on the extracted core; the final CI run's fault run is named in
-doc/design_review.rst).
+(check_rail_err_mv in the bench's log, -6.1 to +2.6 mV against vctrl). The temperature terms,
+fitted on the core, hold the macro within 0.27-0.54% at the other temperature. With five of the
+bias tree's six tail copies cut off by a misspelt drain label (the planted fault_circuit_1) the
+macro's OTA runs on a sixth of its tail while the core runs that fit the model keep the whole
+tail, and model_fit_tt reads 18.97% at tt, with the rail up to 42 mV under vctrl at a read (a
+`signoff sim` run of the fault's configuration on the extracted core; the final CI run's fault
+run is named in doc/design_review.rst).
 
 The model has no regulator dynamics: it follows vctrl at once, where the macro's rail settles a
 100 mV step with a time constant of about 70 ns. It has no noise and no mismatch. The 1 mV
@@ -185,7 +194,7 @@ weighted by 1/2N for N = 5 stages, because it moves every edge that its device d
 The stage is the schematic cell, not the extracted one. The rail for 300 MHz is found on the
 five-stage ring with the buffer itself on its tap, powered from the corner's vdd.
 
-From the pnoise bench at the five corners (CI run of commit a6151a3, signoff/ilixor.toml; the
+From the pnoise bench at the five corners (CI run of commit 493ca72, signoff/ilixor.toml; the
 stage and the bench are those of earlier runs, and the figures are the same):
 
 | corner | rail for 300 MHz (V) | L(1 MHz) (dBc/Hz) | white noise only (dBc/Hz) | cycle jitter (fs rms) | figure of merit (dB) |
@@ -210,15 +219,15 @@ The stage estimate leaves out the regulator. The rail carries the OTA's and the 
 noise up to the loop's crossover, and KVCO turns it into phase noise: L(1 MHz) =
 0.5 (KVCO v_n / 1 MHz)^2. `make railnoise` gives v_n from `.noise` of the extracted core alone at
 0.8 V control, the ring replaced by a static load of its running current and the bias currents
-ideal (doc/supply-rejection.md, runs at commit b464cfa, same circuit as a6151a3):
+ideal (doc/supply-rejection.md, runs at commit 493ca72, 2026-12-26):
 
 | corner | rail noise at 1 MHz (nV/rtHz) | KVCO (MHz/V) | rail term (dBc/Hz) | stage estimate (dBc/Hz) | sum (dBc/Hz) |
 |---|---|---|---|---|---|
-| tt | 76.8 | 1013 | -85.2 | -103.0 | -85.1 |
-| ss_cold | 69.9 | 915 | -86.9 | -104.3 | -86.8 |
-| sf_cold | 68.5 | 969 | -86.6 | -104.1 | -86.5 |
-| ff_hot | 87.1 | 1038 | -83.9 | -101.1 | -83.8 |
-| fs_hot | 89.5 | 1012 | -83.9 | -101.1 | -83.8 |
+| tt | 72.3 | 1029 | -85.6 | -103.0 | -85.5 |
+| ss_cold | 64.7 | 942 | -87.3 | -104.3 | -87.2 |
+| sf_cold | 65.6 | 994 | -86.7 | -104.1 | -86.7 |
+| ff_hot | 83.4 | 1048 | -84.2 | -101.1 | -84.1 |
+| fs_hot | 82.5 | 1019 | -84.5 | -101.1 | -84.4 |
 
 The rail term dominates by about 17 dB, so the macro's phase noise at 1 MHz is about -84 to -87
 dBc/Hz, worse than the -95 dBc/Hz of the stretch row, which judges the stage estimate alone. The
@@ -254,12 +263,10 @@ KLayout and Magic, and LVS matches (signoff/core.toml). The other blocks are not
 
 ## Open items
 
-- Start-up at 0.5 V control at ss_cold (supply ramp and enable) and fs_hot (supply ramp) is open:
-  the rail sits 18-30 mV under vctrl, because the current buffer's sink copy is at the edge of
-  saturation, which slows the ring at ss_cold and keeps the rail outside the powerup bench's 5%
-  band at fs_hot. The fix is a size change in the drawn mirror row (the sink and its diode at L 4,
-  the common gate at 16 units), which brings the offset to about 8 mV in the block deck.
-- The rail's noise (68-90 nV/rtHz at 1 MHz) sets the macro's phase noise near -85 dBc/Hz.
+- The design's start-up aims are missed where the limits are met: 739.6 ns after a supply ramp
+  at ss_cold, 0.5 V (aim 700 ns), and the rail's overshoot after en at ss_cold and sf_cold, 1.1 V
+  (87.9 and 93.9 mV, aim 50 mV).
+- The rail's noise (65-83 nV/rtHz at 1 MHz) sets the macro's phase noise near -85 dBc/Hz.
 - Only the core is drawn. The enable buffer, reference, bias tree, buffer, divider and the top
   level are schematics with estimated wire loads, and the extraction is capacitance only.
 - The phase-noise row is an estimate from one schematic stage (above).

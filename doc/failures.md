@@ -173,11 +173,31 @@ named.
   at 0.5 V: the rail within -1.0 to +5.4 mV of vctrl at the five corners, phase margin 64.6-72.5
   deg, pushing 1.08% at tt and 1.38% at ss_cold. Extracted, `signoff sim` single-corner runs:
   powerup at ss_cold 739.6 ns and at fs_hot 465.7 ns at 0.5 V, enable at ss_cold 628.4 ns.
-- **The start-up aims are missed at the cold corners at 1.1 V control.** After en's rise at
-  ss_cold and sf_cold with 1.1 V control the rail peaks 106.5 and 108.2 mV over its final value
-  and settles to 5 mV in up to 738 ns (aims 50 mV and 700 ns; CI run of a6151a3). The block deck
-  that sized the slew clamp and the buffer's boost was run at 0.8 V only, where the peak is 14-32
-  mV. The start-up rows' limits are met there.
+- **The rail overshot 440 mV at start-up at slow MOS with low passives.** At sf and ss, 1.62 V,
+  0 C, resistors and capacitors low, a 100 ns supply ramp and 0.5 V control, start-up took 997 and
+  984 ns (1319 ns before the common gate's replica) and the rail peaked 442 and 237 mV over its
+  final value (`signoff sim benches/crossings.toml powerup`, extracted core, commit 493ca72's
+  circuit). Cause: the supply ramp lifts vcas through its 2 pF bypass to vdd while the power-down
+  switch XSV is not yet driven, and at low passives the power-on hold of ilixor_en ends about
+  20 ns before the ramp does, so XSV never parks vcas. Once enabled, vcas falls only with MCS's
+  2 uA, and stays above 1.1 V until 300 ns: the cascode is off, the OTA winds the pass gate down
+  to 55 mV, and when the cascode turns on the rail rises to 0.88 V within 100 ns and then falls
+  only as fast as the ring and the bleeder discharge Cdec. At the locked corners (high passives)
+  the hold outlasts the ramp and the rail peaks 14 mV. Fix: a copy of the OTA's start-up boost
+  (XMBV, lvt, W 16, the same as the buffer's boost copy MBB) pulls vcas down while the core
+  starts, whenever the hold ends. Runs of the drawn fix (commit a361639, extracted): at those two
+  crossings 578.7 and 735.8 ns with peaks of 24 and 18 mV at 0.5 V, and 456.6 and 466.2 ns at
+  1.1 V (691.5 and 697.3 before); at the locked ss_cold powerup 738 ns and enable 626.3 ns as
+  before; pushing at sf_cold 1.811% against 1.787%, from the pull-down's junction on vcas. The
+  peak at ss_cold_rlow, 1.1 V rose from 82 to 131 mV (aim 50).
+- **The start-up aims are missed in three places, with the limits met.** After en's rise at
+  ss_cold and sf_cold with 1.1 V control the rail peaks 87.9 and 93.9 mV over its final value
+  (aim 50 mV; 106.5 and 108.2 mV before the common gate's replica, CI run of a6151a3); it settles
+  to 5 mV within 546 ns everywhere (aim 700 ns). The block deck that sized the slew clamp and the
+  buffer's boost was run at 0.8 V only, where the peak is 14-32 mV. After a 100 ns supply ramp at
+  ss_cold, 0.5 V, the clock is full-swing 739.6 ns after the ramp's end (aim 700 ns, limit 1000):
+  the ring runs at 5.7 MHz there, and the run's time was not broken down further (CI run of
+  493ca72).
 - **The rail's noise aim is missed.** At tt, 0.8 V, the block deck's .noise puts 72 nV/rtHz on the
   rail at 1 MHz, against the aim of 12 and the first structure's 24.9. The OTA's pair and mirror
   give about 25 of it; the buffer's bias sources give the rest (MND 54, MBS 28, MPN 23 and MPS 15
@@ -195,7 +215,17 @@ named.
   read a loop gain leading by 143 deg at 1 MHz and voided the run, and signoff does not count a
   void as a caught fault. The fault now draws one of the four new regulator-bias units onto the
   same diode (buffer bias 2 uA instead of 4, bleeder 13 uA), a slip of the kind the new row
-  invites; reg_pm_cross then reads 41.9 deg (sf) and 47.6 deg (ss), extracted core.
+  invites; reg_pm_cross then reads 41.9 deg (sf) and 47.6 deg (ss), extracted core (43.9 and 47.5
+  deg with the common gate's replica, CI run of 493ca72).
+- **The half-width tail fault stopped moving the model past its limit.** fault_circuit_1 drew the
+  bias tree's six OTA-tail copies 2 um wide instead of 4; with the buffer's sink copying its diode
+  at unequal Vds, the halved gm1 doubled the rail's offset and model_fit_tt read 12.66%. Once the
+  common gate's replica made the sink copy at equal Vds, the offset no longer depends much on gm1,
+  and in the CI run of 493ca72 the fault read 2.485% (limit 3%), so signoff counted it as not
+  caught. The design is not changed back for it. The fault now puts five of the six tail copies'
+  drains on a misspelt label, so that the OTA runs on a sixth of its tail while the core runs that
+  fit the model have all of it: model_fit_tt 18.97% at tt, with the rail up to 42 mV under vctrl
+  at a read. The half-width patch stays in tests/faults/ as the record of the miss.
 - **errcharge read a cascode gate that was still moving.** With its edge at 1.2 us, vcas still
   drifted up by 60 mV a microsecond after the edge: the OTA's start-up boost, copied into the
   buffer's bias, decays with a 0.44 us time constant and sets the cascode-gate current with it.

@@ -14,7 +14,11 @@ from the runs named with each table.
 Each target runs the five locked corners, three runs at a time; `SUPPLY_CORNERS=tt` runs one.
 The first structure's figures are from runs of 2026-12-25 with the benches of commit f5cfcf1 (Miller
 Cc from the rail to the pass gate); the second structure's from runs of the same day at commit
-b464cfa, with the post scripts of a6151a3 (cascode, current-buffer compensation, MOS Cdec).
+b464cfa, with the post scripts of a6151a3 (cascode, current-buffer compensation, MOS Cdec),
+except the second structure's rail noise, which was run again on 2026-12-26 at commit 493ca72,
+after the common gate's replica went into the buffer's sink diode. The psrr and errcharge records
+were not run again there: the replica moves the rail's level by the 18-30 mV it used to sit under
+vctrl and adds no device on the rail or the pass gate.
 
 ## Methods
 
@@ -213,19 +217,23 @@ is small; in absolute terms it is 3-5 fC. A run took about 3 minutes.
 
 ### Rail noise
 
-`make railnoise`, extracted core, ideal bias currents, 0.8 V control:
+`make railnoise`, extracted core, ideal bias currents, 0.8 V control, at commit 493ca72 (the
+common gate's replica in the sink diode):
 
 | corner | ring current (uA) | load (kOhm) | 100 kHz (nV/rtHz) | 1 MHz | 10 MHz | KVCO (MHz/V) | L(1 MHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt | 65.2 | 12.0 | 109.0 | 76.8 | 65.1 | 1013 | -85.2 |
-| ss_cold | 35.8 | 21.7 | 102.3 | 69.9 | 62.9 | 915 | -86.9 |
-| sf_cold | 37.0 | 21.2 | 99.8 | 68.5 | 60.6 | 969 | -86.6 |
-| ff_hot | 109.1 | 7.2 | 119.1 | 87.1 | 65.8 | 1038 | -83.9 |
-| fs_hot | 88.0 | 8.8 | 122.3 | 89.5 | 73.5 | 1012 | -83.9 |
+| tt | 72.5 | 11.0 | 97.5 | 72.3 | 55.3 | 1029 | -85.6 |
+| ss_cold | 41.2 | 19.4 | 89.1 | 64.7 | 56.6 | 942 | -87.3 |
+| sf_cold | 41.6 | 19.2 | 91.6 | 65.6 | 55.0 | 994 | -86.7 |
+| ff_hot | 119.5 | 6.7 | 108.9 | 83.4 | 57.3 | 1048 | -84.2 |
+| fs_hot | 99.8 | 8.0 | 105.6 | 82.5 | 62.7 | 1019 | -84.5 |
 
-The second structure's rail is about 10 dB noisier than the first's. The current buffer's bias
+At commit b464cfa, before the replica, the same record read 68.5-89.5 nV/rtHz at 1 MHz
+(tt 76.8) and -83.9 to -86.9 dBc/Hz.
+
+The second structure's rail is about 9 dB noisier than the first's. The current buffer's bias
 sources inject their noise at the pass gate beside the OTA's output, and the OTA's gm refers it to
 the rail: in a .noise run of the schematic core at tt, the buffer's sink diode and copy (MND, MBS)
 and its pfet copies (MPN, MPS) give 54, 28, 23 and 15 nV/rtHz against about 25 from the OTA.
-Flicker noise is 12-15% of the total at 1 MHz. doc/failures.md has the changes tried and why they
+Flicker noise is 9-13% of the total at 1 MHz. doc/failures.md has the changes tried and why they
 were not kept. A run took 0.6 minutes at tt.

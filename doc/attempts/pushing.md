@@ -74,3 +74,11 @@ decks are not kept) and, where named, on the push bench itself.
 On the extracted core, in the CI run of a6151a3, push_pct is 1.44% (+99.9 mV) and 1.42% (-99.8 mV)
 at tt, and 1.23-1.75% over the five corners (worst sf_cold, up-step): the row is met with a third
 of its limit to spare at every corner.
+
+The common gate's replica in the sink's diode (doc/failures.md), added for start-up, lifts the
+rail by the 18-30 mV it used to sit under vctrl and leaves the gate's capacitance unchanged. In
+the CI run of 493ca72, extracted, push_pct is 1.46% (+99.9 mV) and 1.44% (-99.8 mV) at tt, and
+1.24-1.79% over the five corners (worst sf_cold, up-step), under the 2% aim. The wider common
+gate first considered for the same offset (16 units) would have cost pushing: 1.66% at tt and
+2.15% at ss_cold in the block deck, against 1.19 and 1.53% without it, from its drain junction on
+the pass gate.
