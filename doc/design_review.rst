@@ -420,14 +420,20 @@ fault_circuit_1 was then aimed at five tail copies on a misspelt drain label
 configuration), with the circuit and every bench unchanged. The CI run of that commit, 06146b4,
 is given below.
 
-The CI run of 06146b4 (clean clone, empty HOME, started 03:38 on 2026-12-26, with the run below
-and scratch runs on the same cores): core, cross, divider, hot and model reached SIGNOFF PASS, all
-four planted faults caught (fault_circuit_1 in model, fault_circuit_2 in cross, fault_divider,
-fault_layout). When this table was written, at 06:03, signoff/ilixor.toml was still in its
-model bench, the last of its benches, and the run's exit status was not known.
+The CI run of 06146b4 (clean clone, empty HOME, 2026-12-26, 149 minutes, with the run below and
+scratch runs on the same eight cores): exit 2. core, cross, divider, hot and model reached SIGNOFF
+PASS with all four planted faults caught (fault_circuit_1 in model, fault_circuit_2 in cross,
+fault_divider, fault_layout). signoff/ilixor.toml failed with an error, not a missed row: five runs
+(powerup at ff_hot with the 10 us ramp and 1.1 V control, enable at ss_cold with 1.1 V control,
+and the model bench at ff_hot) had not finished after signoff's 30 minute limit, with up to
+sixteen ngspice runs sharing the eight cores; each of them finished within 12.3 minutes of wall
+time in the run of 493ca72 (same circuit and benches), and the other ten rows were met with the
+same figures. CI on an uncrowded machine is needed to show it green; the longest run, tune at one
+corner, took 22 minutes in the run of 493ca72, so the limit leaves little room under load.
 
-The CI run of a361639 (the cascode-gate pull-down; clean clone, empty HOME, started 04:43): core,
-cross, divider and hot reached SIGNOFF PASS with their faults caught; at 06:03 model and
-signoff/ilixor.toml were still running, so a complete green run of the final circuit is not
-shown here. 14cb099 and the commits after it change the layout script's form (same geometry by a
-KLayout XOR, same extraction) and the docs only.
+The CI run of a361639 (the cascode-gate pull-down; clean clone, empty HOME, started 04:43) reached
+SIGNOFF PASS in core, cross, divider and hot, with their faults caught, and was stopped at 06:10,
+with model and signoff/ilixor.toml unfinished, so that it would not crowd the next CI run. A
+complete green run of the final circuit is therefore not shown here. 14cb099 and the commits after
+it change the layout script's form (same geometry by a KLayout XOR, same extraction) and the docs
+only.

@@ -127,8 +127,9 @@ Known issues, in plain words:
 - The design's own start-up aims are missed in three places, with the limits met: 739.6 ns after
   a supply ramp at ss_cold, 0.5 V (aim 700 ns), and the rail's overshoot after en at ss_cold and
   sf_cold, 1.1 V (87.9 and 93.9 mV, aim 50 mV); doc/failures.md.
-- CI takes about an hour on eight cores, over its 30 minute aim, and would take several hours on
-  two cores.
+- CI takes about 75 minutes on eight cores, over its 30 minute aim, and would take several hours
+  on two cores. Run beside another CI run, five of its runs passed signoff's 30 minute limit and
+  the run failed (doc/design_review.rst), so CI wants the machine to itself.
 - The phase-noise row is an estimate from `.noise` of one schematic stage, not a periodic noise
   analysis, and leaves the rail's noise out.
 - At 0.5 V control the ring runs at 5.7-66.4 MHz over the corners, far below the band; the buffer
