@@ -41,7 +41,8 @@ XMBB ibias bd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad='int((nf+1)
 * supply ramp lifts vcas through its bypass and only MCS's 2 uA pulls it back; at sf, 1.62 V, 0 C,
 * low passives, where the power-on hold ends before a 100 ns ramp does, vcas stayed above 1.1 V
 * until 300 ns, the cascode off while the OTA wound the pass gate down, and the rail then overshot
-* 0.5 V control by 440 mV. With it: 25 mV. Off (nA) once bd has decayed
+* 0.5 V control by 440 mV. With it: 25 mV. Once bd has decayed it carries what MBB carries; its
+* steady leakage onto vcas was not measured apart
 XMBV vcas bd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
