@@ -46,7 +46,7 @@ set sr_l 0.15
 set rcd_segments 12     ;# cascode-gate resistor, 108 um in series segments
 set rcd_l 9
 set cdm_l 4             ;# rail MOS capacitor, 800 um in all:
-set cdm_w 9.025         ;# two rows of 40 fingers below the OTA
+set cdm_w 18.05         ;# one row of 40 fingers below the OTA
 set cdm_fingers 40
 set cdm_mim_w 6         ;# and 13 fingers under the pass device's MIM
 set cdm_mim_fingers 13
@@ -1051,13 +1051,16 @@ proc draw_ota {x0 y0} {
     apply $R met4 46.0 50.5 48.5 80.3
 
     # RAIL MOS CAPACITOR
-    # Two rows under the OTA. The rail comes down from the capacitor's bottom plate on met3
-    # and runs along each row's gate strap; sources, drains and the ring go to vss on met2.
+    # One row under the OTA, in the height that two rows of half-width fingers took: every
+    # finger is a device that the simulator evaluates at each step, and at 18 um the
+    # gate's poly still charges in about 45 ps. The rail comes down from the capacitor's
+    # bottom plate on met3 and runs along the gate strap; sources, drains and the ring go to
+    # vss on met2.
     set chw [expr {$cdm_fingers * ($cdm_l + 0.29) / 2.0 + 0.57}]
     set chh [expr {$cdm_w / 2.0 + 0.63}]
     set ccx 65.5
-    apply $R met3 25.0 [expr {-0.6 - 2 * $chh - 1.0 - 0.3}] 40.0 6.5
-    foreach row {0 1} {
+    apply $R met3 25.0 [expr {-0.6 - $chh + $cdm_w / 2.0 - 0.13}] 40.0 6.5
+    foreach row {0} {
         set ccy [expr {-0.6 - $chh - $row * (2 * $chh + 1.0)}]
         set g [fet xcdm_$row nfet_01v8 $cdm_w $cdm_l $cdm_fingers [expr {$x0 + $ccx}] [expr {$y0 + $ccy}]]
         set pad [expr {[dict get $g pad] - $y0}]
@@ -1078,7 +1081,7 @@ proc draw_ota {x0 y0} {
             apply $V 152.9 $ys met2 met4
         }
     }
-    apply $R met4 152.4 [expr {-0.6 - 2 * $chh - 1.0 - $chh - 3.3}] 153.4 3.5
+    apply $R met4 152.4 [expr {-0.6 - $chh - 3.3}] 153.4 3.5
 
     # TERMINALS
     set at [list apply [list {layer a b c d} [string map $map {
