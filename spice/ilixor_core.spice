@@ -41,8 +41,9 @@ XMBB ibias bd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad='int((nf+1)
 * supply ramp lifts vcas through its bypass and only MCS's 2 uA pulls it back; at sf, 1.62 V, 0 C,
 * low passives, where the power-on hold ends before a 100 ns ramp does, vcas stayed above 1.1 V
 * until 300 ns, the cascode off while the OTA wound the pass gate down, and the rail then overshot
-* 0.5 V control by 440 mV. With it: 25 mV. Once bd has decayed it carries what MBB carries; its
-* steady leakage onto vcas was not measured apart
+* 0.5 V control by 440 mV. With it: 25 mV. After the start it only leaks, and less as bd decays:
+* 1-11 nA over 2.5-3 us at 0.8 V control at the five corners (schematic core), against the
+* 1.9-3.4 uA that MCS sinks from vcas
 XMBV vcas bd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -100,8 +101,13 @@ XCD1 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD2 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD3 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD4 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
-* and 23 pF of nfet at 0.8 V, about 11 pF where depleted at 0.5 V; gate on the rail, never in a vdd well
-XCDM vss rail vss vss sky130_fd_pr__nfet_01v8 L=4 W=800 nf=80 ad='int((nf+1)/2) * W/nf * 0.29'
+* and 23 pF of nfet at 0.8 V, about 11 pF where depleted at 0.5 V; gate on the rail, never in a vdd well.
+* 40 fingers of 18 um below the OTA and 13 of 6 um under the pass device's MIM: few fingers, because
+* each is evaluated at every step, and short enough that the poly charges in under 50 ps
+XCDM vss rail vss vss sky130_fd_pr__nfet_01v8 L=4 W=722 nf=40 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XCDM2 vss rail vss vss sky130_fd_pr__nfet_01v8 L=4 W=78 nf=13 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -9,8 +9,9 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M1 L=0.5 W=120 nf=4 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W 480 L 0.5: weak inversion at 3 uA keeps Vgs <= 0.40 V at ss_cold, so the tail keeps
->= 100 mV at vctrl 0.5 V. Common centroid with M2 for ~0.5 mV offset sigma.} -350 -40 0 0 0.2 0.2 {}
+T {W 120 L 0.5: the drain junction and overlap on the pass gate stay small beside the gate's
+~2 pF to vdd, so the gate follows a supply edge. Weak inversion at 3 uA leaves the tail ~66 mV
+at vctrl 0.5 V, ss_cold. Common centroid with M2.} -350 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 -30 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -420 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} -380 30 0 1 {name=l3 lab=itail}
@@ -54,7 +55,7 @@ L=500
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {~450 kOhm: tau = RK CK ~0.4 us, so MPS stays on for ~0.25 us at ss_cold.} -350 610 0 0 0.2 0.2 {}
+T {~450 kOhm: kb recovers with tau 0.45 us (ff_hot) to 0.68 us (ss_cold), extracted core.} -350 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 620 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -400 680 0 1 {name=l20 lab=kb}
 C {lab_pin.sym} -420 650 0 0 {name=l21 lab=vss}
