@@ -24,7 +24,7 @@ XBUF vdd 0 en enb tap bufo ilixor_buf
 CROUTE tap 0 5f
 CBUFO bufo 0 3f
 
-.options num_threads=1
+.options num_threads=1 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,7 @@ VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
-.options num_threads=1
+.options num_threads=1 klu
 * the window (1 us to the end) holds eight divided periods of a 5 MHz ring at 0.5 V
 .csparam tstop = {vctrl < 0.8 ? 4.5u : 1.6u}
 .control

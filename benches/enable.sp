@@ -1,19 +1,31 @@
 * enable: vdd settled; en low at start, high at 0.2 us, low for 50 ns, high again, low for 2 us,
-* high again to the end. Each high interval lasts {thigh}: 2.5 us at 1.62 V, five divided periods
-* of the slowest ring (~6 MHz at 0.5 V, ss_cold) after its start, and 1.2 us at 1.8 V and above,
-* where that ring runs at 17 MHz or more. vctrl at {vctrl} (0.5 or 1.1 V).
+* high again to the end. vctrl at {vctrl} (0.5 or 1.1 V).
 * The post script prints t_start_ns after each en rise, to a full-swing, steady divided output
-* that holds until en falls again, and pd_ua, the macro's mean supply current (i(vim)) over the
+* that holds until en falls, and pd_ua, the macro's mean supply current (i(vim)) over the
 * last 1 us of the 2 us power-down, and after each rise the rail's peak over its final value and
 * its 5 mV settling time.
 .param vctrl = 0.5
-.param thigh = {vdd < 1.7 ? 2.5u : 1.2u}
+
+* HIGH INTERVAL
+* Each en-high interval must hold the start, five divided periods and the rail's settling.
+* At 0.5 V control the ring is slow wherever the supply is low or the die is cold (5.7 MHz at
+* ss_cold, 9.9 MHz at fs, 1.98 V, 0 C), and the intervals hold 2.5 us. Warm at 1.8 V and above
+* the ring is faster, but the rail can still be moving 1.2 us after the rise as the start-up
+* boost decays, so they hold 2.0 us. At 1.1 V control the ring runs at 460 MHz or more and the
+* rail sets the length. Warm, the boost's end moves it by about 4 mV until 1.05 us after the
+* rise (ff_hot), and the intervals hold 1.4 us; cold, it settles within 0.8 us (ss_cold) and
+* they hold 1.2 us.
+* The corner's temperature is not a parameter: the control block reads it and sets warm.
+.param warm = 0
+.param quick = {vdd >= 1.7 && warm ? 1 : 0}
+.param thigh = {vctrl < 0.8 ? (quick ? 2.0u : 2.5u) : (warm ? 1.4u : 1.2u)}
 .param r1 = 0.2u
 .param f1 = {r1 + thigh}
 .param r2 = {f1 + 50n}
 .param f2 = {r2 + thigh}
 .param r3 = {f2 + 2u}
 .param tstop = {r3 + thigh}
+
 .include $ROOT/benches/macro.inc
 VSUP vdd_src 0 {vdd}
 RSUP vdd_src vdd_m 1
@@ -23,13 +35,22 @@ VEN en_n 0 PWL(0 {vdd} {r1} {vdd} {r1 + 1n} 0 {f1} 0 {f1 + 1n} {vdd} {r2} {vdd} 
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
-.options num_threads=1
+
+* STEP
+* The cap stays at 100 ps at both controls. At 1.1 V the error control alone leaves the divided
+* periods uneven by more than the post script's 5% (ss_cold read a start 566 ns late). At 0.5 V a
+* 500 ps cap put runt pulses on the divided output at ff, 1.98 V, 0 C that 100 ps does not.
+.options num_threads=1 klu
 .csparam tstop = {tstop}
 .control
+if $temp >= 27
+  alterparam warm = 1
+  reset
+end
 set wr_singlescale
 set wr_vecnames
-save v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail)
+save v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail) v(vctrl_m)
 tran 50p $&tstop 0 100p
-wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail)
+wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail) v(vctrl_m)
 .endc
 .end

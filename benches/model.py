@@ -18,6 +18,9 @@ Block runs give the model's parameters, and the whole macro is the reference it 
    other temperature, is printed beside it and judged by no row; where the macro does not run at
    that temperature the bench says so in its log and on stderr, and the row's figure stands.
 
+The block runs and the macro runs do not depend on each other, so each block run goes beside a
+macro run (two ngspice threads at a time), which halves the bench's wall time.
+
 Prints the parameters, each point's figures, fit_err_pct and temp_check_err_pct; exits 1 when a
 simulation fails or a figure cannot be measured. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the
 corner's SIGNOFF_VDD and SIGNOFF_TEMP set.
@@ -107,15 +110,21 @@ def write_deck(template, path, fields):
         f.write(text)
 
 
-def ngspice(run, name):
-    """Run deck NAME.sp in the run folder; its .dat must come out whole."""
+def ngspice(run, names):
+    """Run decks NAMES.sp in the run folder side by side, one thread each; every .dat must come
+    out whole."""
     env = dict(os.environ, ROOT=ROOT)
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=run, env=env)
-    log = open(os.path.join(run, f"{name}.log"), errors="replace").read()
-    bad = [ln for ln in log.splitlines() if re.search(r"^\s*error|fatal|aborted|singular", ln, re.I)]
-    if r.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {r.returncode}): "
-                           f"{bad[0] if bad else 'see ' + name + '.log'}")
+    jobs = [(name, subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=run,
+                                    env=env)) for name in names]
+    failed = []
+    for name, job in jobs:
+        code = job.wait()
+        log = open(os.path.join(run, f"{name}.log"), errors="replace").read()
+        bad = [ln for ln in log.splitlines() if re.search(r"^\s*error|fatal|aborted|singular", ln, re.I)]
+        if code != 0 or bad:
+            failed.append(f"{name}.sp (exit {code}): {bad[0] if bad else 'see ' + name + '.log'}")
+    if failed:
+        raise MeasureError("ngspice failed on " + "; ".join(failed))
 
 
 def step_frequencies(d, steps, node, level_of, min_periods=3):
@@ -200,6 +209,25 @@ def macro_start(d, steps, vdd):
     return t_start
 
 
+def macro_schedules(vdd0, vdd1):
+    """The macro's steps: the check points, with the off-nominal supply point between the nominal
+    ones, reached from below; and one point at the other temperature, for the temperature terms."""
+    check = [(v, vdd0) for v in CHECK_VC]
+    split = CHECK_VC.index(CHECK_SUPPLY_VC)
+    macro = schedule(FIRST_MACRO, check[:split] + [(CHECK_SUPPLY_VC, vdd1)] + check[split:])
+    other = schedule(FIRST_MACRO, [(TEMP_CHECK_VC, vdd0)])
+    return macro, other
+
+
+def write_macro_decks(run, header, header_t1, netlist, vdd0, vdd1):
+    macro, other = macro_schedules(vdd0, vdd1)
+    for name, hdr, steps in (("model_macro", header, macro), ("model_macro_t1", header_t1, other)):
+        write_deck("model_macro.sp", os.path.join(run, f"{name}.sp"), {
+            "HEADER": hdr, "NETLIST": netlist, "VDD_PWL": pwl(steps, 1, SUPPLY_EDGE),
+            "VC_PWL": pwl(steps, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{steps[-1][1] + 2e-9:.6g}",
+            "OUT": f"{name}.dat"})
+
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -228,7 +256,11 @@ def main():
             "HEADER": hdr, "NETLIST": netlist, "VDD_PWL": pwl(steps, 1, SUPPLY_EDGE),
             "VC_PWL": pwl(steps, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{steps[-1][1] + 2e-9:.6g}",
             "OUT": f"{name}.dat"})
-        ngspice(run, name)
+    write_macro_decks(run, header, header_t1, netlist, vdd0, vdd1)
+
+    # the core and macro runs do not depend on each other, so they go in pairs
+    ngspice(run, ["model_core", "model_macro"])
+    ngspice(run, ["model_core_t1", "model_macro_t1"])
     cols = ["v(vc_src)", "v(vdd_src)", "v(vctrl)", "v(tap)", "v(rail)"]
     d = read_wrdata(os.path.join(run, "model_core.dat"), cols)
     f_core = step_frequencies(d, core, "v(tap)", lambda m: d["v(rail)"][m].mean() / 2)
@@ -252,22 +284,7 @@ def main():
               "KV_PER_V": kv, "KK_PER_C": kk, "KT_V_C": kt}
 
     # MACRO
-    # the off-nominal supply point between the nominal ones, reached from below
-    check = [(v, vdd0) for v in CHECK_VC]
-    split = CHECK_VC.index(CHECK_SUPPLY_VC)
-    macro = schedule(FIRST_MACRO, check[:split] + [(CHECK_SUPPLY_VC, vdd1)] + check[split:])
-    write_deck("model_macro.sp", os.path.join(run, "model_macro.sp"), {
-        "HEADER": header, "NETLIST": netlist, "VDD_PWL": pwl(macro, 1, SUPPLY_EDGE),
-        "VC_PWL": pwl(macro, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{macro[-1][1] + 2e-9:.6g}",
-        "OUT": "model_macro.dat"})
-    # one point at the other temperature, for the temperature terms
-    other = schedule(FIRST_MACRO, [(TEMP_CHECK_VC, vdd0)])
-    write_deck("model_macro.sp", os.path.join(run, "model_macro_t1.sp"), {
-        "HEADER": header_t1, "NETLIST": netlist, "VDD_PWL": pwl(other, 1, SUPPLY_EDGE),
-        "VC_PWL": pwl(other, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{other[-1][1] + 2e-9:.6g}",
-        "OUT": "model_macro_t1.dat"})
-    for name in ("model_macro", "model_macro_t1"):
-        ngspice(run, name)
+    macro, other = macro_schedules(vdd0, vdd1)
     cols = ["v(vc_src)", "v(vdd_src)", "v(vctrl_m)", "v(vdd_m)", "v(clk_out)", "v(xdut.xm.tap)",
             "v(xdut.rail)", "v(en_m)"]
     dm = read_wrdata(os.path.join(run, "model_macro.dat"), cols)

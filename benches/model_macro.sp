@@ -20,7 +20,7 @@ VC vc_src 0 PWL(@VC_PWL@)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 
-.options num_threads=1
+.options num_threads=1 klu
 .control
 set wr_singlescale
 set wr_vecnames

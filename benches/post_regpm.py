@@ -1,14 +1,15 @@
 """Post script of the regpm bench: pm_deg from the transient loop gain, pm_ac_deg from the .ac.
 
-regpm.dat holds v(rail_b), v(fb_b) and the ring's tap over the run. The window is 3-5 us, and each
-of its halves holds whole periods of every tone. rail_drift_mv, the rail's mean over the second
-half less that over the first, is printed on every run, and more than 1 mV either way voids the
-run: the loop has not settled. The ring must run in the window (its frequency is printed). The
-tones of regpm.sp are read over the window, T(f) = -V(rail) / V(fb), and margins() gives the
-crossover, the phase margin (pm_deg, the locked figure) and the gain margin (gm_db, printed where
-the phase reaches -180 within the tones). Also printed: t_1m_db, the loop gain at the lowest tone,
-and for each tone in rising order lg_f_mhz, lg_db and lg_deg (phase unwrapped from the lowest
-tone, as margins() reads it), unlocked, for the datasheet's loop-gain plot.
+regpm.dat holds v(rail_b), v(fb_b) and the ring's tap over the run. The window is the run's last
+2 us (the deck sets the settling before it by control), and each of its halves holds whole periods
+of every tone. rail_drift_mv, the rail's mean over the second half less that over the first, is
+printed on every run, and more than 1 mV either way voids the run: the loop has not settled. The
+ring must run in the window (its frequency is printed). The tones of regpm.sp are read over the
+window, T(f) = -V(rail) / V(fb), and margins() gives the crossover, the phase margin (pm_deg, the
+locked figure) and the gain margin (gm_db, printed where the phase reaches -180 within the tones).
+Also printed: t_1m_db, the loop gain at the lowest tone, and for each tone in rising order
+lg_f_mhz, lg_db and lg_deg (phase unwrapped from the lowest tone, as margins() reads it), unlocked,
+for the datasheet's loop-gain plot.
 regac.dat holds |T| and its phase from the .ac at the DC point: pm_ac_deg, t0_ac_db (unlocked).
 """
 import os
@@ -19,7 +20,7 @@ from ilixor_meas import (read_wrdata, tone_phasors, margins, frequency, halves_d
                          MeasureError, run_post)
 
 TONES = np.array([1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60]) * 1e6
-WINDOW = (3e-6, 5e-6)
+SPAN = 2e-6
 DRIFT_MAX = 1e-3
 
 
@@ -27,21 +28,22 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     d = read_wrdata(os.path.join(run, "regpm.dat"), ["v(rail_b)", "v(fb_b)", "v(xdut.tap)"])
     t = d["time"]
-    drift = halves_drift(t, d["v(rail_b)"], *WINDOW)
+    window = (t[-1] - SPAN, t[-1])
+    drift = halves_drift(t, d["v(rail_b)"], *window)
     print(f"rail_drift_mv = {drift * 1e3:.4g}")
     if abs(drift) > DRIFT_MAX:
         raise MeasureError(f"the rail's mean moves {drift * 1e3:.3g} mV between the halves of "
-                           f"{WINDOW[0] * 1e6:g}-{WINDOW[1] * 1e6:g} us, over "
+                           f"{window[0] * 1e6:g}-{window[1] * 1e6:g} us, over "
                            f"{DRIFT_MAX * 1e3:g} mV: the loop has not settled")
 
-    m = (t >= WINDOW[0]) & (t <= WINDOW[1])
+    m = (t >= window[0]) & (t <= window[1])
     vrail = d["v(rail_b)"][m].mean()
     # the loop must be measured with the ring running: frequency() fails on a stalled ring;
-    # three periods in the 2 us window (the slowest ring, 3.6 MHz at 0.5 V, ss_cold, gives seven)
-    f_ring = frequency(t, d["v(xdut.tap)"], vrail / 2, *WINDOW, min_periods=3)
+    # three periods in the 2 us window (the slowest ring, 5.7 MHz at 0.5 V, ss_cold, gives 11)
+    f_ring = frequency(t, d["v(xdut.tap)"], vrail / 2, *window, min_periods=3)
     print(f"f_ring_mhz = {f_ring / 1e6:.5g}")
-    rail = tone_phasors(t, d["v(rail_b)"], TONES, *WINDOW)
-    fb = tone_phasors(t, d["v(fb_b)"], TONES, *WINDOW)
+    rail = tone_phasors(t, d["v(rail_b)"], TONES, *window)
+    fb = tone_phasors(t, d["v(fb_b)"], TONES, *window)
     loop = -rail / fb
     fc, pm, gm = margins(TONES, loop)
     print(f"t_1m_db = {20 * np.log10(abs(loop[0])):.4g}")

@@ -14,10 +14,10 @@ import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
 from ilixor_meas import (read_wrdata, frequency, duty, divided, kvco_ratio, steps,  # noqa: E402
-                         MeasureError, ShortWindow, run_post)
+                         mean_over, MeasureError, ShortWindow, run_post)
 
 SETTLE = 300e-9      # loop filter and regulator settling after a 50 mV step
-MIN_STEP = 400e-9    # intervals of the stepped source shorter than this are its edges
+MIN_STEP = 100e-9    # intervals of the stepped source shorter than this are its edges (1 ns)
 BAND = (200.0, 400.0)
 
 
@@ -34,16 +34,21 @@ def main():
     vc, fr, idd = [], [], []
     for k, (t0, t1, v) in enumerate(st):
         a = t0 + (0.4 * (t1 - t0) if k == 0 else SETTLE)   # first step holds the start-up
-        m = (t >= a) & (t <= t1)
-        rail = d["v(xdut.rail)"][m].mean()
-        vdd = d["v(vdd_m)"][m].mean()
+        if a >= t1:
+            raise MeasureError(f"vctrl {v:.2f} V: the step is {(t1 - t0) * 1e9:.0f} ns long, "
+                               f"no longer than its settling")
+
+        def avg(name):   # over time: the simulator's steps are not evenly spaced
+            return mean_over(t, d[name], a, t1)
+        rail = avg("v(xdut.rail)")
+        vdd = avg("v(vdd_m)")
         where = f"vctrl {v:.2f} V, window {a * 1e6:.3f}-{t1 * 1e6:.3f} us"
         try:
             f_ring = frequency(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) / 1e6
             r_duty = duty(t, d["v(xdut.xm.tap)"], rail / 2, a, t1) * 100
         except MeasureError as e:
             raise MeasureError(f"{where}: ring: {e}")
-        i_step = d["i(vim)"][m].mean() * 1e6   # the macro alone (macro.inc)
+        i_step = avg("i(vim)") * 1e6   # the macro alone (macro.inc)
         try:
             err, d_div = divided(t, d["v(clk_out)"], vdd, f_ring * 1e6, a, t1)
         except ShortWindow as e:
@@ -54,13 +59,13 @@ def main():
             err, d_div = 100.0, 0.0
         print(f"step_vctrl_v = {v:.3f}")
         print(f"f_ring_mhz = {f_ring:.5g}")
-        print(f"rail_err_mv = {(rail - d['v(vctrl_m)'][m].mean()) * 1e3:.4g}")
+        print(f"rail_err_mv = {(rail - avg('v(vctrl_m)')) * 1e3:.4g}")
         print(f"idd_ua = {i_step:.5g}")
-        vsg = vdd - d["v(xdut.xm.xcore.gate)"][m].mean()
+        vsg = vdd - avg("v(xdut.xm.xcore.gate)")
         print(f"pass_vsg_v = {vsg:.4g}")
         print(f"pass_vsg_margin_mv = {(0.8 - vsg) * 1e3:.4g}")
-        vtail = d["v(xdut.xm.itail)"][m].mean()
-        print(f"pair_vds_mv = {(d['v(xdut.xm.xcore.xota_d1)'][m].mean() - vtail) * 1e3:.4g}")
+        vtail = avg("v(xdut.xm.itail)")
+        print(f"pair_vds_mv = {(avg('v(xdut.xm.xcore.xota_d1)') - vtail) * 1e3:.4g}")
         print(f"tail_v_mv = {vtail * 1e3:.4g}")
         print(f"div_err_pct = {err:.4g}")
         print(f"div_duty_pct = {d_div:.4g}")

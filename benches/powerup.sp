@@ -1,7 +1,5 @@
 * powerup: vdd ramps from 0 to {vdd} in {tramp} (100 ns or 10 us), en held high, vctrl at
-* {vctrl} (0.5 or 1.1 V) through the bench's loop filter. The run goes on 3 us after the ramp at
-* 1.62 V (five divided periods of the slowest ring, ~6 MHz at 0.5 V, ss_cold, after its start)
-* and 1.5 us at 1.8 V and above, where that ring runs at 17 MHz or more.
+* {vctrl} (0.5 or 1.1 V) through the bench's loop filter.
 * t_start_ns: ramp end to a full-swing, steady divided output (0 if already there);
 * t_ref_ns: ramp end to the reference current within 10% of its settled value (read as the
 * voltage across the reference's resistor, node xref.rs to vss, which carries that current).
@@ -14,10 +12,30 @@ VEN en_n 0 0
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 {vctrl}
-.options num_threads=1
-* the run's length, for the control block (a .param can't be read there directly)
-.csparam tstop = {10n + tramp + (vdd < 1.7 ? 3u : 1.5u)}
+
+* RUN AFTER THE RAMP
+* It must hold the start, five divided periods and the rail's settling. At 0.5 V control the
+* ring is slow wherever the supply is low or the die is cold (5.7 MHz at ss_cold, 9.9 MHz at fs,
+* 1.98 V, 0 C), and the run goes on 3 us; only at 1.8 V and above and 27 C and above is it cut
+* to 1.5 us. At 1.1 V control the ring runs at 460 MHz or more and the rail sets the length.
+* Warm, the end of the start-up boost moves it by about 4 mV until 1 us after the ramp (ff_hot),
+* and the run goes on 1.4 us; cold, it settles within 0.8 us (ss_cold), and 1.2 us do.
+* The corner's temperature is not a parameter: the control block reads it and sets warm.
+.param warm = 0
+.param quick = {vdd >= 1.7 && warm ? 1 : 0}
+.param tail = {vctrl < 0.8 ? (quick ? 1.5u : 3u) : (warm ? 1.4u : 1.2u)}
+
+* STEP
+* The cap stays at 100 ps at both controls. At 1.1 V the error control alone leaves the divided
+* periods uneven by more than the post script's 5% (ss_cold read a start 566 ns late). At 0.5 V a
+* 500 ps cap put runt pulses on the divided output at ff, 1.98 V, 0 C that 100 ps does not.
+.options num_threads=1 klu
+.csparam tstop = {10n + tramp + tail}
 .control
+if $temp >= 27
+  alterparam warm = 1
+  reset
+end
 set wr_singlescale
 set wr_vecnames
 save v(vdd_src) v(clk_out) v(vdd_m) v(xdut.rail) v(xdut.xm.xref.rs) v(vctrl_m)

@@ -1,12 +1,22 @@
 * push: supply pushing at mid-band (vctrl 0.8 V), 100 mV supply steps with 10 ns edges
-* tt (1.8 V): up to 1.9 V at 2.0 us, back down to 1.8 V at 3.0 us (both ways);
+* tt (1.8 V): up to 1.9 V, then back down to 1.8 V (both ways);
 * slow corners (1.62 V): up to 1.72 V only; fast corners (1.98 V): down to 1.88 V only.
 * Every step stays inside 1.62-1.98 V. The post script reads each step's edge from v(vdd_src)
 * and prints the largest single-period change of the ring frequency from the edge onward.
 .include $ROOT/benches/macro.inc
 .param up = {vdd < 1.85 ? 0.1 : 0}
 .param dn = {vdd > 1.75 ? 0.1 : 0}
-VSUP vdd_src 0 PWL(0 {vdd} 2.0u {vdd} 2.01u {vdd+up} 3.0u {vdd+up} 3.01u {vdd+up-dn} 4.0u {vdd+up-dn})
+
+* STEP TIMES
+* The ring is within 0.1% of its steady frequency by 1 us, where the 0.5 us window before the
+* first edge opens. A step's disturbance dies out (to 0.05%) within 0.3 us, so the second edge at
+* tt waits 0.8 us for it and for the next window, and every run ends 0.6 us after its last edge,
+* past the post script's least flat of 0.5 us. A one-way corner's idle edge follows 20 ns after.
+.param edge1 = 1.5u
+.param edge2 = {up > 0 && dn > 0 ? edge1 + 0.8u : edge1 + 20n}
+.param tend = {(dn > 0 ? edge2 : edge1) + 0.6u}
+.csparam tstop = {tend}
+VSUP vdd_src 0 PWL(0 {vdd} {edge1} {vdd} {edge1+10n} {vdd+up} {edge2} {vdd+up} {edge2+10n} {vdd+up-dn} {tend} {vdd+up-dn})
 RSUP vdd_src vdd_m 1
 * en rises at 20 ns, as the macro starts in use: from the DC point the noise-free simulator
 * would keep the ring at its (unstable) equilibrium
@@ -14,12 +24,12 @@ VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 0.8
-.options num_threads=1
+.options num_threads=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
-tran 10p 4.0u 0 20p
+tran 10p $&tstop 0 50p
 wrdata push.dat v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
 .endc
 .end

@@ -2,15 +2,25 @@
 * The macro is instantiated as ilixor_lb, whose OTA + input (fb) is brought out beside the rail;
 * a chain of 16 series sources between rail and fb (a bench probe, 0 V at DC) injects 1 mV tones
 * at 1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50 and 60 MHz, Schroeder phases (low crest
-* factor), from t = 0. The loop settles for 3 us; the post script takes the Fourier transform of
-* rail and fb over the 2 us window from 3 to 5 us and gives T(f) = -V(rail) / V(fb), so pm_deg
-* and gm_db at the crossover. The window is 2 us so that each half holds whole periods of every
-* tone: the rail's mean over a half then carries none of them, and a difference between the
-* halves' means of more than 1 mV is a loop still settling, which voids the run. It also reads
-* the ring's frequency over the window: a ring that does not run voids the run.
+* factor), from t = 0. The loop settles first (longer at light load, see SETTLING); the post script
+* takes the Fourier transform of rail and fb over the run's last 2 us and gives
+* T(f) = -V(rail) / V(fb), so pm_deg and gm_db at the crossover. The window is 2 us so that each
+* half holds whole periods of every tone: the rail's mean over a half then carries none of them,
+* and a difference between the halves' means of more than 1 mV is a loop still settling, which
+* voids the run. It also reads the ring's frequency over the window: a ring that does not run
+* voids the run.
 * Then .ac at the DC operating point (the ring stalled at mid-rail, so this is printed
 * apart and judged by nothing) on the first source's AC 1: pm_ac_deg and t0_ac_db.
 .param vctrl = 0.8
+
+* SETTLING
+* The loop settles sooner at heavy load, so the time before the window falls with vctrl. The
+* ring at 0.5 V is slow enough for a 200 ps step cap; above it the cap stays at 50 ps, because a
+* coarser one moves gm_db at the fastest ring.
+.param settle = {vctrl < 0.65 ? 3u : vctrl < 0.95 ? 2u : 1.5u}
+.csparam tstop = {settle + 2u}
+.csparam tcap = {vctrl < 0.65 ? 200p : 50p}
+
 .include $ROOT/benches/harness.inc
 XDUT vdd_m 0 vctrl_m en_m clk_out rail_b fb_b ilixor_lb
 VSUP vdd_src 0 {vdd}
@@ -40,12 +50,12 @@ VI13 i12 i13 SIN(0 1m 30meg 0 0 -1755)
 VI14 i13 i14 SIN(0 1m 40meg 0 0 -2047.5)
 VI15 i14 i15 SIN(0 1m 50meg 0 0 -2362.5)
 VI16 i15 rail_b SIN(0 1m 60meg 0 0 -2700)
-.options num_threads=1
+.options num_threads=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rail_b) v(fb_b) v(xdut.tap)
-tran 20p 5u 0 50p
+tran 20p $&tstop 0 $&tcap
 wrdata regpm.dat v(rail_b) v(fb_b) v(xdut.tap)
 ac dec 40 100k 1g
 let tmag = mag(-v(rail_b) / v(fb_b))

@@ -1,7 +1,8 @@
 * tune: the whole macro, vctrl stepped 0.5 to 1.1 V in 13 steps of 50 mV
 * vdd from {vdd} through 1 ohm; vctrl from a source with 1 ns edges through the bench's loop
 * filter (4 kohm, 10 pF: tau 40 ns, a 50 mV step settles to 0.1% in under 300 ns).
-* Each step: 300 ns to settle, then a measuring window of at least 8 ring periods. The post
+* Each step: 300 ns to settle, then a measuring window (post_tune.py reads each step's window
+* from 300 ns after its start to its end, and the first step over its last 60%). The post
 * script finds the steps from v(vc_src).
 .include $ROOT/benches/macro.inc
 VSUP vdd_src 0 {vdd}
@@ -12,35 +13,63 @@ VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 * STEP LENGTHS
-* The low steps are long wherever the ring can be slow at 0.5 V: 0.5 V holds 5.0 us (start-up,
-* then a 3 us window), 0.55 V 2.0 us, 0.60 V 1.2 us, 0.65 V 0.8 us. That covers 1.62 V (3.6 MHz
-* at ss_cold) and cold at a high supply (9.7 MHz at fs, 1.98 V, 0 C, low passives, first
-* regulator). Only at 1.8 V and above and 27 C and above (tt, ff_hot, fs_hot: 15 MHz or more)
-* are those steps cut to 1.6, 0.8, 0.6 and 0.6 us. From 0.70 V every step holds 0.6 us. A window with too few
-* ring or divided periods voids the run.
+* Two classes. Cold or low supply (every corner but those at 1.8 V and above and 27 C and
+* above): the ring runs at 5.7 MHz (ss_cold) to 9.7 MHz (fs, 1.98 V, 0 C, low passives) at 0.5 V,
+* so the four low steps hold 5.0 us (start-up, then a 3 us window), 2.0, 1.2 and 0.8 us.
+* Warm and 1.8 V or more (tt, ff_hot, fs_hot; 22 MHz or more at 0.5 V): 1.6, 0.8, 0.6 and 0.5 us.
+* From 0.70 V the window holds at least 20 ring periods of the class's slowest locked corner
+* (post_tune.py voids the run under 8, or under 5 periods of half the ring's frequency) and at
+* least 120 ns: cold 0.55 us at 0.70 V, 0.5 us at 0.75 V, then 0.45 us; warm 0.45 us at 0.70 V,
+* then 0.42 us. The last step, 1.10 V (f_hi_mhz), holds 0.6 us, a 300 ns window, at every corner.
+* The settling is the figures' own (extracted, 20 ps cap, reltol 1e-4): after a 50 mV step the
+* ring's period is within 0.1% of its final value by 265-330 ns at ff_hot, and its duty within
+* 0.1 points by 30-315 ns at ff_hot and ss_cold; at ss_cold, where the regulator is slowest, a
+* 150 ns window from 300 ns reads the frequency 0.07-0.13% under the 300-600 ns window.
 * The corner's temperature is not a parameter: the control block reads it and sets warm.
 .param warm = 0
 .param short = {vdd >= 1.7 && warm ? 1 : 0}
 .param e1 = {short ? 1.6u : 5.0u}
 .param e2 = {e1 + (short ? 0.8u : 2.0u)}
 .param e3 = {e2 + (short ? 0.6u : 1.2u)}
-.param e4 = {e3 + (short ? 0.6u : 0.8u)}
-.param e5 = {e4 + 0.6u}
-.param e6 = {e5 + 0.6u}
-.param e7 = {e6 + 0.6u}
-.param e8 = {e7 + 0.6u}
-.param e9 = {e8 + 0.6u}
-.param e10 = {e9 + 0.6u}
-.param e11 = {e10 + 0.6u}
-.param e12 = {e11 + 0.6u}
+.param e4 = {e3 + (short ? 0.5u : 0.8u)}
+.param e5 = {e4 + (short ? 0.45u : 0.55u)}
+.param e6 = {e5 + (short ? 0.42u : 0.5u)}
+.param e7 = {e6 + (short ? 0.42u : 0.45u)}
+.param e8 = {e7 + (short ? 0.42u : 0.45u)}
+.param e9 = {e8 + (short ? 0.42u : 0.45u)}
+.param e10 = {e9 + (short ? 0.42u : 0.45u)}
+.param e11 = {e10 + (short ? 0.42u : 0.45u)}
+.param e12 = {e11 + (short ? 0.42u : 0.45u)}
 .param e13 = {e12 + 0.6u}
 VC vc_src 0 PWL(0 0.5 {e1} 0.5 {e1 + 1n} 0.55 {e2} 0.55 {e2 + 1n} 0.60 {e3} 0.60 {e3 + 1n} 0.65
 + {e4} 0.65 {e4 + 1n} 0.70 {e5} 0.70 {e5 + 1n} 0.75 {e6} 0.75 {e6 + 1n} 0.80 {e7} 0.80
 + {e7 + 1n} 0.85 {e8} 0.85 {e8 + 1n} 0.90 {e9} 0.90 {e9 + 1n} 0.95 {e10} 0.95 {e10 + 1n} 1.00
 + {e11} 1.00 {e11 + 1n} 1.05 {e12} 1.05 {e12 + 1n} 1.10 {e13} 1.10)
-* the run's length, for the control block
+* STEP CONTROL
+* The transient runs at a 50 ps cap, except over 0.55-0.65 V in the cold class, where the ring is
+* slow (14-50 MHz at ss_cold) and a 50 ps cap spent 80k of its 288k timepoints. There the control
+* block lifts the cap (nostepsizelimit: ngspice's cap is then tstop/50) from the end of 0.5 V to
+* the end of 0.65 V, then puts it back and resumes the same transient. Over that stretch the step
+* is bounded by the truncation error of a pacing capacitor that nothing else sees: CPACE carries
+* sin(phase), and the phase runs at one turn per 2 ns there (steps of 270 ps on average at
+* ss_cold, 70 points a ring period at 0.65 V), and stands still elsewhere, where it bounds
+* nothing. With the error control alone (no pacing) the steps are several ns and clk_out no
+* longer reads half the ring. 0.5 V keeps the cap over its 5 us: f_lo_mhz moves with the step
+* control of both the start-up and the window, by up to 7e-5 of itself at sf_cold with pacing
+* (20 ps, reltol 1e-4 reference), against 1.3e-5 with the 50 ps cap.
+* Warm corners keep the 50 ps cap from the start: their ring is fast at 0.5 V already.
+.param t_from = {short ? 0 : e1}
+.param t_free = {short ? 0 : e4}
+.param pace_t = 2n
+VPACE pace_ph 0 PWL(0 0 {e1} 0 {e4} {short ? 0 : 6.283185307 * (e4 - e1) / pace_t})
+BPACE pace 0 V = sin(v(pace_ph))
+CPACE pace 0 100p
+* the run's length and the uncapped stretch, for the control block
 .csparam tstop = {e13}
-.options num_threads=1
+.csparam tfrom = {t_from}
+.csparam tfree = {t_free}
+* KLU: the same solution as the default solver, about a fifth less time a point here
+.options num_threads=1 klu
 .control
 if $temp >= 27
   alterparam warm = 1
@@ -49,7 +78,19 @@ end
 set wr_singlescale
 set wr_vecnames
 save v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota_d1) v(xdut.xm.itail)
-tran 20p $&tstop 0 50p
+if $&tfree > 0
+  stop when time gt $&tfrom
+end
+tran 50p $&tstop
+if $&tfree > 0
+  delete all
+  set nostepsizelimit
+  stop when time gt $&tfree
+  resume
+  delete all
+  unset nostepsizelimit
+  resume
+end
 wrdata tune.dat v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota_d1) v(xdut.xm.itail)
 .endc
 .end

@@ -39,6 +39,13 @@ def test_regpm_reads_a_settled_rail(tmp_path):
     assert figure(r.stdout, "pm_deg") == pytest.approx(exact_pm_two_pole(), abs=1.0)
 
 
+def test_regpm_reads_the_last_two_microseconds(tmp_path):
+    r = post("post_regpm.py", "regpm.dat", "regpm_short.dat", tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert abs(figure(r.stdout, "rail_drift_mv")) < 1
+    assert figure(r.stdout, "pm_deg") == pytest.approx(exact_pm_two_pole(), abs=1.0)
+
+
 def test_regpm_voids_a_drifting_rail(tmp_path):
     r = post("post_regpm.py", "regpm.dat", "regpm_drifting.dat", tmp_path)
     assert r.returncode == 1

@@ -1,7 +1,7 @@
 """Writes the measurement's test traces into this folder (run: python3 tests/cases/make_cases.py).
 
 The files it writes (square.dat, square_swapped.dat, truncated.dat, garbled.dat, regpm_settled.dat,
-regpm_drifting.dat, pairs.txt, pairs_garbled.txt) are generated: committed with this generator, not edited by hand. Format:
+regpm_drifting.dat, regpm_short.dat, pairs.txt, pairs_garbled.txt) are generated: committed with this generator, not edited by hand. Format:
 ngspice wrdata with wr_singlescale and wr_vecnames (a header of names, then one row per time
 point), or `name value` lines for the pairs files.
 """
@@ -50,12 +50,14 @@ def two_pole(f, a0=1000.0, f1=10e3, f2=20e6):
     return a0 / ((1 + s / f1) * (1 + s / f2))
 
 
-def regpm(drift):
+def regpm(drift, end=5e-6):
     """benches/regpm.sp's trace from 2.9 us to its end: the deck's tones through two_pole(), so
     rail = -T / (1 + T) x injection and fb = injection / (1 + T), on a 0.5 V rail with a 1 mV,
     100 MHz ripple and a 20 MHz ring on the tap. The drifting rail adds 0.1 V decaying over 1 us:
-    its mean falls by about 2 mV between the halves of the 3-5 us window."""
-    t = np.arange(2.9e-6, 5e-6 + REGPM_DT / 2, REGPM_DT)
+    its mean falls by about 2 mV between the halves of the 3-5 us window. A shorter run (end) has
+    a loop that settles as much sooner, and is read over its own last 2 us."""
+    shift = end - 5e-6
+    t = np.arange(2.9e-6 + shift, end + REGPM_DT / 2, REGPM_DT)
     loop = two_pole(REGPM_TONES)
     rail = np.zeros_like(t)
     fb = np.zeros_like(t)
@@ -64,9 +66,9 @@ def regpm(drift):
         to_rail, to_fb = -T / (1 + T), 1 / (1 + T)
         rail += 1e-3 * abs(to_rail) * np.sin(2 * np.pi * f * t + phase + np.angle(to_rail))
         fb += 1e-3 * abs(to_fb) * np.sin(2 * np.pi * f * t + phase + np.angle(to_fb))
-    level = RAIL + 0.26 * np.exp(-t / 0.3e-6) + 1e-3 * np.sin(2 * np.pi * 5 * RING * t)
+    level = RAIL + 0.26 * np.exp(-(t - shift) / 0.3e-6) + 1e-3 * np.sin(2 * np.pi * 5 * RING * t)
     if drift:
-        level += 0.1 * np.exp(-t / 1e-6)
+        level += 0.1 * np.exp(-(t - shift) / 1e-6)
     rail += level
     fb += level
 
@@ -97,5 +99,6 @@ if __name__ == "__main__":
     write("garbled.dat", t, v, garble_at=len(t) // 2)
     write_columns("regpm_settled.dat", *regpm(drift=False))
     write_columns("regpm_drifting.dat", *regpm(drift=True))
+    write_columns("regpm_short.dat", *regpm(drift=False, end=3.5e-6))
     write_pairs("pairs.txt", ["cc 4.3e-12", "cdec 2.9e-11", "i_ring 1.25e-04"])
     write_pairs("pairs_garbled.txt", ["cc 4.3e-12", "cdec = 2.9e-11"])

@@ -229,7 +229,7 @@ named.
 - **errcharge read a cascode gate that was still moving.** With its edge at 1.2 us, vcas still
   drifted up by 60 mV a microsecond after the edge: the OTA's start-up boost, copied into the
   buffer's bias, decays with a 0.44 us time constant and sets the cascode-gate current with it.
-  The edge is now at 2 us, where the push bench puts its first edge.
+  The edge is now at 2 us.
 
 ## Drawn core (layout/ilixor_core.tcl) and its extraction
 
