@@ -96,6 +96,8 @@ crossings: all
 	signoff sim benches/crossings.toml regpm --corner $(CROSSINGS) --at vctrl=0.5,1.1 -j 4 --out build/crossings/regpm
 	signoff sim benches/crossings.toml powerup --corner $(CROSSINGS) --at vctrl=0.5,1.1 --at tramp=1e-7 -j 4 --out build/crossings/powerup
 	signoff sim benches/crossings.toml divided --corner $(CROSSINGS) --at vctrl=0.5,1.1 -j 4 --out build/crossings/divided
+	signoff sim benches/crossings.toml push --corner $(CROSSINGS) -j 4 --out build/crossings/push
+	signoff sim benches/crossings.toml enable --corner $(CROSSINGS) --at vctrl=0.5,1.1 -j 4 --out build/crossings/enable
 
 # The model bench at the five corners, then the model alone in 1 mV steps with each corner's
 # parameters; doc/kvco-record.md and its plot are written by model/kvco_record.py.
@@ -107,7 +109,8 @@ kvco-record: all
 	$(PYTHON) model/kvco_record.py $(KVCO_RUN) doc
 
 # The datasheet's plots (doc/ilixor_*.png, committed) from the whole run's folder, or from one or
-# more `signoff sim` folders: make plots PLOTS_FROM="build/signoff/ilixor.sim.tune"
+# more `signoff sim` folders: make plots PLOTS_FROM="build/signoff/ilixor.sim.tune". The
+# supply-rejection plot comes with a psrr folder: PLOTS_FROM="build/signoff/ilixor build/psrr"
 PLOTS_FROM ?= build/signoff/ilixor
 PLOTS_ARGS ?=
 plots:

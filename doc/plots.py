@@ -15,9 +15,12 @@ CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot", "fs_hot"]
 BAND = (200.0, 400.0)
 LOOP_CONTROLS = [0.5, 0.8, 1.1]
 STARTUP = {"vctrl": 1.1, "tramp": 1e-7}
-FIGURES = {"tune": "tune", "kvco": "tune", "startup": "powerup", "loopgain": "regpm", "push": "push"}
+FIGURES = {"tune": "tune", "kvco": "tune", "startup": "powerup", "loopgain": "regpm", "push": "push",
+           "psrr": "psrr"}
+MAIN_FIGURES = ["tune", "kvco", "startup", "loopgain", "push"]   # those of a signoff run folder
 PUSH_SPAN = (-0.2e-6, 0.6e-6)   # around the first supply edge
 TICKS = [1, 2, 5, 10, 20, 50]   # MHz
+PSRR_TICKS = [1, 3, 10, 30, 100]   # MHz
 SIZE = (6.4, 4.2)   # inches at 100 dpi
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 RUN_LINE = re.compile(r"^\*\s*run at (\S+), (\S+) V, (\S+) C")
@@ -364,6 +367,34 @@ def plot_push(plt, trace, path):
     finish(plt, figure, title, source([run], ["tt"]), path)
 
 
+def psrr_curves(runs, corners):
+    curves = {}
+    for corner in corners:
+        run = pick(runs, corner)
+        freq = run.values("psrr_f_mhz")
+        gain = run.values("psrr_db", len(freq))
+        if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+            raise PlotError(f"{run.path}/post.log: psrr_f_mhz does not rise over two or more tones")
+        print(f"read {os.path.relpath(run.path, ROOT)}/post.log: {corner}, {len(freq)} tones "
+              f"{freq[0]:g}-{freq[-1]:g} MHz, worst {gain.max():.4g} dB")
+        curves[corner] = (run, freq, gain)
+    return curves
+
+
+def plot_psrr(plt, curves, path):
+    figure, ax = new_figure(plt)
+    for corner, (_, freq, gain) in curves.items():
+        ax.semilogx(freq, gain, marker="o", markersize=3, linewidth=1.2, label=corner)
+    ax.set_xlabel("supply tone (MHz)")
+    ax.set_ylabel("|rail / vdd| (dB)")
+    ax.set_xticks(PSRR_TICKS, [f"{tick:g}" for tick in PSRR_TICKS])
+    ax.minorticks_off()
+    ax.legend(fontsize=8, frameon=False)
+    runs = [run for run, _, _ in curves.values()]
+    title = "Supply rejection at the rail, 0.8 V control, ring running"
+    finish(plt, figure, title, source(runs, list(curves)), path)
+
+
 # COMMAND LINE
 
 def main():
@@ -393,11 +424,11 @@ def main():
         if unknown := [name for name in wanted if name not in FIGURES]:
             raise PlotError(f"no figure {', '.join(unknown)}; there are {', '.join(FIGURES)}")
     elif whole:
-        wanted = list(FIGURES)
+        wanted = MAIN_FIGURES + [name for name in FIGURES if name not in MAIN_FIGURES and runs[FIGURES[name]]]
     else:
         wanted = [name for name, bench in FIGURES.items() if runs[bench]]
         if not wanted:
-            raise PlotError("no tune, regpm, powerup or push runs in " + ", ".join(folders))
+            raise PlotError("no tune, regpm, powerup, push or psrr runs in " + ", ".join(folders))
     if missing := sorted({FIGURES[name] for name in wanted if not runs[FIGURES[name]]}):
         raise PlotError(f"no runs of {', '.join(missing)} in " + ", ".join(folders))
     if skipped := [name for name in FIGURES if name not in wanted]:
@@ -405,7 +436,7 @@ def main():
         print(f"not made: {', '.join(skipped)} ({reason})")
 
     # every input is read before the first PNG is written
-    curves = trace = loop = pushed = None
+    curves = trace = loop = pushed = rejection = None
     if "tune" in wanted or "kvco" in wanted:
         if args.corners:
             corners = args.corners.split(",")
@@ -421,6 +452,9 @@ def main():
         loop = loop_curves(runs["regpm"])
     if "push" in wanted:
         pushed = push_trace(runs["push"])
+    if "psrr" in wanted:
+        present = {run.corner for run in runs["psrr"]}
+        rejection = psrr_curves(runs["psrr"], [c for c in CORNERS if c in present])
 
     import matplotlib
     matplotlib.use("Agg")
@@ -438,6 +472,8 @@ def main():
         plot_loopgain(plt, loop, png["loopgain"])
     if "push" in wanted:
         plot_push(plt, pushed, png["push"])
+    if "psrr" in wanted:
+        plot_psrr(plt, rejection, png["psrr"])
 
 
 if __name__ == "__main__":
