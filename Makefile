@@ -110,7 +110,7 @@ kvco-record: all
 
 # The datasheet's plots (doc/ilixor_*.png, committed) from the whole run's folder, or from one or
 # more `signoff sim` folders: make plots PLOTS_FROM="build/signoff/ilixor.sim.tune". The
-# supply-rejection plot comes with a psrr folder: PLOTS_FROM="build/signoff/ilixor build/psrr"
+# supply-rejection plot comes from a psrr folder: PLOTS_FROM=build/psrr PLOTS_ARGS="--only psrr"
 PLOTS_FROM ?= build/signoff/ilixor
 PLOTS_ARGS ?=
 plots:

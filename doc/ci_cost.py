@@ -1,11 +1,14 @@
 """The CI cost table of doc/design_review.rst from signoff run folders.
 
 Usage: python3 doc/ci_cost.py build/signoff/ilixor [build/signoff/core ...]
+                              [build/signoff/model/faults/fault_circuit_1/run ...]
 
 For every bench run (spec/BENCH/POINT/ of each folder): the wall time from the run's deck to its
 post script's log (or a command bench's log), and the data rows of every analysis in its ngspice
 logs (one row a timepoint for a transient). Prints one row a bench and configuration: runs,
 minutes summed over the runs, the longest run, and the timepoints of the longest run and of all.
+A run's minutes are wall time: on a crowded machine they exceed its CPU time, and the model
+bench, which runs two ngspice threads side by side, uses more CPU than its wall time.
 """
 import glob
 import os
@@ -37,7 +40,12 @@ def main():
           f"{'rows, longest':>14} {'rows, all':>11}")
     total = 0.0
     for folder in sys.argv[1:]:
-        config = os.path.basename(os.path.normpath(folder))
+        parts = os.path.normpath(folder).split(os.sep)
+        # a fault's rerun lies in CONFIG/faults/FAULT/run
+        if len(parts) >= 4 and parts[-1] == "run" and parts[-3] == "faults":
+            config = f"{parts[-4]}, {parts[-2]}"
+        else:
+            config = parts[-1]
         for bench_dir in sorted(glob.glob(os.path.join(folder, "spec", "*"))):
             if not os.path.isdir(bench_dir):
                 continue

@@ -3,11 +3,13 @@ Design review
 
 Every finding of the design reviews has a row here: the review of the plan (D1-D12), the cases
 held against the second plan (R1, R2), the review of the first cut (F1-F8), the review of the
-regulator's second structure and its feasibility runs (S1-S5, N3) and the review of the drawn core
-and the model (N1, N2). Each row gives the
-failing case, its severity, the fix or the reason for none, the test or run that covers it, its
-figure and its status. Unless a row names another run, figures come from the CI run of commit
-493ca72 (see `CI run`_ below), in which every macro row runs with the core extracted from
+regulator's second structure and its feasibility runs (S1-S5, N3), the review of the drawn core
+and the model (N1, N2), the review of the simulation-cost plan (C3, C4; C1 and C2 belong to the
+whole drawn macro, which is not drawn yet) and the review of the second structure as landed
+(G1-G4). Each row gives the failing case, its severity, the fix or the reason for none, the test
+or run that covers it, its figure and its status. Unless a row names another run, figures of
+rows D1-N3 come from the CI run of commit 493ca72 and those of rows C3-G4 from the CI run of
+commit a3620e9 (see `CI run`_ below). In both, every macro row runs with the core extracted from
 layout/ilixor_core.tcl and the other blocks as schematics.
 
 Severity: *high* breaks a locked row or voids its figure; *medium* leaves a row met for the wrong
@@ -124,8 +126,8 @@ reason or without margin; *low* costs time or clarity only.
      - 25 control steps of ~1 us each would take 5-20 minutes a corner
      - low
      - 13 steps of 50 mV, a filter that settles a step in 300 ns
-     - CI time of each bench below
-     - see `CI time of each bench`_
+     - cost of each bench below
+     - see `Cost of each bench`_
      - see F4
    * - R1
      - nothing held f(1.1 V) >= 400 MHz at slow process and 70 C with the extracted core
@@ -180,7 +182,7 @@ reason or without margin; *low* costs time or clarity only.
        144 MOS instances in the extracted core (246 in the first extraction); tune's low steps
        shortened at 1.8 V and above, powerup and enable likewise; faults aimed at one short run
        each
-     - the first extracted tune at tt: 17 min, then 9.0 min; CI time of each bench below
+     - the first extracted tune at tt: 17 min, then 9.0 min; cost of each bench below
      - CI 40.6 min on eight cores, some 350 minutes of ngspice and model runs, with the model
        and phase-noise benches and fault_circuit_1 (50.0 and 40.8 min in the runs of e7630dc
        and 361fed6; 41.2 min before those benches, in the run of 0ae861e)
@@ -304,114 +306,482 @@ reason or without margin; *low* costs time or clarity only.
    * - N3
      - regpm can read a loop that has not settled
      - high
-     - tones read over 3-5 us; the post script prints rail_drift_mv and voids a run that drifts by
-       more than 1 mV between the window's halves
-     - regpm at every corner; pytest cases of a settled and a drifting rail
-     - rail_drift_mv at most 0.0031 mV; pytest passes
+     - tones read over the run's last 2 us, after 3 us of settling at 0.5 V control, 2 us at 0.8 V
+       and 1.5 us at 1.1 V (3-5 us at every control before a3620e9); the post script prints
+       rail_drift_mv and voids a run that drifts by more than 1 mV between the window's halves
+     - regpm at every corner; pytest cases of a settled, a drifting and a short run
+     - rail_drift_mv at most 0.0031 mV (493ca72); regpm at ff_hot, 1.1 V settles to 0.10 mV of
+       drift by 1.5 us, and its margin stays within 1 deg of the settled value from 0.7 us (20 ps
+       reference run, `signoff sim` deck); pytest passes
      - met
+   * - C3
+     - a step setting judged by halving a cap that the error control already undercuts proves
+       nothing; today's decks are not converged at the fastest ring
+     - medium
+     - every bench's step judged against a converged reference (its deck with a 20 ps cap, 10 ps
+       for push, and reltol 1e-4) at its fastest-ring point and at ss_cold; caps kept at 50 ps
+       wherever the ring is fast, lifted only where it is slow (regpm at 0.5 V: 200 ps; tune over
+       0.55-0.65 V at the cold corners, paced to about 270 ps); push from 20 to 50 ps; KLU in every
+       transient bench
+     - the comparison table under `Step settings against the reference`_ (scratch copies of the
+       `signoff sim` decks, extracted core)
+     - every figure within a tenth of its margin of the reference; frequencies no further from it
+       than today's deck, except as printed in that section
+     - met
+   * - C4
+     - the 200 CPU-minute aim did not add up from the measured lever
+     - low
+     - the cost table per bench, before and after, from run folders (doc/ci_cost.py); run lengths
+       set from each figure's settling; the rail MOS capacitor in 40 fingers of 18 um and 13 of
+       6 um (93 devices to 53, its C(V) within 0.1%)
+     - `Cost of each bench`_; CI run of a3620e9
+     - 392 run-minutes (wall time of each run folder, crowded) against about 620 before; CI
+       46.2 minutes against 86.7
+     - the aim of 200 CPU-minutes and the bar of 30 minutes on eight cores are missed (open)
+   * - G1
+     - tune at sf_cold took 29.6 minutes against signoff's 30 minute limit for one run
+     - high
+     - tune keeps its 13 points; KLU, steps from 0.70 V cut to the settling of its figures plus a
+       window of at least 20 ring periods, the cold corners' 0.55-0.65 V steps on a paced,
+       uncapped step
+     - tune at the five corners in the CI run of a3620e9
+     - 13.7 minutes at sf_cold with up to sixteen runs on eight cores; 9.9 minutes alone on the
+       machine (`signoff sim` at a3620e9 after its CI run, the same figures); 288,087 timepoints to
+       201,867
+     - met for signoff's limit; the 10 minute aim is met with no room (open)
+   * - G2
+     - the cascode-gate pull-down's steady current was never measured
+     - medium
+     - measured: after the start XMBV only leaks, 1-11 nA over 2.5-3 us at 0.8 V control at the
+       five corners against the 1.9-3.4 uA that MCS sinks from vcas (schematic core, scratch
+       copy of the mismatch deck); not cut off. Its decay, with the OTA's boost, sets the rail's
+       slow tail of G4
+     - that run; pushing in the CI run of a3620e9
+     - under 0.4% of vcas's current; pushing 1.821% at sf_cold (1.811% in the run of 4dd02c9)
+     - met
+   * - G3
+     - the OTA's pair comment described the W 480 pair that is gone
+     - low
+     - the comment gives the present pair's reason (W 120 keeps the pass gate's load to vss small)
+       and no offset figure; the regulator's offset is read from the mismatch run, as the spread
+       of the rail against vctrl (post_fixed.py prints rail_mv)
+     - mismatch, 30 samples at tt, 0.8 V control
+     - rail 1.93 mV under vctrl on average, sigma 3.42 mV (whole loop, not the pair alone)
+     - met
+   * - G4
+     - enable voided two runs at crossings: a high interval keyed on vdd alone, and a rail still
+       decaying after more than a microsecond
+     - high
+     - enable in `make crossings`; its high intervals, and powerup's run after the ramp, keyed on
+       control, supply and temperature; a rail still moving at the end of an interval is printed
+       as rail_tail_mv with a note and no longer voids a sound start-up figure. The slow tail is
+       recorded, not mended: the one-shot's node recovers with tau 0.45 us (ff_hot) to 0.68 us
+       (ss_cold), then bd decays only through MD's own subthreshold current, and the boost's end
+       moves the rail for about a microsecond
+     - enable at the twelve crossings, 0.5 and 1.1 V (doc/crossings.md); pytest cases
+     - every crossing has a figure; at ff_hot_rhigh and fs_hot_rhigh, 0.5 V the clock is steady
+       only 862-928 ns after en and 871 ns after a supply ramp, the rail settled to 5 mV at
+       808-915 ns
+     - met within the limits; the 700 ns aim is missed there (open, doc/failures.md)
 
 
-CI time of each bench
----------------------
+Cost of each bench
+------------------
 
-Wall time of each run (one ngspice thread each), read from the file times of its run folder in
-the CI run of commit 33d064c. Every macro run simulates the extracted core. `make test` runs
-signoff/ilixor.toml in the background beside the other configurations, so for its first 24
-minutes up to sixteen runs shared the eight cores, and a run's wall time there is up to twice its
-CPU time.
+The table gives, for each bench and configuration, its runs, the minutes summed over them (wall
+time of each run folder, from its deck to its post script's log), its longest run and the
+timepoints of its longest run. Every run is one ngspice thread, except the model bench's, which
+runs its core and macro decks side by side since a3620e9. Before: the clean-clone CI run of
+4dd02c9 (86.7 minutes, every configuration SIGNOFF PASS); its run minutes are taken from that
+run's folders, and its timepoints from today's decks run at the corner named (rusage, extracted
+core). After: the clean-clone CI run of a3620e9, read by `python3 doc/ci_cost.py` from its folders
+(data rows of every analysis). In both runs `make test` runs signoff/ilixor.toml beside the other
+configurations, so up to sixteen runs share the eight cores and a run's wall time exceeds its CPU
+time.
 
 .. list-table::
    :header-rows: 1
 
    * - bench (configuration)
      - runs
-     - total, min
-     - longest run, min
-   * - tune (ilixor)
-     - 5
-     - 58.5
-     - 13.5
-   * - powerup (ilixor)
-     - 20
-     - 60.3
-     - 6.1
-   * - enable (ilixor)
-     - 10
-     - 32.8
-     - 5.6
-   * - push (ilixor)
-     - 5
-     - 41.7
-     - 8.5
+     - minutes, 4dd02c9
+     - longest, 4dd02c9
+     - timepoints of a run, today's deck
+     - minutes, a3620e9
+     - longest, a3620e9
+     - timepoints, longest run, a3620e9
    * - regpm (ilixor)
      - 15
-     - 37.3
-     - 3.3
+     - 155.5
+     - 14.0
+     - about 100,000 (5 us at 50 ps)
+     - 70.2
+     - 7.4
+     - 70,187
+   * - tune (ilixor)
+     - 5
+     - 110.7
+     - 29.6
+     - 288,087 (ss_cold), 180,114 (ff_hot)
+     - 56.1
+     - 13.7
+     - 201,867
+   * - powerup (ilixor)
+     - 20
+     - 107.1
+     - 10.3
+     - 31,126 (ss_cold, 0.5 V, 100 ns ramp)
+     - 66.7
+     - 7.0
+     - 118,187
    * - mismatch (ilixor)
      - 30
-     - 41.5
-     - 1.8
-   * - model (ilixor): three core runs, one macro run and Icarus a corner
+     - 85.1
+     - 3.9
+     - 24,015
+     - 47.3
+     - 2.3
+     - 20,015
+   * - push (ilixor)
      - 5
-     - 28.4
-     - 6.0
-   * - pnoise (ilixor)
-     - 5
+     - 80.3
+     - 17.9
+     - about 200,000 (4 us at 20 ps)
+     - 17.9
+     - 4.9
+     - 58,028
+   * - enable (ilixor)
+     - 10
+     - 51.9
+     - 8.8
+     - 103,501 (ss_cold, 1.1 V)
+     - 46.4
+     - 7.3
+     - 69,208
+   * - regpm (cross), core, divided (divider), fhi (hot), pnoise (ilixor)
+     - 16
+     - 48.6
+     - 9.3
+     - 
+     - 25.3
      - 2.6
-     - 0.6
-   * - model (model), and again for fault_circuit_1
-     - 1 + 1
-     - 6.1 + 5.9
-     - 6.1
-   * - fhi (hot)
-     - 2
+     - 32,015 (divided)
+   * - model (ilixor), two threads a run since a3620e9
+     - 5
+     - not in the count
+     - 
+     - 186,349
+     - 39.0
+     - 8.3
+     - 186,349
+   * - model (model) and the reruns of fault_circuit_1, fault_circuit_2 and fault_divider
+     - 1 + 5
+     - not in the count
+     - 
+     - 
+     - 22.9
+     - 6.9
+     - 186,349
+   * - all
+     - 
+     - about 620 with the model and faults
+     - 29.6
+     - 
+     - 391.8
+     - 13.7
+     - 
+
+The whole `.ci/run` took 46.2 minutes against 86.7. The model bench's second thread adds about
+0.7 of its wall time in CPU (9.3 CPU-minutes against 5.5 wall at tt, `signoff sim`), so the run
+used about 430 core-minutes of wall time, and at most 370 of CPU (46.2 minutes of eight cores).
+Neither the 30 minute bar on eight cores nor the aim of 200 CPU-minutes is met, and a two-core
+machine would take about three hours.
+
+The levers, in the order they were pulled, and what each bought (`signoff sim` runs of one bench
+on a machine shared with 6-13 other runs, so times are relative):
+
+- KLU in place of Sparse: the same solution and about a fifth less time a point (fixed deck at
+  ff_hot, 1.1 V: 138 s to 115 s for 24,017 points, f 661.25 MHz both ways). Every transient bench
+  uses it; pnoise does not, for its .noise.
+- The rail MOS capacitor in fewer fingers: 93 devices to 53, about a quarter less time a point at
+  the extracted core (a stand-in of 20 equal devices in a copy of the extracted netlist: 137 s to
+  102 s at the same 24,017 points and the same frequency). The drawn row holds 40 fingers of
+  18 um in the height of the former two rows of 9 um; the gate's poly charges in about 45 ps. Its
+  capacitance against the rail voltage (0.3-1.2 V, tt, ss and ff, .ac at 1 MHz on the extracted
+  devices alone) is within 0.1% of the former one at every point. The pass device's fingers stay
+  (doc/failures.md).
+- The step: caps kept where the ring is fast and lifted where it is slow (C3).
+- Run lengths from each figure's own settling: the fixed-control benches read the last 0.25 us of
+  a 1.0 us run (tt, 0.8 V reads 246.906 against 246.907 MHz over 0.9-1.2 us); regpm settles 3, 2
+  and 1.5 us at 0.5, 0.8 and 1.1 V; push puts its first edge at 1.5 us, where the ring is within
+  0.1% of its steady frequency, and ends 0.6 us after its last edge (a step's disturbance dies out
+  within 0.3 us); tune's steps from 0.70 V hold 0.42-0.55 us (a window of at least 20 ring
+  periods of the slowest locked corner after the 300 ns settling); powerup and enable at 1.1 V run
+  1.2-1.4 us after the ramp or en, because the rail, not the ring, sets their length there.
+- The model bench runs its core and macro decks two at a time: 9.3 to 5.5 minutes at tt, the same
+  fit_err_pct (0.2358%).
+
+Where the time now goes: the ten 10 us-ramp powerup runs (up to 118,187 timepoints each at a
+100 ps cap), regpm at 0.8 and 1.1 V (70-80k points at 50 ps),
+tune's cold 0.5 V step (100k points, which keeps its cap because the paced step moved f_lo by 7e-5
+of itself at sf_cold against 1.3e-5), and the thirty mismatch samples. The settling of every bench
+at 1.1 V and of mismatch is set by the OTA's start-up boost and its slow tail (G4); mending that
+tail would shorten them. The next levers are an uncapped, paced step over the early part of the
+10 us ramp and that circuit mend.
+
+Step settings against the reference
+-----------------------------------
+
+Each setting was run on a copy of its `signoff sim` deck (extracted core) at the bench's
+fastest-ring point and at ss_cold, beside the reference: the same deck with its cap at 20 ps
+(10 ps for push) and reltol 1e-4. "Today" is the deck of 4dd02c9 with KLU. Where a run was made
+on the core before its MOS capacitor was redrawn, the setting was run on that same core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, point
+     - figure
+     - today
+     - reference
+     - new setting
+     - tenth of margin
+   * - fixed (mismatch, fhi, core), ff_hot, 1.1 V
+     - f, MHz
+     - 661.25
+     - 663.88
+     - 661.25 (KLU; 661.87 in the new window)
+     - 26
+   * - fixed, tt, 0.8 V
+     - f, MHz
+     - 246.91
+     - 247.00
+     - 246.91 (KLU; trtol 1 at a 100 ps cap read 246.79 and was not taken)
+     - 
+   * - tune, ff_hot
+     - f_lo / f_hi, MHz
+     - 66.484 / 661.68
+     - 66.484 / 664.29
+     - 66.484 / 661.68
+     - 13.4 / 26.2
+   * - tune, ff_hot
+     - kvco_ratio; idd_400, uA; div_err, %
+     - 1.053; 252.77; 0.030
+     - 1.055; 254.34; 0.030
+     - 1.053; 252.97; 0.031
+     - 0.19; 2.8 (judged at tt); 0.097
+   * - tune, ss_cold
+     - f_lo / f_hi, MHz
+     - 5.7391 / 463.42
+     - 5.7391 / 463.99
+     - 5.7391 / 463.43
+     - 19.4 / 6.3
+   * - tune, ss_cold
+     - kvco_ratio; idd_400, uA; div_err, %
+     - 1.097; 211.59; 0.038
+     - 1.098; 211.69; 0.038
+     - 1.098; 211.73; 0.036
+     - 0.19; 3.8; 0.096
+   * - tune, sf_cold (its longest run)
+     - f_lo, MHz (reference of the 0.5 V step alone)
+     - 7.0724 (9.6e-5 from it)
+     - 7.07247
+     - 7.0724 (7.4e-5 from it)
+     - 19.3
+   * - regpm, ff_hot, 1.1 V
+     - pm_deg; gm_db
+     - not run
+     - 90.66; 13.41
+     - 91.52; 13.38 (a 100 ps cap read 92.62 and 17.69 dB, not taken)
+     - 4.07
+   * - regpm, ss_cold, 0.5 V
+     - pm_deg; gm_db
+     - not run
+     - 71.17; 12.44
+     - 71.17; 12.44
+     - 2.12
+   * - push, sf_cold
+     - push_pct
+     - 1.811 (CI run of 4dd02c9)
+     - 1.799
+     - 1.821
+     - 0.12
+   * - push, ff_hot / ss_cold
+     - push_pct
+     - not run
+     - 1.260 / 1.735
+     - 1.228 / 1.760
+     - 0.17 / 0.13
+   * - powerup, ff_hot, 1.1 V, 100 ns
+     - t_start_ns
+     - 96.38
+     - 96.09
+     - 96.38 (cap unchanged; a 500 ps cap read 93.45)
+     - 90
+   * - powerup, ss_cold, 0.5 V, 100 ns
+     - t_start_ns; t_ref_ns
+     - 738.0; 80.0
+     - 738.3; 80.22
+     - 738; 80
+     - 26; 92
+   * - powerup, ss_cold, 1.1 V, 100 ns
+     - t_start_ns
+     - 427.8
+     - 432.0
+     - 434.7 (a 500 ps cap read 993.7 and was not taken)
+     - 57
+
+Frequencies are printed to five digits, and at that precision tune's new figures equal today's at
+ff_hot and ss_cold; at full precision f_hi at ff_hot is 0.0034 MHz further from the reference
+(661.6755 against 661.6789) and f_lo moves by 2e-5 MHz, from roundoff of the same step control.
+A paced step on the 1.1 V step as well read 662.35 MHz, closer, for about 16% more time at
+ff_hot; it was not taken. push_pct at sf_cold is 0.022 points from the reference against 0.012
+for the deck before, on two cores (the reference and the new deck on the redrawn capacitor, the
+1.811% on the former one). The enable bench kept its cap and was not run against a reference;
+its first interval got shorter at ss_cold, 1.1 V, which moves the second and third starts
+(446.1, 274.7 and 458.0 ns against 446.2, 242.9 and 435.7), through the state at en's fall.
+
+Every row before and after
+--------------------------
+
+Worst over the row's corners, control points or samples. Before: the CI run of 493ca72, the last
+run whose figures were all recorded, with the CI run of 4dd02c9 or a `signoff sim` of a361639
+where they are known; after: the CI run of a3620e9. Extracted core in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before
+     - a3620e9
+     - tenth of margin
+     - within it
+   * - band_low, MHz
+     - 66.446
+     - 66.484
+     - 13.4
+     - yes
+   * - band_high, MHz
+     - 463.42
+     - 463.43
+     - 6.3
+     - yes
+   * - kvco_ratio
+     - 1.097
+     - 1.098
+     - 0.19
+     - yes
+   * - supply_current, uA
+     - 222.37
+     - 222.47
      - 2.8
-     - 1.4
-   * - regpm (cross), and again for fault_circuit_2
-     - 2 + 2
-     - 3.6 + 5.6
-     - 2.0
-   * - divided (divider), and again for fault_divider
-     - 2 + 2
-     - 3.7 + 7.5
-     - 2.6
-   * - core (core), and the LVS of fault_layout
-     - 5 + 1
-     - 6.3 + 0.1
-     - 1.4
-
-The whole `.ci/run` took 40.6 minutes; signoff's spec check on signoff/ilixor.toml took 2427 s of
-it, and the other five configurations ran beside it and were done after about 24 minutes. The same
-benches took 50.0 and 40.8 minutes in the runs of commits e7630dc and 361fed6. In the run of
-commit 0ae861e, before the model and phase-noise benches, CI took 41.2 minutes and 260
-CPU-minutes, and the runs were not crowded: tune took 43.3 minutes over five runs there. The
-schematic runs of the first cut took 23-28 minutes and 160-185 CPU-minutes. The extracted core
-costs more than its device count: the first extraction had 246 MOS instances and an extracted
-tune at tt took 17 minutes against 6.2 on the schematic.
-
-Trimmed, because nothing reads it: the pass device, input pair and boost mirror were redrawn with
-fewer, wider fingers in the same model bin (144 MOS instances); the time powerup runs after the
-ramp and enable's high intervals are shorter at 1.8 V and above, where the slowest ring runs at
-17 MHz or more at the locked corners; tune's four lowest steps are shorter only at 1.8 V and above
-and 27 C and above (22 MHz or more at 0.5 V), because fs at 1.98 V and 0 C runs at 9.7 MHz there;
-the divider fault runs two short runs instead of a tune; the model bench reads its macro at four
-control points and its core at ten, in 400-700 ns steps.
-
-Not trimmed, because a figure would move: the mismatch window (the ring is still 0.1% off its
-final frequency 0.3 us earlier, scratch read of the CI's mismatch traces), the push bench's
-settling time before its first edge, and the powerup bench's 10 us ramp, which a locked row
-names. The aim of 30 minutes on eight cores is missed by 11-20 minutes; on two cores CI would take
-over three hours.
+     - yes
+   * - divided_tt, %
+     - 0.02826
+     - 0.03324
+     - 0.097
+     - yes
+   * - divided, %
+     - 0.03801
+     - 0.05031 (sf_cold)
+     - 0.096
+     - yes
+   * - divided_duty, %
+     - 52.69
+     - 52.69
+     - 0.23
+     - yes
+   * - ring_duty, % (stretch)
+     - 52.67
+     - 52.67
+     - 0.23
+     - yes
+   * - mismatch, sigma/mean
+     - 0.016213 (493ca72), 0.0180 (4dd02c9)
+     - 0.016202
+     - 0.0012
+     - no against 4dd02c9: the redrawn capacitor removed 40 devices, so every later seeded draw
+       changed; 30 samples give sigma about 13% of itself as its own spread
+   * - reg_pm, deg
+     - 61.95
+     - 62.02
+     - 1.2
+     - yes
+   * - pushing, %
+     - 1.787 (493ca72), 1.811 (4dd02c9)
+     - 1.821
+     - 0.12
+     - yes
+   * - startup_supply, ns
+     - 739.6 (493ca72), 738 (a361639)
+     - 738
+     - 26
+     - yes
+   * - reference_start, ns
+     - 80.3
+     - 80.3
+     - 92
+     - yes
+   * - startup_enable, ns
+     - 628.4 (493ca72), 626.3 (a361639)
+     - 626.3
+     - 37
+     - yes
+   * - phase_noise, dBc/Hz (stretch)
+     - -101.1
+     - -101.1
+     - 0.6
+     - yes
+   * - model_fit, %
+     - 1.266
+     - 1.265
+     - 0.17
+     - yes
+   * - core_band_high, MHz
+     - 463.71
+     - 463.68
+     - 6.4
+     - yes
+   * - reg_pm_cross, deg
+     - 57.35
+     - 57.43
+     - 0.74
+     - yes
+   * - divided_top, %
+     - 0.0003962
+     - 0.0003193
+     - 0.1
+     - yes
+   * - band_high_hot, MHz
+     - 469.84
+     - 470.57
+     - 7.0
+     - yes
+   * - model_fit_tt, %
+     - 0.2205
+     - 0.2358
+     - 0.28
+     - yes
 
 CI run
 ------
+
+`.ci/run` on a clean clone of commit a3620e9 with an empty HOME, 2026-12-26, with nothing else
+running on the machine: exit 0 after 46.2 minutes (2773 s). Every configuration reached SIGNOFF
+PASS (core, cross, divider, hot, model and ilixor), every locked row was met, and the four planted
+faults were caught (fault_layout in core, fault_circuit_2 in cross, fault_divider, fault_circuit_1
+in model). The lock check read N/A there, because a clone has no ../shared/lock beside it;
+`signoff lock` in the working tree passes. signoff/pending holds one row, macro_band_high, for the
+macro that is not drawn yet. Rows C3-G4 and the tables above come from this run.
+
+The runs before it, oldest first:
 
 `.ci/run` on a clean clone of commit 493ca72 with an empty HOME, 2026-12-26: exit 2 after 74.8
 minutes, with scratch runs on two or three of the eight cores for part of it. Verdicts: core,
 cross, divider, hot and ilixor SIGNOFF PASS, with every locked row met and signoff/pending empty;
 model SIGNOFF FAIL, because its planted fault_circuit_1 (tail copies at half width) read
-model_fit_tt 2.485%, under the limit, and was not caught. Every figure in this table, the README
-and the datasheet comes from that run unless a row names another. The benches took, in wall time
+model_fit_tt 2.485%, under the limit, and was not caught. The figures of rows D1-N3 come from
+that run unless a row names another. The benches took, in wall time
 over all runs (first to last file of each run folder): regpm 126 minutes (15 runs), powerup 92
 (20), tune 87 (5), mismatch 66 (30), push 66 (5), model 58 (5) and enable 54 (10).
 
@@ -437,3 +807,8 @@ with model and signoff/ilixor.toml unfinished, so that it would not crowd the ne
 complete green run of the final circuit is therefore not shown here. 14cb099 and the commits after
 it change the layout script's form (same geometry by a KLayout XOR, same extraction) and the docs
 only.
+
+The CI run of 4dd02c9 (the pull-down's comment; clean clone, empty HOME, little else running)
+took 86.7 minutes, and every configuration reached SIGNOFF PASS with every fault caught; its tune
+run at sf_cold took 29.6 minutes against signoff's 30 minute limit for one run (G1). Its cost by
+bench is the "before" of `Cost of each bench`_.

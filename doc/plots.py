@@ -21,6 +21,7 @@ MAIN_FIGURES = ["tune", "kvco", "startup", "loopgain", "push"]   # those of a si
 PUSH_SPAN = (-0.2e-6, 0.6e-6)   # around the first supply edge
 TICKS = [1, 2, 5, 10, 20, 50]   # MHz
 PSRR_TICKS = [1, 3, 10, 30, 100]   # MHz
+PSRR_FLOOR_DB = 6.0   # as benches/post_psrr.py
 SIZE = (6.4, 4.2)   # inches at 100 dpi
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 RUN_LINE = re.compile(r"^\*\s*run at (\S+), (\S+) V, (\S+) C")
@@ -194,14 +195,20 @@ def finish(plt, figure, title, caption, path):
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
+def swept(run, x_name, *y_names):
+    """A swept figure and the figures printed beside each of its points; the sweep must rise."""
+    x = run.values(x_name)
+    ys = [run.values(name, len(x)) for name in y_names]
+    if len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise PlotError(f"{run.path}/post.log: {x_name} does not rise over two or more points")
+    return (x, *ys)
+
+
 def tune_curves(runs, corners):
     curves = {}
     for corner in corners:
         run = pick(runs, corner)
-        vctrl = run.values("step_vctrl_v")
-        freq = run.values("f_ring_mhz", len(vctrl))
-        if len(vctrl) < 2 or np.any(np.diff(vctrl) <= 0):
-            raise PlotError(f"{run.path}/post.log: step_vctrl_v does not rise over two or more steps")
+        vctrl, freq = swept(run, "step_vctrl_v", "f_ring_mhz")
 
         # f_lo_mhz and f_hi_mhz come after the last step, so they mark a whole post log
         if run.one("f_lo_mhz") != freq[0] or run.one("f_hi_mhz") != freq[-1]:
@@ -286,11 +293,7 @@ def loop_curves(runs):
     curves = []
     for vctrl in LOOP_CONTROLS:
         run = pick(runs, "tt", vctrl=vctrl)
-        freq = run.values("lg_f_mhz")
-        gain = run.values("lg_db", len(freq))
-        phase = run.values("lg_deg", len(freq))
-        if len(freq) < 2 or np.any(np.diff(freq) <= 0):
-            raise PlotError(f"{run.path}/post.log: lg_f_mhz does not rise over two or more tones")
+        freq, gain, phase = swept(run, "lg_f_mhz", "lg_db", "lg_deg")
         margin = run.one("pm_deg")
         print(f"read {os.path.relpath(run.path, ROOT)}/post.log: {run.where()}, {len(freq)} tones "
               f"{freq[0]:g}-{freq[-1]:g} MHz, pm_deg {margin:g}")
@@ -371,26 +374,30 @@ def psrr_curves(runs, corners):
     curves = {}
     for corner in corners:
         run = pick(runs, corner)
-        freq = run.values("psrr_f_mhz")
-        gain = run.values("psrr_db", len(freq))
-        if len(freq) < 2 or np.any(np.diff(freq) <= 0):
-            raise PlotError(f"{run.path}/post.log: psrr_f_mhz does not rise over two or more tones")
+        freq, gain, floor = swept(run, "psrr_f_mhz", "psrr_db", "floor_db")
+        # a tone less than 6 dB above the ring's ripple beside it is not resolved
+        read = gain - floor >= PSRR_FLOOR_DB
         print(f"read {os.path.relpath(run.path, ROOT)}/post.log: {corner}, {len(freq)} tones "
-              f"{freq[0]:g}-{freq[-1]:g} MHz, worst {gain.max():.4g} dB")
-        curves[corner] = (run, freq, gain)
+              f"{freq[0]:g}-{freq[-1]:g} MHz, {read.sum()} above their floor, "
+              f"worst {gain[read].max():.4g} dB")
+        curves[corner] = (run, freq, gain, read)
     return curves
 
 
 def plot_psrr(plt, curves, path):
     figure, ax = new_figure(plt)
-    for corner, (_, freq, gain) in curves.items():
-        ax.semilogx(freq, gain, marker="o", markersize=3, linewidth=1.2, label=corner)
+    for k, (corner, (_, freq, gain, read)) in enumerate(curves.items()):
+        color = f"C{k}"
+        ax.semilogx(freq[read], gain[read], marker="o", markersize=3, linewidth=1.0, color=color,
+                    label=corner)
+        ax.semilogx(freq[~read], gain[~read], "o", markersize=4, color=color, fillstyle="none")
+    ax.plot([], [], "o", color="0.4", fillstyle="none", label="not resolved")
     ax.set_xlabel("supply tone (MHz)")
     ax.set_ylabel("|rail / vdd| (dB)")
     ax.set_xticks(PSRR_TICKS, [f"{tick:g}" for tick in PSRR_TICKS])
     ax.minorticks_off()
-    ax.legend(fontsize=8, frameon=False)
-    runs = [run for run, _, _ in curves.values()]
+    ax.legend(fontsize=8, frameon=False, loc="lower left")
+    runs = [run for run, *_ in curves.values()]
     title = "Supply rejection at the rail, 0.8 V control, ring running"
     finish(plt, figure, title, source(runs, list(curves)), path)
 

@@ -51,67 +51,57 @@ extracted core. Picture: doc/ilixor_core.png (`make png`).
 
 ## Results
 
-Every figure below is from the CI run of commit 493ca72 on 2026-12-26 (`.ci/run` on a clean clone
-with an empty HOME), copied from signoff's spec/table.md of signoff/ilixor.toml, with the rows of
-signoff/core.toml (the core alone), cross.toml, divider.toml, hot.toml and model.toml below it.
-The figures are extracted: every macro row simulates the core as extracted from its layout, with
-the other blocks (enable, reference, bias tree, buffer, divider) as schematics, which is why
-signoff's table words them "on the schematic". The model row compares the real-number model with
-that macro, and the phase noise is an estimate from `.noise` of one schematic stage. "Worst" is
-over the five locked corners (and the control points or samples that a row names).
-
-That run exited with an error for one reason: its planted fault_circuit_1 (the bias tree's tail
-copies at half width) was no longer caught, because with the current buffer's sink copying at equal
-Vds the halved tail moves model_fit_tt only to 2.485%, under its limit. The fault was aimed again
-at another slip of the tail row (doc/design_review.rst). Every row is met, pushing and the three
-start-up rows among them, and signoff/pending is empty. One device was added after that run: a
-copy of the OTA's start-up boost that pulls the cascode gate down while the core starts
-(commit a361639), which brings start-up at slow MOS with low passives, 0.5 V control, from 997 to
-579 ns and the rail's overshoot there from 442 to 24 mV (doc/crossings.md); it is active only at
-start-up, and `signoff sim` runs of it at the worst corner of each row it could move read
-startup_supply 738 ns, startup_enable 626.3 ns (ss_cold) and pushing 1.811% (sf_cold). The CI
-runs of 06146b4 and a361639, and their verdicts, are in doc/design_review.rst's closing lines. The datasheet (doc/datasheet.md) gives the same rows with their margins, and the curves.
+Every figure below is from the CI run of commit a3620e9 on 2026-12-26 (`.ci/run` on a clean clone
+with an empty HOME, 46.2 minutes on eight cores with nothing else running), copied from signoff's
+spec/table.md of signoff/ilixor.toml, with the rows of signoff/core.toml (the core alone),
+cross.toml, divider.toml, hot.toml and model.toml below it. Every configuration reached SIGNOFF
+PASS and the four planted faults were caught. The figures are extracted: every macro row
+simulates the core as extracted from its layout, with the other blocks (enable, reference, bias
+tree, buffer, divider) as schematics, which is why signoff's table words them "on the
+schematic". The model row compares the real-number model with that macro, and the phase noise is
+an estimate from `.noise` of one schematic stage. "Worst" is over the five locked corners (and the
+control points or samples that a row names). signoff/pending holds one row, macro_band_high, for
+the whole drawn macro, which is not drawn yet. The datasheet (doc/datasheet.md) gives the same
+rows with their margins, and the curves; doc/design_review.rst gives each row before and after
+this run's changes to the benches.
 
 | configuration | row | limit | worst | unit | where | least | greatest | status (signoff) | figure |
 |---|---|---|---|---|---|---|---|---|---|
-| ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 66.446 | MHz | ff_hot | 5.7396 | 66.446 | met on the schematic | extracted |
-| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 463.42 | MHz | ss_cold | 463.42 | 661.67 | met on the schematic | extracted |
-| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.097 |  | ss_cold | 1.025 | 1.097 | met on the schematic | extracted |
-| ilixor | Supply current with the ring at 400 MHz | at most 250 | 222.37 | uA | tt | 222.37 | 222.37 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.02826 | % | tt | 0.000156 | 0.02826 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.03801 | % | ss_cold | 1.083e-05 | 0.03801 | met on the schematic | extracted |
+| ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 66.484 | MHz | ff_hot | 5.7391 | 66.484 | met on the schematic | extracted |
+| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 463.43 | MHz | ss_cold | 463.43 | 661.68 | met on the schematic | extracted |
+| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.098 |  | ss_cold | 1.025 | 1.098 | met on the schematic | extracted |
+| ilixor | Supply current with the ring at 400 MHz | at most 250 | 222.47 | uA | tt | 222.47 | 222.47 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.03324 | % | tt | 0.0001738 | 0.03324 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.05031 | % | sf_cold | 1.174e-05 | 0.05031 | met on the schematic | extracted |
 | ilixor | Duty cycle of the divided output | at least 45, at most 55 | 52.69 | % | fs_hot | 50.02 | 52.69 | met on the schematic | extracted |
 | ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.67 | % | fs_hot | 47.37 | 52.67 | met on the schematic (stretch) | extracted |
-| ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.016213 |  | tt, sigma/mean of 30 samples | 0.016213 | 0.016213 | met on the schematic | extracted |
-| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 61.95 | deg | fs_hot vctrl=0.5 | 61.95 | 96.87 | met on the schematic | extracted |
-| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 1.787 | % | sf_cold | 1.244 | 1.787 | met on the schematic | extracted |
-| ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 739.6 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 739.6 | met on the schematic | extracted |
+| ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.016202 |  | tt, sigma/mean of 30 samples | 0.016202 | 0.016202 | met on the schematic | extracted |
+| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 62.02 | deg | fs_hot vctrl=0.5 | 62.02 | 96.62 | met on the schematic | extracted |
+| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 1.821 | % | sf_cold | 1.225 | 1.821 | met on the schematic | extracted |
+| ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 738 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 738 | met on the schematic | extracted |
 | ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 | 80.3 | ns | ss_cold tramp=1e-07 vctrl=1.1 | 0 | 80.3 | met on the schematic | extracted |
-| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 628.4 | ns | ss_cold vctrl=0.5 | 87.51 | 628.4 | met on the schematic | extracted |
+| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 626.3 | ns | ss_cold vctrl=0.5 | 88.07 | 626.3 | met on the schematic | extracted |
 | ilixor | Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 | -101.1 | dBc/Hz | ff_hot | -104.3 | -101.1 | met on the schematic (stretch) | estimate (schematic stage) |
-| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.266 | % | sf_cold | 0.1133 | 1.266 | met on the schematic | model against extracted |
-| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 463.71 | MHz | ss_cold | 463.71 | 660.25 | met | extracted |
-| cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 57.35 | deg | sf_cold_rlow vctrl=0.5 | 57.35 | 59.24 | met on the schematic | extracted |
-| divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003962 | % | ff_lv_hot vctrl=1.1 | 7.57e-06 | 0.0003962 | met on the schematic | extracted |
-| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.84 | MHz | ss_hot | 469.84 | 501.73 | met on the schematic | extracted |
-| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.2205 | % | tt | 0.2205 | 0.2205 | met on the schematic | model against extracted |
+| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.265 | % | sf_cold | 0.1035 | 1.265 | met on the schematic | model against extracted |
+| core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 463.68 | MHz | ss_cold | 463.68 | 660.04 | met | extracted |
+| cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 57.43 | deg | sf_cold_rlow vctrl=0.5 | 57.43 | 59.3 | met on the schematic | extracted |
+| divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003193 | % | fs_lv_hot vctrl=1.1 | 1.079e-05 | 0.0003193 | met on the schematic | extracted |
+| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 470.57 | MHz | ss_hot | 470.57 | 502.78 | met on the schematic | extracted |
+| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.2358 | % | tt | 0.2358 | 0.2358 | met on the schematic | model against extracted |
 
-Start-up takes at most 739.6 ns after a supply ramp (ss_cold, 0.5 V control) and 628.4 ns after
-an enable rise, with the rail's overshoot at most 94 mV and its settling to 5 mV within 546 ns.
-At the cold crossings with low passives, start-up takes at most 735.8 ns with the cascode-gate
-pull-down (doc/crossings.md).
+Start-up takes at most 738 ns after a supply ramp (ss_cold, 0.5 V control) and 626.3 ns after an
+enable rise, with the rail's overshoot at most 86 mV and its settling to 5 mV within 551 ns.
 The rail follows vctrl within -5.6 to +5.5 mV over the control range at the five corners (tune
 bench). The crossings of process, supply, temperature and passives beyond the five corners are in
-doc/crossings.md (run on the first regulator structure; start-up at the two cold crossings with
-low passives also on the second), the review findings with each one's run
-and figure in doc/design_review.rst, and the design failures in doc/failures.md.
+doc/crossings.md (every bench at twelve crossings, on this circuit), the review findings with
+each one's run and figure in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## Status
 
 | view | done | open |
 |---|---|---|
-| schematic | every block: seven xschem leaves and the SPICE levels above them, simulated at the five locked corners, and at the crossings on the first regulator structure | the crossings on the second structure |
-| layout | the core (OTA, pass device and cascode, current buffer, Cc, Cdec of MIM and MOS, slew clamp, power-down switches, ring with dummies), one Magic script | enable buffer, reference, bias tree, buffer, divider and the top level are not drawn |
+| schematic | every block: seven xschem leaves and the SPICE levels above them, simulated at the five locked corners and at twelve crossings | - |
+| layout | the core (OTA, pass device and cascode, current buffer, Cc, Cdec of MIM and MOS, slew clamp, power-down switches, ring with dummies), one Magic script | enable buffer, reference, bias tree, buffer, divider and the top level are not drawn, and there is no LEF (macro_band_high in signoff/pending) |
 | DRC | the core: no errors in KLayout's or Magic's rules | the blocks not drawn |
 | LVS | the core matches its schematic | the blocks not drawn |
 | extracted simulation | every macro row runs on the extracted core (capacitance only) | the other blocks are schematics with estimated wire loads; no wire resistance |
@@ -124,12 +114,18 @@ Known issues, in plain words:
   above the 12 nV/rtHz aim: the current buffer's bias sources add to the OTA's noise
   (doc/supply-rejection.md, doc/failures.md). Through KVCO that is -84 to -87 dBc/Hz at 1 MHz
   from about 300 MHz, the macro's dominant phase-noise term.
-- The design's own start-up aims are missed in three places, with the limits met: 739.6 ns after
-  a supply ramp at ss_cold, 0.5 V (aim 700 ns), and the rail's overshoot after en at ss_cold and
-  sf_cold, 1.1 V (87.9 and 93.9 mV, aim 50 mV); doc/failures.md.
-- CI takes about 75 minutes on eight cores, over its 30 minute aim, and would take several hours
-  on two cores. Run beside another CI run, five of its runs passed signoff's 30 minute limit and
-  the run failed (doc/design_review.rst), so CI wants the machine to itself.
+- The design's own start-up aims are missed where the limits are met: 738 ns after a supply ramp
+  at ss_cold, 0.5 V (aim 700 ns), and the rail's overshoot after the second en rise at ss_cold and
+  sf_cold, 1.1 V (78.8 and 86.2 mV, aim 50 mV); doc/failures.md.
+- At the hot crossings with high passives (ff and fs, 1.98 V, 70 C), 0.5 V control, the clock is
+  steady only 862-928 ns after en and 871 ns after a supply ramp, within the 1000 ns limit but
+  with little to spare: the OTA's start-up boost ends slowly and the rail follows it for about a
+  microsecond. The mend (a weak discharge of the boost diode once the one-shot ends) is described
+  in doc/failures.md and not made yet.
+- CI takes 46 minutes on eight cores (about 390 run-minutes), over its 30 minute aim, and would
+  take about three hours on two cores; the cost of each bench is in doc/design_review.rst. Its
+  longest run, tune at sf_cold, took 13.7 minutes there with up to sixteen runs on the eight
+  cores, and 9.9 minutes alone on the machine. CI wants the machine to itself.
 - The phase-noise row is an estimate from `.noise` of one schematic stage, not a periodic noise
   analysis, and leaves the rail's noise out.
 - At 0.5 V control the ring runs at 5.7-66.4 MHz over the corners, far below the band; the buffer
@@ -150,6 +146,8 @@ published ring's sizes on the kit (doc/porting.md), and `make kvco-record`, the 
 control steps at every corner (doc/kvco-record.md), and the supply-rejection records `make psrr`,
 `make errcharge` and `make railnoise` (doc/supply-rejection.md). `make plots` draws the datasheet's curves
 from a run folder, `make layout` draws the core alone and `make png` renders its picture.
+`python3 doc/ci_cost.py build/signoff/ilixor ...` prints each bench's runs, minutes and
+timepoints from run folders (the cost table of doc/design_review.rst).
 
 ## Tools the project needs
 

@@ -8,10 +8,13 @@ CI.
 
 ## Run
 
-`make crossings` (benches/crossings.toml, twelve corners), 2026-12-25, on commit 91d2143's
-circuit. Every macro bench ran with the core extracted from layout/ilixor_core.tcl and the other
-blocks as schematics. The ring-alone bench has no core in it and is always a schematic; its rail
-is a voltage source, so tt_lv stands for both typical supplies.
+`make crossings` (benches/crossings.toml, twelve corners), 2026-12-26, on the circuit and benches
+of commit a3620e9 (the regulator's second structure, the rail MOS capacitor in 40 fingers of
+18 um). regpm and push ran on a3620e9 itself, after its CI run; ring, powerup, divided and enable
+ran on the working tree that became a3620e9, with the same circuit and the same decks. Every
+macro bench ran with the core extracted from layout/ilixor_core.tcl and the other blocks as
+schematics. The ring-alone bench has no core in it and is always a schematic; its rail is a
+voltage source, so tt_lv stands for both typical supplies.
 
 | corner | process | vdd | temp | passives | crosses |
 |---|---|---|---|---|---|
@@ -23,10 +26,59 @@ is a voltage source, so tt_lv stands for both typical supplies.
 | tt_lv, tt_hv | tt | 1.62, 1.98 V | 27 C | typical | typical at both supply ends |
 
 Benches: ring (the ring alone, at 0.5 and 1.1 V rail), regpm (regulator margin with the ring
-running), powerup (100 ns supply ramp, start-up and reference), divided (ring, buffer and divider
-at a fixed control, error of the divided output against half the ring frequency).
+running), push (a 100 mV supply step at 0.8 V control, up from 1.62 V or down from 1.98 V),
+powerup (100 ns supply ramp, start-up and reference), enable (three en rises, one after 2 us of
+power-down), divided (ring, buffer and divider at a fixed control, error of the divided output
+against half the ring frequency).
 
 ## Results
+
+| corner | ring alone f(0.5 V) / f(1.1 V), MHz | margin at 0.5 / 1.1 V, deg | pushing, % | t_start after a 100 ns ramp at 0.5 / 1.1 V, ns | t_ref, ns | t_start after en at 0.5 / 1.1 V, ns (latest of three) | divided at 0.5 V: f_ring MHz, error % | divided at 1.1 V: f_ring MHz, error %, duty % |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 24.9 / 566.1 | 72.1 / 93.7 | 1.368 | 292.5 / 235.1 | 32.3 | 302.6 / 255.7 | 20.6, 0.007 | 469.8, 6e-05, 52.71 |
+| sf_hot | 36.2 / 605.6 | 73.7 / 94.9 | 1.35 | 212.3 / 204.0 | 33.9 | 249.6 / 245.0 | 29.9, 0.00061 | 501.6, 0.0011, 51.63 |
+| ff_lv_hot | 77.6 / 774.1 | 65.7 / 90.8 | 1.296 | 300.1 / 163.0 | 0.0 | 317.2 / 167.4 | 64.7, 0.00023 | 658.3, 1.1e-05, 52.23 |
+| fs_lv_hot | 35.4 / 697.5 | 61.3 / 89.0 | 1.426 | 326.5 / 151.9 | 28.5 | 336.6 / 175.1 | 29.7, 0.0011 | 592.4, 0.00032, 53.53 |
+| ff_cold | 37.6 / 818.2 | 62.7 / 93.5 | 1.46 | 366.9 / 136.1 | 0.0 | 438.1 / 127.0 | 30.4, 0.0037 | 690.6, 5.3e-05, 51.65 |
+| fs_cold | 12.6 / 743.5 | 60.1 / 92.2 | 1.595 | 574.5 / 148.6 | 56.3 | 585.9 / 128.5 | 9.9, 0.016 | 627.4, 0.00043, 52.44 |
+| ss_cold_rlow | 8.2 / 577.3 | 59.3 / 90.2 | 1.595 | 735.7 / 466.2 | 93.3 | 713.9 / 487.4 | 6.1, 0.00056 | 471.1, 0.00039, 52.34 |
+| sf_cold_rlow | 10.2 / 603.1 | 57.4 / 91.2 | 1.717 | 578.6 / 448.3 | 75.9 | 482.8 / 458.1 | 7.5, 0.0019 | 489.2, 0.00082, 51.18 |
+| ff_hot_rhigh | 73.3 / 763.2 | 79.3 / 95.2 | 1.552 | 871.4 / 163.4 | 21.2 | 927.8 / 163.6 | 63.6, 0.007 | 651.9, 0.0011, 51.75 |
+| fs_hot_rhigh | 33.5 / 688.1 | 75.5 / 93.6 | 1.601 | 871.2 / 175.2 | 26.5 | 862.4 / 170.6 | 29.3, 0.01 | 587.0, 0.00062, 52.64 |
+| tt_lv | 27.9 / 683.9 | 67.1 / 93.5 | 1.506 | 257.6 / 246.0 | 24.1 | 452.4 / 251.7 | 22.4, 0.0031 | 571.4, 1.3e-05, 52.35 |
+| tt_hv | (as tt_lv) | 67.7 / 92.9 | 1.361 | 493.1 / 132.1 | 17.6 | 478.4 / 154.2 | 23.1, 0.0079 | 571.4, 0.00014, 51.86 |
+
+Every block works at every crossing, every run gave its figures, and each figure meets the row it
+would fall under (band, margin, pushing, start-up, reference, divider, duty).
+
+## Notes
+
+- The least margin is at slow MOS with low passives, 57.4 deg at sf and 59.3 at ss, vctrl 0.5 V.
+  signoff/cross.toml keeps that case as a row in CI (reg_pm_cross).
+- The band top at the hot side of the slow corners, 470 MHz at ss_hot on the whole macro, is
+  kept in CI by signoff/hot.toml (band_high_hot).
+- Start-up is slowest at fast MOS with high passives, hot, 1.98 V, 0.5 V control: 862-928 ns
+  after en and 871 ns after a supply ramp at ff_hot_rhigh and fs_hot_rhigh, within the 1000 ns
+  limit but over the 700 ns aim. There the rail rises about 20 mV above vctrl within 400 ns and
+  settles to 5 mV only 808-915 ns after en, as the OTA's start-up boost ends; the clock is not
+  steady before the rail is. The first structure started there in 188-221 ns. The cause and the
+  mend are in doc/failures.md ("Start-up tail"); it is recorded, not mended. The enable bench
+  now keys its high intervals on control, supply and temperature, so that a start this late
+  still leaves five steady divided periods, and prints a rail that is still moving at the end
+  of an interval (rail_tail_mv) instead of voiding the run.
+- At ss_cold_rlow, 0.5 V a supply ramp is followed by a steady clock only after 735.7 ns, over
+  the 700 ns aim, as in the earlier run of these crossings below.
+- Pushing stays within 1.30-1.72% at every crossing (most at sf_cold_rlow), under the 1.821% of
+  the locked sf_cold.
+- The divided output's largest error is 0.016% (fs_cold, 0.5 V), and its duty stays within
+  51.2-53.5% at 1.1 V.
+- The ring-alone column is a schematic without wiring and reads about 18% above the drawn ring
+  (doc/ring-corners.md).
+
+## First structure (commit 91d2143)
+
+The same record on the first regulator structure (Miller Cc onto the pass gate), 2026-12-25,
+without push and enable:
 
 | corner | ring alone f(0.5 V) / f(1.1 V), MHz | margin at 0.5 / 1.1 V, deg | t_start at 0.5 / 1.1 V, ns | t_ref, ns | divided at 0.5 V: f_ring MHz, error % | divided at 1.1 V: f_ring MHz, error %, duty % |
 |---|---|---|---|---|---|---|
@@ -46,7 +98,7 @@ at a fixed control, error of the divided output against half the ring frequency)
 Every block works at every crossing, and each figure meets the row it would fall under (band,
 margin, start-up, reference, divider, duty).
 
-## Notes
+Notes on that run:
 
 - The least margin is at slow MOS with low passives, 60.3 deg at ss and 62.4 at sf, vctrl 0.5 V.
   signoff/cross.toml keeps that case as a row in CI (reg_pm_cross).
@@ -63,15 +115,15 @@ margin, start-up, reference, divider, duty).
 - The ring-alone column is a schematic without wiring and reads about 18% above the drawn ring
   (doc/ring-corners.md).
 
-## Second structure: start-up at the cold crossings with low passives
+## Second structure before the redrawn capacitor: start-up at the cold crossings with low passives
 
-The record above is the first regulator structure's. On the second structure (cascode, current
-buffer and MOS Cdec) only the powerup bench was run again, at the two crossings where start-up
+Before the record at the top, on the second structure (cascode, current buffer and MOS Cdec),
+only the powerup bench was run again, at the two crossings where start-up
 was slowest, with a 100 ns ramp: `signoff sim benches/crossings.toml powerup --corner
 sf_cold_rlow,ss_cold_rlow --at vctrl=0.5,1.1 --at tramp=1e-7`, extracted core, 2026-12-26. It was
 run on three circuits: d0a48b5 (sf_cold_rlow, 0.5 V only), 493ca72 (with the common gate's
 replica in the buffer's sink diode) and a361639 (with the cascode-gate pull-down as well, the
-circuit of the final CI run).
+circuit until the rail capacitor was redrawn in a896eb4).
 
 | corner, control | circuit | t_start, ns | t_ref, ns | t_rail, ns | rail peak over final, mV | rail settled to 5 mV, ns |
 |---|---|---|---|---|---|---|
@@ -91,4 +143,4 @@ stayed off for about 300 ns while the OTA wound the pass gate down, and the rail
 (doc/failures.md). With the pull-down, start-up at both crossings is within the 1000 ns limit
 with 264 ns to spare and within the 700 ns aim at 0.5 V except at ss_cold_rlow (735.8 ns); the
 rail's peak is within the 50 mV aim at 0.5 V and over it at 1.1 V (53.7 and 131.4 mV). The other
-benches of this record (ring, regpm, divided) were not run again on the second structure.
+benches were not run again on the second structure until the record at the top.

@@ -63,52 +63,47 @@ capacitors high, and ff and fs at 1.98 V and 70 C with resistors and capacitors 
 
 ## Characteristics
 
-All figures in this table are from the CI run of commit 493ca72 (`.ci/run` on a clean clone,
+All figures in this table are from the CI run of commit a3620e9 (`.ci/run` on a clean clone,
 2026-12-26), read from signoff's spec/table.md of each configuration. "Worst" is over the five
-locked corners and the control points, ramps or samples that the row names; the margin is the
+locked corners and the control points, ramps or samples that the row names. The margin is the
 distance from the worst figure to the limit. The macro rows are extracted (the drawn core
 extracted, the other blocks schematic).
 
 | row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| ring frequency at 0.5 V control (band_low) | at most 200 MHz | 66.4 MHz | ff_hot | 133.6 MHz | extracted |
+| ring frequency at 0.5 V control (band_low) | at most 200 MHz | 66.5 MHz | ff_hot | 133.5 MHz | extracted |
 | ring frequency at 1.1 V control (band_high) | at least 400 MHz | 463.4 MHz | ss_cold | 63.4 MHz | extracted |
 | largest over smallest KVCO in the 200-400 MHz band (kvco_ratio) | at most 3 | 1.10 | ss_cold | 1.90 | extracted |
-| supply current with the ring at 400 MHz (supply_current) | at most 250 uA | 222.4 uA | tt | 27.6 uA | extracted |
-| clk_out against half the ring frequency, full swing (divided_tt, divided) | at most 1% | 0.038% | ss_cold | 0.96% | extracted |
+| supply current with the ring at 400 MHz (supply_current) | at most 250 uA | 222.5 uA | tt | 27.5 uA | extracted |
+| clk_out against half the ring frequency, full swing (divided_tt, divided) | at most 1% | 0.050% | sf_cold | 0.95% | extracted |
 | duty cycle of clk_out (divided_duty) | 45-55% | 50.02-52.69% | fs_hot | 2.31% | extracted |
 | ring duty cycle in the band (ring_duty, stretch) | 45-55% | 47.37-52.67% | fs_hot | 2.33% | extracted |
 | mismatch sigma over mean at 0.8 V, 30 seeded samples (mismatch) | at most 0.03 | 0.0162 | tt | 0.0138 | extracted |
 | regulator phase margin at 0.5, 0.8, 1.1 V (reg_pm) | at least 50 deg | 62.0 deg | fs_hot, 0.5 V | 12.0 deg | extracted |
-| supply pushing at 0.8 V for a 100 mV step (pushing) | at most 3% | 1.79% | sf_cold | 1.21% | extracted |
-| supply ramp end to full-swing clk_out (startup_supply) | at most 1000 ns | 739.6 ns | ss_cold, 100 ns ramp, 0.5 V | 260.4 ns | extracted |
+| supply pushing at 0.8 V for a 100 mV step (pushing) | at most 3% | 1.82% | sf_cold | 1.18% | extracted |
+| supply ramp end to full-swing clk_out (startup_supply) | at most 1000 ns | 738 ns | ss_cold, 100 ns ramp, 0.5 V | 262 ns | extracted |
 | supply ramp end to the reference current (reference_start) | at most 1000 ns | 80.3 ns | ss_cold, 100 ns ramp, 1.1 V | 919.7 ns | extracted |
-| en rise to full-swing clk_out (startup_enable) | at most 1000 ns | 628.4 ns | ss_cold, 0.5 V | 371.6 ns | extracted |
+| en rise to full-swing clk_out (startup_enable) | at most 1000 ns | 626.3 ns | ss_cold, 0.5 V | 373.7 ns | extracted |
 | phase noise at 1 MHz from 300 MHz (phase_noise, stretch) | at most -95 dBc/Hz | -101.1 dBc/Hz | ff_hot, fs_hot | 6.1 dB | estimate (schematic stage, without the rail's noise) |
 | model against the macro at points not fitted on (model_fit) | at most 3% | 1.27% | sf_cold | 1.73% | model against extracted |
 | core alone at 1.1 V control (core_band_high, signoff/core.toml) | at least 400 MHz | 463.7 MHz | ss_cold | 63.7 MHz | extracted |
 | regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 57.4 deg | sf, 1.62 V, 0 C, res and cap low, 0.5 V | 7.4 deg | extracted |
-| clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.0004% | ff, 1.62 V, 70 C | 1.0% | extracted |
-| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 469.8 MHz | ss, 1.62 V, 70 C | 69.8 MHz | extracted |
-| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.22% | tt | 2.78% | model against extracted |
+| clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.0003% | fs, 1.62 V, 70 C | 1.0% | extracted |
+| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 470.6 MHz | ss, 1.62 V, 70 C | 70.6 MHz | extracted |
+| model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.24% | tt | 2.76% | model against extracted |
 
-The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml), and
-fault_layout (core LVS), fault_circuit_2 (reg_pm_cross) and fault_divider (divided_top) were
-caught in the same run. fault_circuit_1 was not: the half-width tail it planted moved
-model_fit_tt only to 2.485%, and it was aimed again; the final CI run catches all four
-(doc/design_review.rst).
+The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml). The four
+planted faults were caught in the same run: fault_layout (core LVS), fault_circuit_2
+(reg_pm_cross), fault_divider (divided_top) and fault_circuit_1 (model_fit_tt).
 
-The cascode-gate pull-down (XMBV, commit a361639) came after that run; it acts only while the core
-starts. `signoff sim` runs of it, extracted, read 738 ns after a supply ramp and 626.3 ns after en
-at ss_cold, 0.5 V, and pushing 1.811% at sf_cold (against 739.6 ns, 628.4 ns and 1.787% in the
-table), and 578.7-735.8 ns at the cold crossings with low passives, where the circuit without it
-took up to 997 ns (doc/crossings.md).
-
-The same run gives, beside the rows: 22.7-571.4 MHz over 0.5-1.1 V at tt, and a rail within
+The same run gives, beside the rows: 22.6-571.4 MHz over 0.5-1.1 V at tt, and a rail within
 -3.5 to +0.8 mV of vctrl over the whole control range at tt, and within -5.6 to +5.5 mV at the
-five corners (tune bench, 50 mV steps). Start-up leaves the rail at most 94 mV over its final
-value, and within 5 mV of it by 546 ns (powerup and enable benches, rail_peak_mv and
-rail_settle_ns).
+five corners (tune bench, 50 mV steps). Over the 30 mismatch samples at 0.8 V the rail sits
+1.9 mV under vctrl on average with a sigma of 3.4 mV, the whole regulator's offset. Start-up
+leaves the rail at most 86 mV over its final value, and within 5 mV of it by 551 ns (powerup and
+enable benches, rail_peak_mv and rail_settle_ns). At the hot crossings with high passives the
+rail takes longer, and the clock is steady up to 928 ns after en at 0.5 V control
+(doc/crossings.md).
 
 ## Curves
 
@@ -128,14 +123,24 @@ injected tones):
 ![regulator loop gain](ilixor_loopgain.png)
 
 Supply pushing at tt, extracted (push bench): the supply edge, the rail's change and each single
-ring period's frequency against the mean before the edge. The rail rises 3.8 mV and each period
-stays within 1.5% of the frequency before the edge:
+ring period's frequency against the mean before the edge. Each period stays within 1.51% of the
+frequency before the edge:
 
 ![supply pushing](ilixor_push.png)
 
-The five curves are drawn by doc/plots.py from the run folder of signoff/ilixor.toml in the CI
-run of commit 493ca72, extracted core: `make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
-PLOTS_ARGS="--run 'CI run of 493ca72'"`.
+Supply rejection at the rail, |rail / vdd| for 2 mV supply tones of 1-99 MHz at 0.8 V control
+with the ring running, at the five corners, extracted (psrr bench, `make psrr`;
+doc/supply-rejection.md explains the bench). The worst tone is 22.5-26.1 dB down, at 11-15 MHz.
+Open circles are tones that stand less than 6 dB above the ring's ripple in the bins beside them
+(1-5 MHz), where the bench cannot resolve the rejection, so the bench voids those runs:
+
+![supply rejection](ilixor_psrr.png)
+
+The first five curves are drawn by doc/plots.py from the run folder of signoff/ilixor.toml in the
+CI run of commit a3620e9, extracted core (`make plots PLOTS_FROM=<that clone>/build/signoff/ilixor
+PLOTS_ARGS="--run 'CI run of a3620e9'"`), and the supply-rejection curve from the folder of
+`make psrr` at the same commit (`make plots PLOTS_FROM=build/psrr PLOTS_ARGS="--only psrr --run
+'make psrr at a3620e9'"`).
 
 ## Real-number model
 
@@ -155,20 +160,20 @@ and compares clk_out with the whole macro, extracted; fit_err_pct is the largest
 macro's ring runs at 200-400 MHz. One more macro run at the other end of 0-70 C compares the
 temperature terms with the macro; that figure is printed and judged by no row.
 
-The parameters fitted in the CI run of commit 493ca72 (model bench, signoff/ilixor.toml), with
+The parameters fitted in the CI run of commit a3620e9 (model bench, signoff/ilixor.toml), with
 the model against the macro at the other end of 0-70 C at 0.80 V control (printed, no row):
 
 | corner | K (MHz) | vt (V) | alpha | kv (1/V) | kk (1/C) | kt (mV/C) | t_start (ns) | fit_err_pct | in-band points | other temperature, error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1345 | 0.416 | 2.00 | 0.0276 | -0.0035 | -1.20 | 179 | 0.22 | 3 | 70 C: 0.54 |
-| ss_cold | 1426 | 0.469 | 2.21 | 0.0213 | -0.0038 | -1.39 | 413 | 0.92 | 3 | 70 C: 0.27 |
-| sf_cold | 1523 | 0.463 | 2.30 | 0.0214 | -0.0044 | -1.73 | 395 | 1.27 | 3 | 70 C: 0.33 |
-| ff_hot | 1237 | 0.336 | 1.98 | 0.0228 | -0.0032 | -0.87 | 126 | 0.25 | 2 | 0 C: 0.51 |
-| fs_hot | 1331 | 0.436 | 1.75 | 0.0335 | -0.0029 | -0.73 | 184 | 0.11 | 3 | 0 C: 0.40 |
+| tt | 1345 | 0.416 | 2.00 | 0.0296 | -0.0036 | -1.22 | 179 | 0.24 | 3 | 70 C: 0.64 |
+| ss_cold | 1426 | 0.469 | 2.21 | 0.0199 | -0.0038 | -1.39 | 411 | 0.93 | 3 | 70 C: 0.34 |
+| sf_cold | 1523 | 0.463 | 2.30 | 0.0202 | -0.0044 | -1.74 | 393 | 1.27 | 3 | 70 C: 0.40 |
+| ff_hot | 1237 | 0.336 | 1.98 | 0.0254 | -0.0031 | -0.85 | 126 | 0.23 | 2 | 0 C: 0.68 |
+| fs_hot | 1331 | 0.436 | 1.75 | 0.0371 | -0.0028 | -0.71 | 194 | 0.10 | 3 | 0 C: 0.56 |
 
 Most of the error is the equation's own and the regulator's settling residue at each read
 (check_rail_err_mv in the bench's log, -6.1 to +2.6 mV against vctrl). The temperature terms,
-fitted on the core, hold the macro within 0.27-0.54% at the other temperature. With five of the
+fitted on the core, hold the macro within 0.34-0.68% at the other temperature. With five of the
 bias tree's six tail copies cut off by a misspelt drain label (the planted fault_circuit_1) the
 macro's OTA runs on a sixth of its tail while the core runs that fit the model keep the whole
 tail, and model_fit_tt reads 18.97% at tt, with the rail up to 42 mV under vctrl at a read (a
@@ -194,7 +199,7 @@ weighted by 1/2N for N = 5 stages, because it moves every edge that its device d
 The stage is the schematic cell, not the extracted one. The rail for 300 MHz is found on the
 five-stage ring with the buffer itself on its tap, powered from the corner's vdd.
 
-From the pnoise bench at the five corners (CI run of commit 493ca72, signoff/ilixor.toml; the
+From the pnoise bench at the five corners (CI run of commit a3620e9, signoff/ilixor.toml; the
 stage and the bench are those of earlier runs, and the figures are the same):
 
 | corner | rail for 300 MHz (V) | L(1 MHz) (dBc/Hz) | white noise only (dBc/Hz) | cycle jitter (fs rms) | figure of merit (dB) |
@@ -219,7 +224,8 @@ The stage estimate leaves out the regulator. The rail carries the OTA's and the 
 noise up to the loop's crossover, and KVCO turns it into phase noise: L(1 MHz) =
 0.5 (KVCO v_n / 1 MHz)^2. `make railnoise` gives v_n from `.noise` of the extracted core alone at
 0.8 V control, the ring replaced by a static load of its running current and the bias currents
-ideal (doc/supply-rejection.md, runs at commit 493ca72, 2026-12-26):
+ideal (doc/supply-rejection.md, runs at commit 493ca72, 2026-12-26, not run again on the rail
+capacitor redrawn in a896eb4, whose C(V) is within 0.1% of the former one):
 
 | corner | rail noise at 1 MHz (nV/rtHz) | KVCO (MHz/V) | rail term (dBc/Hz) | stage estimate (dBc/Hz) | sum (dBc/Hz) |
 |---|---|---|---|---|---|
@@ -255,7 +261,7 @@ row of the rail's MOS capacitor below them. The ring row of five identical stage
 stage at each end, lies below that. To the right are the OTA with its common-centroid input pair
 and the six-unit Cc, one row above it with the current buffer, the cascode-gate bias, the slew
 clamp and the power-down switches, a row of the buffer's 36 nfet mirror units in common centroid
-above that, and two rows of the MOS capacitor below it. The buffer's start-up copy of the OTA's
+above that, and the MOS capacitor's row of 40 fingers of 18 um below it. The buffer's start-up copy of the OTA's
 boost diode sits beside that diode. DRC is clean in
 KLayout and Magic, and LVS matches (signoff/core.toml). The other blocks are not drawn yet.
 
@@ -263,12 +269,14 @@ KLayout and Magic, and LVS matches (signoff/core.toml). The other blocks are not
 
 ## Open items
 
-- The design's start-up aims are missed where the limits are met: 739.6 ns after a supply ramp
-  at ss_cold, 0.5 V (aim 700 ns), and the rail's overshoot after en at ss_cold and sf_cold, 1.1 V
-  (87.9 and 93.9 mV, aim 50 mV).
+- The design's start-up aims are missed where the limits are met: 738 ns after a supply ramp
+  at ss_cold, 0.5 V (aim 700 ns), the rail's overshoot after the second en rise at ss_cold and
+  sf_cold, 1.1 V (78.8 and 86.2 mV, aim 50 mV), and at the hot crossings with high passives,
+  0.5 V control, a start of up to 928 ns after en, set by the slow end of the OTA's start-up
+  boost (doc/failures.md).
 - The rail's noise (65-83 nV/rtHz at 1 MHz) sets the macro's phase noise near -85 dBc/Hz.
 - Only the core is drawn. The enable buffer, reference, bias tree, buffer, divider and the top
   level are schematics with estimated wire loads, and the extraction is capacitance only.
 - The phase-noise row is an estimate from one schematic stage (above).
 - The model follows vctrl with no regulator dynamics, and has no noise or mismatch.
-- CI takes about an hour on eight cores, over its 30 minute aim.
+- CI takes 46 minutes on eight cores (CI run of a3620e9), over its 30 minute aim.

@@ -289,3 +289,41 @@ named.
   macro's clk_out moved by 0.3% at sf_cold; only at 0.70 V, outside the band, did the rail sag
   15 mV. A bias-tree slip reaches the model's row through the regulator's speed instead: the OTA
   tail at a tenth leaves the rail 10-148 mV behind vctrl 300 ns after a step (fault_circuit_1).
+
+## Simulation cost
+
+Figures here come from copies of the `signoff sim` decks with one setting changed (extracted
+core), against the same deck at a 20 ps cap and reltol 1e-4; the scratch copies are not kept.
+
+- **The error control alone reads the fastest ring low.** With ngspice's default tolerances and a
+  200 ps cap the core bench at ff_hot, 1.1 V read 638.95 MHz against 660.07 at 50 ps (-3.2%), and
+  tune with no cap read f_hi 14 MHz low at ff_hot, with clk_out 100% off half the ring. A 50 ps
+  cap itself reads 0.40% low there (661.25 against 663.88 MHz). Fix: the cap stays at 50 ps
+  wherever the ring is fast; it is lifted only where the ring is slow.
+- **A 500 ps cap broke start-up.** In powerup at ss_cold, 1.1 V the clock read steady 993.7 ns
+  after the ramp against 432.0 in the reference, and at 0.5 V it put runt pulses on the divided
+  output at ff and fs, 1.98 V, 0 C. Fix: powerup and enable keep 100 ps.
+- **A 100 ps cap moved regpm's gain margin.** At ff_hot, 1.1 V it read 17.69 dB against 13.41 in
+  the reference, with the ring 1.4% slow. Fix: 50 ps above 0.5 V control, 200 ps at 0.5 V.
+- **Tune's settling cannot be cut below 300 ns.** At 250 ns, ss_cold at 0.85 V (200.8 MHz in the
+  reference) read under 200 MHz and dropped out of the in-band duty figure. The settling stays
+  at 300 ns; only the windows after it were cut.
+- **A paced 0.5 V step moved f_lo.** Pacing tune's whole 0.5 V step at the cold corners moved
+  f_lo by 7.2e-5 of itself at sf_cold against 1.3e-5 at the 50 ps cap, and pacing only its
+  start-up or only its window fell short too. The 0.5 V step keeps the cap; only 0.55-0.65 V is
+  paced.
+
+## Start-up tail (second structure)
+
+- **The rail keeps moving for a microsecond after a start at hot, high-resistance crossings.**
+  At ff and fs, 1.98 V, 70 C with high passives, 0.5 V control, the rail rises about 20 mV above
+  vctrl within 400 ns of en and decays with a time constant of about 0.46 us, so the divided
+  clock is steady only 862-928 ns after en (871 ns after a 100 ns supply ramp), inside the
+  1000 ns limit but over the 700 ns aim. The one-shot's node kb recovers with a 0.45 us time
+  constant (0.68 us at ss_cold); once MPS is off, bd discharges only through MD's own
+  subthreshold current (0.46 to 0.23 V over 0.8 us), so the boosted tail, the buffer's boost and
+  the cascode-gate pull-down (vcas held near 0.04 V, recovering over 1.1 us) all fade slowly.
+  Not mended: a weak nfet from bd to vss with its gate on kb (about 5 uA, L of several um) would
+  clear bd within about 100 ns once the one-shot ends, at the cost of a few uA taken from the
+  boost while kb passes between the two thresholds; it needs a drawn device and start-up runs at
+  every corner and crossing. Recorded in doc/crossings.md.

@@ -183,6 +183,12 @@ The low tones sink into a floor of about -30 to -38 dB that does not fall with t
 with 8 mV tones the 1 MHz reading at tt is -40.3 dB against a floor of -41.5 dB. Above 20 MHz the
 rail's 29 pF and the ring's conductance hold the ratio near -35 to -39 dB.
 
+`make psrr` at commit a3620e9 (the rail MOS capacitor redrawn in fewer fingers, KLU) reads the
+worst tone 22.5-26.1 dB down at 11-15 MHz (tt -23.3, ss_cold -24.8, sf_cold -26.1, ff_hot -22.5,
+fs_hot -22.6 dB), with the tones at 1 and 3 MHz (and 5 MHz at tt) within 6 dB of their floor at
+every corner, so every run is void as before. The datasheet's supply-rejection plot is drawn from
+those runs.
+
 ### Error charge
 
 `make errcharge`, schematic core, 0.8 V control, edge at 2 us, charge into the rail over the first
