@@ -506,13 +506,17 @@ on a machine shared with 6-13 other runs, so times are relative):
 - The rail MOS capacitor in fewer fingers: 93 devices to 53, about a quarter less time a point at
   the extracted core (a stand-in of 20 equal devices in a copy of the extracted netlist: 137 s to
   102 s at the same 24,017 points and the same frequency). The drawn row holds 40 fingers of
-  18 um in the height of the former two rows of 9 um; the gate's poly charges in about 45 ps. Its
+  18 um in the height of the former two rows of 9 um; the gate's poly charges in about 45 ps (a hand estimate, 4.5 squares and 0.6 pF a finger; the models
+  have no gate resistance). Its
   capacitance against the rail voltage (0.3-1.2 V, tt, ss and ff, .ac at 1 MHz on the extracted
   devices alone) is within 0.1% of the former one at every point. The pass device's fingers stay
   (doc/failures.md).
 - The step: caps kept where the ring is fast and lifted where it is slow (C3).
 - Run lengths from each figure's own settling: the fixed-control benches read the last 0.25 us of
-  a 1.0 us run (tt, 0.8 V reads 246.906 against 246.907 MHz over 0.9-1.2 us); regpm settles 3, 2
+  a 1.0 us run at 0.8 V (tt reads 246.906 against 246.907 MHz over 0.9-1.2 us) and of a 1.2 us
+  run at 1.1 V, where the boost's end still moves the rail near 1 us (in the CI run of a3620e9
+  fhi ran 1.0 us at 1.1 V too, which read ff_hot 0.09% high; mended after it, see
+  doc/failures.md); regpm settles 3, 2
   and 1.5 us at 0.5, 0.8 and 1.1 V; push puts its first edge at 1.5 us, where the ring is within
   0.1% of its steady frequency, and ends 0.6 us after its last edge (a step's disturbance dies out
   within 0.3 us); tune's steps from 0.70 V hold 0.42-0.55 us (a window of at least 20 ring
@@ -550,7 +554,7 @@ on the core before its MOS capacitor was redrawn, the setting was run on that sa
      - f, MHz
      - 661.25
      - 663.88
-     - 661.25 (KLU; 661.87 in the new window)
+     - 661.25 (KLU; the run stays 1.2 us at 1.1 V)
      - 26
    * - fixed, tt, 0.8 V
      - f, MHz
@@ -754,7 +758,8 @@ where they are known; after: the CI run of a3620e9. Extracted core in both.
      - yes
    * - band_high_hot, MHz
      - 469.84
-     - 470.57
+     - 470.57; 469.99 with the 1.1 V run at 1.2 us again (`signoff run signoff/hot.toml`, clean
+       clone, after the CI run)
      - 7.0
      - yes
    * - model_fit_tt, %

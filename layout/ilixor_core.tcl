@@ -1052,10 +1052,10 @@ proc draw_ota {x0 y0} {
 
     # RAIL MOS CAPACITOR
     # One row under the OTA, in the height that two rows of half-width fingers took: every
-    # finger is a device that the simulator evaluates at each step, and at 18 um the
-    # gate's poly still charges in about 45 ps. The rail comes down from the capacitor's
-    # bottom plate on met3 and runs along the gate strap; sources, drains and the ring go to
-    # vss on met2.
+    # finger is a device that the simulator evaluates at each step, and at 18 um the gate's
+    # poly still charges in about 45 ps (by hand: 4.5 squares from one end, 0.6 pF a finger).
+    # The rail comes down from the capacitor's bottom plate on met3 and runs along the gate
+    # strap; sources, drains and the ring go to vss on met2.
     set chw [expr {$cdm_fingers * ($cdm_l + 0.29) / 2.0 + 0.57}]
     set chh [expr {$cdm_w / 2.0 + 0.63}]
     set ccx 65.5

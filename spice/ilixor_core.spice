@@ -103,7 +103,8 @@ XCD3 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 XCD4 rail vss sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3 MF=1 m=1
 * and 23 pF of nfet at 0.8 V, about 11 pF where depleted at 0.5 V; gate on the rail, never in a vdd well.
 * 40 fingers of 18 um below the OTA and 13 of 6 um under the pass device's MIM: few fingers, because
-* each is evaluated at every step, and short enough that the poly charges in under 50 ps
+* each is evaluated at every step, and short enough that the poly charges in about 45 ps (a hand
+* estimate: the models have no gate resistance)
 XCDM vss rail vss vss sky130_fd_pr__nfet_01v8 L=4 W=722 nf=40 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

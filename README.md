@@ -63,7 +63,10 @@ an estimate from `.noise` of one schematic stage. "Worst" is over the five locke
 control points or samples that a row names). signoff/pending holds one row, macro_band_high, for
 the whole drawn macro, which is not drawn yet. The datasheet (doc/datasheet.md) gives the same
 rows with their margins, and the curves; doc/design_review.rst gives each row before and after
-this run's changes to the benches.
+this run's changes to the benches. One row comes from a later run: after that CI run the fixed
+deck's run at 1.1 V control went back to 1.2 us (at 1.0 us it read the band top about 0.1% high,
+doc/failures.md), and band_high_hot is from `signoff run signoff/hot.toml` on a clean clone with
+that deck (SIGNOFF PASS; it read 470.57 MHz in the CI run). The whole CI was not run again.
 
 | configuration | row | limit | worst | unit | where | least | greatest | status (signoff) | figure |
 |---|---|---|---|---|---|---|---|---|---|
@@ -86,7 +89,7 @@ this run's changes to the benches.
 | core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 463.68 | MHz | ss_cold | 463.68 | 660.04 | met | extracted |
 | cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 57.43 | deg | sf_cold_rlow vctrl=0.5 | 57.43 | 59.3 | met on the schematic | extracted |
 | divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003193 | % | fs_lv_hot vctrl=1.1 | 1.079e-05 | 0.0003193 | met on the schematic | extracted |
-| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 470.57 | MHz | ss_hot | 470.57 | 502.78 | met on the schematic | extracted |
+| hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.99 | MHz | ss_hot | 469.99 | 501.94 | met on the schematic | extracted |
 | model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.2358 | % | tt | 0.2358 | 0.2358 | met on the schematic | model against extracted |
 
 Start-up takes at most 738 ns after a supply ramp (ss_cold, 0.5 V control) and 626.3 ns after an

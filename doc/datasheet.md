@@ -89,8 +89,12 @@ extracted, the other blocks schematic).
 | core alone at 1.1 V control (core_band_high, signoff/core.toml) | at least 400 MHz | 463.7 MHz | ss_cold | 63.7 MHz | extracted |
 | regulator margin, slow MOS with low passives (reg_pm_cross, signoff/cross.toml) | at least 50 deg | 57.4 deg | sf, 1.62 V, 0 C, res and cap low, 0.5 V | 7.4 deg | extracted |
 | clk_out at 1.1 V, fast ring against slow logic (divided_top, signoff/divider.toml) | at most 1% | 0.0003% | fs, 1.62 V, 70 C | 1.0% | extracted |
-| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 470.6 MHz | ss, 1.62 V, 70 C | 70.6 MHz | extracted |
+| ring frequency at 1.1 V, slow process at 70 C (band_high_hot, signoff/hot.toml) | at least 400 MHz | 470.0 MHz | ss, 1.62 V, 70 C | 70.0 MHz | extracted |
 | model at the typical corner (model_fit_tt, signoff/model.toml) | at most 3% | 0.24% | tt | 2.76% | model against extracted |
+
+band_high_hot is from a later `signoff run signoff/hot.toml` on a clean clone, after the fixed
+deck's run at 1.1 V control went back to 1.2 us (the CI run read 470.57 MHz with 1.0 us, about
+0.1% high, doc/failures.md).
 
 The core itself has no DRC errors and matches its schematic in LVS (signoff/core.toml). The four
 planted faults were caught in the same run: fault_layout (core LVS), fault_circuit_2

@@ -308,6 +308,12 @@ core), against the same deck at a 20 ps cap and reltol 1e-4; the scratch copies 
 - **Tune's settling cannot be cut below 300 ns.** At 250 ns, ss_cold at 0.85 V (200.8 MHz in the
   reference) read under 200 MHz and dropped out of the in-band duty figure. The settling stays
   at 300 ns; only the windows after it were cut.
+- **A 1.0 us fixed-control run read the band top high.** Cut from 1.2 to 1.0 us for every
+  control, the fixed deck read ff_hot at 1.1 V 661.87 MHz against 661.25 (+0.09%), because the
+  end of the OTA's start-up boost still moves the rail near 1 us there, and band_high_hot read
+  470.57 MHz at ss_hot against 469.84 (CI run of a3620e9): a min row read in the optimistic
+  direction. Fix: the run stays 1.2 us at 1.1 V control (benches/fixed.inc); 1.0 us stays at
+  0.8 V, where the ring has settled by 0.75 us.
 - **A paced 0.5 V step moved f_lo.** Pacing tune's whole 0.5 V step at the cold corners moved
   f_lo by 7.2e-5 of itself at sf_cold against 1.3e-5 at the 50 ps cap, and pacing only its
   start-up or only its window fell short too. The 0.5 V step keeps the cap; only 0.55-0.65 V is
