@@ -604,6 +604,12 @@ on the core before its MOS capacitor was redrawn, the setting was run on that sa
      - 71.17; 12.44
      - 71.17; 12.44
      - 2.12
+   * - regpm, ff_hot and fs_hot, 0.5 V (the fastest rings under the 200 ps cap)
+     - pm_deg; gm_db
+     - not run
+     - 66.37; 13.47 and 62.01; 12.55
+     - 66.37; 13.47 and 62.02; 12.55 (CI run of a3620e9)
+     - 1.6 and 1.2
    * - push, sf_cold
      - push_pct
      - 1.811 (CI run of 4dd02c9)
