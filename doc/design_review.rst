@@ -6,7 +6,7 @@ held against the second plan (R1, R2), the review of the first cut (F1-F8), the 
 regulator's second structure and its feasibility runs (S1-S5, N3), the review of the drawn core
 and the model (N1, N2), the review of the simulation-cost plan (C3, C4; C1 and C2 belong to the
 whole drawn macro, which is not drawn yet) and the review of the second structure as landed
-(G1-G4). Each row gives the failing case, its severity, the fix or the reason for none, the test
+(G1-G5). Each row gives the failing case, its severity, the fix or the reason for none, the test
 or run that covers it, its figure and its status. Unless a row names another run, figures of
 rows D1-N3 come from the CI run of commit 493ca72 and those of rows C3-G4 from the CI run of
 commit a3620e9 (see `CI run`_ below). In both, every macro row runs with the core extracted from
@@ -383,6 +383,13 @@ reason or without margin; *low* costs time or clarity only.
        only 862-928 ns after en and 871 ns after a supply ramp, the rail settled to 5 mV at
        808-915 ns
      - met within the limits; the 700 ns aim is missed there (open, doc/failures.md)
+   * - G5
+     - the overshoot was stated for every supply ramp; a 10 us ramp overshoots more during it
+     - low
+     - README and datasheet tie it to a 100 ns ramp and en rises
+     - post_powerup.py read: peak counted from ramp end
+     - none
+     - mended
 
 
 Cost of each bench

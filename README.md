@@ -93,7 +93,9 @@ that deck (SIGNOFF PASS; it read 470.57 MHz in the CI run). The whole CI was not
 | model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.2358 | % | tt | 0.2358 | 0.2358 | met on the schematic | model against extracted |
 
 Start-up takes at most 738 ns after a supply ramp (ss_cold, 0.5 V control) and 626.3 ns after an
-enable rise, with the rail's overshoot at most 86 mV and its settling to 5 mV within 551 ns.
+enable rise. After a 100 ns supply ramp or an en rise the rail overshoots its final value by at
+most 86 mV and is within 5 mV of it by 551 ns. A 10 us supply ramp leaves a larger overshoot
+during the ramp (ss_cold and ff_hot, 0.5 V control).
 The rail follows vctrl within -5.6 to +5.5 mV over the control range at the five corners (tune
 bench). The crossings of process, supply, temperature and passives beyond the five corners are in
 doc/crossings.md (every bench at twelve crossings, on this circuit), the review findings with

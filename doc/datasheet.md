@@ -103,9 +103,11 @@ planted faults were caught in the same run: fault_layout (core LVS), fault_circu
 The same run gives, beside the rows: 22.6-571.4 MHz over 0.5-1.1 V at tt, and a rail within
 -3.5 to +0.8 mV of vctrl over the whole control range at tt, and within -5.6 to +5.5 mV at the
 five corners (tune bench, 50 mV steps). Over the 30 mismatch samples at 0.8 V the rail sits
-1.9 mV under vctrl on average with a sigma of 3.4 mV, the whole regulator's offset. Start-up
-leaves the rail at most 86 mV over its final value, and within 5 mV of it by 551 ns (powerup and
-enable benches, rail_peak_mv and rail_settle_ns). At the hot crossings with high passives the
+1.9 mV under vctrl on average with a sigma of 3.4 mV, the whole regulator's offset. After a
+100 ns supply ramp or an en rise the rail overshoots its final value by at most 86 mV and is
+within 5 mV of it by 551 ns (powerup and enable benches, rail_peak_mv and rail_settle_ns, counted
+from the ramp's end or the en rise). A 10 us supply ramp leaves a larger overshoot during the
+ramp (ss_cold and ff_hot, 0.5 V control). At the hot crossings with high passives the
 rail takes longer, and the clock is steady up to 928 ns after en at 0.5 V control
 (doc/crossings.md).
 
