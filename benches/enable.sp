@@ -40,8 +40,34 @@ VC vc_src 0 {vctrl}
 * The cap stays at 100 ps at both controls. At 1.1 V the error control alone leaves the divided
 * periods uneven by more than the post script's 5% (ss_cold read a start 566 ns late). At 0.5 V a
 * 500 ps cap put runt pulses on the divided output at ff, 1.98 V, 0 C that 100 ps does not.
+* The macro is off and quiet before quiet_end and in the long power-down from quiet_off after en
+* falls to the start of pd_ua's window, 1 us before the next rise. There the control block lifts
+* the cap (nostepsizelimit) and CPACE, a pacing capacitor that nothing else sees, bounds the step:
+* it carries sin(phase), and the phase runs at one turn per pace_t in those stretches and stands
+* still elsewhere. pd_ua's window keeps the cap because post_enable.py takes a plain mean of its
+* samples there. The cap comes from tstep (tran 100p without tmax), because nostepsizelimit does
+* not lift an explicit tmax.
+* Against the 100 ps cap over the whole run (extracted; ff_hot and ss_cold at both controls, and
+* ff, 1.98 V, 0 C at 0.5 V) the starts at 0.5 V read the same. pd_ua moves by up to 0.7%, because
+* in the capped run i(vim) rings by about 3 uA from sample to sample through the power-down, and
+* here it does not. At 1.1 V the starts move by up to 3.2 ns at ff_hot and 35 ns at ss_cold,
+* where the divided periods sit near the 5% bound for tens of ns and the capped run itself moved
+* the second start by 32 ns when the first interval was shortened. Timepoints fall by 9-15%.
+.param quiet_end = {r1 - 20n}
+.param quiet_off = 200n
+.param pace_t = 10n
+.param t_free = {f2 + quiet_off}
+.param t_held = {r3 - 1u}
+.param turn = {6.283185307 / pace_t}
+VPACE pace_ph 0 PWL(0 0 {quiet_end} {turn * quiet_end} {t_free} {turn * quiet_end}
++ {t_held} {turn * (quiet_end + t_held - t_free)})
+BPACE pace 0 V = sin(v(pace_ph))
+CPACE pace 0 100p
 .options num_threads=1 klu
 .csparam tstop = {tstop}
+.csparam tquiet = {quiet_end}
+.csparam tfree = {t_free}
+.csparam theld = {t_held}
 .control
 if $temp >= 27
   alterparam warm = 1
@@ -50,7 +76,20 @@ end
 set wr_singlescale
 set wr_vecnames
 save v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail) v(vctrl_m)
-tran 50p $&tstop 0 100p
+set nostepsizelimit
+stop when time gt $&tquiet
+tran 100p $&tstop
+delete all
+unset nostepsizelimit
+stop when time gt $&tfree
+resume
+delete all
+set nostepsizelimit
+stop when time gt $&theld
+resume
+delete all
+unset nostepsizelimit
+resume
 wrdata enable.dat v(en_m) v(clk_out) v(vdd_m) i(vim) v(xdut.rail) v(vctrl_m)
 .endc
 .end

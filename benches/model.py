@@ -59,6 +59,7 @@ SLOW_STEP = 700e-9
 WINDOW = 100e-9
 FIRST_CORE = 0.5e-6
 FIRST_MACRO = 1.1e-6
+GUARD = 20e-9        # the cap is back this long before a window opens
 EDGE = 1e-9
 SUPPLY_EDGE = 10e-9
 ICARUS_CYCLES = 40
@@ -87,6 +88,15 @@ def schedule(first, points):
         out.append((t, t + length, vc, vd))
         t += length
     return out
+
+
+def cap_marks(steps, first):
+    """Deck fields for the times at which the deck lifts its step cap and puts it back, in turn:
+    from the start of each step from index first on, to GUARD before its window."""
+    out = []
+    for t0, t1, *_ in steps[first:]:
+        out += [t0, t1 - WINDOW - GUARD]
+    return {"NMARKS": str(len(out)), "MARKS": " ".join(f"{x:.6g}" for x in out)}
 
 
 def pwl(steps, column, edge):
@@ -225,7 +235,7 @@ def write_macro_decks(run, header, header_t1, netlist, vdd0, vdd1):
         write_deck("model_macro.sp", os.path.join(run, f"{name}.sp"), {
             "HEADER": hdr, "NETLIST": netlist, "VDD_PWL": pwl(steps, 1, SUPPLY_EDGE),
             "VC_PWL": pwl(steps, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{steps[-1][1] + 2e-9:.6g}",
-            "OUT": f"{name}.dat"})
+            "OUT": f"{name}.dat", **cap_marks(steps, 1)})
 
 
 def main():
@@ -255,7 +265,7 @@ def main():
         write_deck("model_core.sp", os.path.join(run, f"{name}.sp"), {
             "HEADER": hdr, "NETLIST": netlist, "VDD_PWL": pwl(steps, 1, SUPPLY_EDGE),
             "VC_PWL": pwl(steps, 0, EDGE), "VDD0": f"{vdd0:g}", "TSTOP": f"{steps[-1][1] + 2e-9:.6g}",
-            "OUT": f"{name}.dat"})
+            "OUT": f"{name}.dat", **cap_marks(steps, 0)})
     write_macro_decks(run, header, header_t1, netlist, vdd0, vdd1)
 
     # the core and macro runs do not depend on each other, so they go in pairs

@@ -17,7 +17,7 @@ import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
 from ilixor_meas import (read_wrdata, crossings, clock_start, rail_start,  # noqa: E402
-                         halves_drift, MeasureError, run_post)
+                         halves_drift, mean_over, MeasureError, run_post)
 
 HOLD = 200e-9
 
@@ -58,8 +58,8 @@ def main():
     # POWER-DOWN
     lows = [(f, rises[rises > f][0]) for f in falls]
     f, r = max(lows, key=lambda x: x[1] - x[0])
-    m = (t >= r - 1e-6) & (t <= r)
-    print(f"pd_ua = {d['i(vim)'][m].mean() * 1e6:.4g}")   # the macro alone (macro.inc)
+    pd = mean_over(t, d["i(vim)"], r - 1e-6, r)   # the macro alone (macro.inc)
+    print(f"pd_ua = {pd * 1e6:.4g}")
     m = (t >= f + 20e-9) & (t <= r)
     print(f"clk_low_max_v = {clk[m].max():.4g}")
 

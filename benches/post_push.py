@@ -8,7 +8,8 @@ import os
 import sys
 import numpy as np
 sys.path.insert(0, os.getcwd())
-from ilixor_meas import read_wrdata, crossings, steps, MeasureError, run_post  # noqa: E402
+from ilixor_meas import (read_wrdata, crossings, steps, mean_over, MeasureError,  # noqa: E402
+                         run_post)
 
 
 def main():
@@ -18,7 +19,7 @@ def main():
     st = [s for s in steps(t, d["v(vdd_src)"], tol=1e-4) if s[1] - s[0] > 0.5e-6]
     if len(st) < 2:
         raise MeasureError("no supply step found in the run")
-    rail = d["v(xdut.rail)"][t < st[0][1]].mean()
+    rail = mean_over(t, d["v(xdut.rail)"], st[0][1] - 0.5e-6, st[0][1])
     r = crossings(t, d["v(xdut.xm.tap)"], rail / 2, "rise")
     for (a0, a1, va), (b0, b1, vb) in zip(st[:-1], st[1:]):
         before = r[(r >= a1 - 0.5e-6) & (r <= a1)]

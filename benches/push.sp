@@ -24,12 +24,32 @@ VEN en_n 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 RF vc_src vctrl_m 4k
 CF vctrl_m 0 10p
 VC vc_src 0 0.8
+
+* STEP CONTROL
+* The 50 ps cap holds from 0.1 us before the window ahead of the first edge (1.0 us) to the end.
+* Before that the control block lifts it (nostepsizelimit: the cap is then tstop/50) and the step
+* is bounded by the truncation error of a pacing capacitor that nothing else sees: CPACE carries
+* sin(phase), and the phase runs at one turn per 1 ns up to t_free, then stands still. Without
+* it the error control alone takes steps of up to 24 ns and the ring stalls.
+.param t_free = {edge1 - 0.6u}
+.param pace_t = 1n
+VPACE pace_ph 0 PWL(0 0 {t_free} {6.283185307 * t_free / pace_t})
+BPACE pace 0 V = sin(v(pace_ph))
+CPACE pace 0 100p
+.csparam tfree = {t_free}
+
 .options num_threads=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
-tran 10p $&tstop 0 50p
+* no tmax on the tran line: nostepsizelimit acts only on a cap taken from the step
+set nostepsizelimit
+stop when time gt $&tfree
+tran 50p $&tstop
+delete all
+unset nostepsizelimit
+resume
 wrdata push.dat v(vdd_src) v(xdut.xm.tap) v(xdut.rail)
 .endc
 .end

@@ -50,12 +50,36 @@ VI13 i12 i13 SIN(0 1m 30meg 0 0 -1755)
 VI14 i13 i14 SIN(0 1m 40meg 0 0 -2047.5)
 VI15 i14 i15 SIN(0 1m 50meg 0 0 -2362.5)
 VI16 i15 rail_b SIN(0 1m 60meg 0 0 -2700)
+
+* STEP CONTROL
+* The cap holds from 0.1 us before the window to the end. Before that the control block lifts it
+* (nostepsizelimit: the cap is then tstop/50) and the step is bounded by the truncation error of
+* a pacing capacitor that nothing else sees: CPACE carries sin(phase), and the phase runs at one
+* turn per 1 ns up to t_free (5 ns at 0.5 V, where the ring is slow), then stands still. Without
+* it the error control alone takes steps of up to 24 ns and the ring stalls. Against the capped
+* settling, pm_deg moves by 0.03 deg at ff_hot, 1.1 V and by 0.003 deg at ss_cold, 0.5 V, and
+* fs_hot at 0.5 V reads 62.020 deg. Newton iterations fall less than the points, because the
+* paced steps are often rejected: 314,792 against 332,512 at ff_hot, 1.1 V (57,070 points against
+* 70,026), and 51,143 against 70,456 at ss_cold, 0.5 V (14,852 points against 25,039).
+.param t_free = {settle - 0.1u}
+.param pace_t = {vctrl < 0.65 ? 5n : 1n}
+VPACE pace_ph 0 PWL(0 0 {t_free} {6.283185307 * t_free / pace_t})
+BPACE pace 0 V = sin(v(pace_ph))
+CPACE pace 0 100p
+.csparam tfree = {t_free}
+
 .options num_threads=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rail_b) v(fb_b) v(xdut.tap)
-tran 20p $&tstop 0 $&tcap
+* no tmax on the tran line: nostepsizelimit acts only on a cap taken from the step
+set nostepsizelimit
+stop when time gt $&tfree
+tran $&tcap $&tstop
+delete all
+unset nostepsizelimit
+resume
 wrdata regpm.dat v(rail_b) v(fb_b) v(xdut.tap)
 ac dec 40 100k 1g
 let tmag = mag(-v(rail_b) / v(fb_b))

@@ -46,28 +46,44 @@ VC vc_src 0 PWL(0 0.5 {e1} 0.5 {e1 + 1n} 0.55 {e2} 0.55 {e2 + 1n} 0.60 {e3} 0.60
 + {e7 + 1n} 0.85 {e8} 0.85 {e8 + 1n} 0.90 {e9} 0.90 {e9 + 1n} 0.95 {e10} 0.95 {e10 + 1n} 1.00
 + {e11} 1.00 {e11 + 1n} 1.05 {e12} 1.05 {e12 + 1n} 1.10 {e13} 1.10)
 * STEP CONTROL
-* The transient runs at a 50 ps cap, except over 0.55-0.65 V in the cold class, where the ring is
-* slow (14-50 MHz at ss_cold) and a 50 ps cap spent 80k of its 288k timepoints. There the control
-* block lifts the cap (nostepsizelimit: ngspice's cap is then tstop/50) from the end of 0.5 V to
-* the end of 0.65 V, then puts it back and resumes the same transient. Over that stretch the step
-* is bounded by the truncation error of a pacing capacitor that nothing else sees: CPACE carries
-* sin(phase), and the phase runs at one turn per 2 ns there (steps of 270 ps on average at
-* ss_cold, 70 points a ring period at 0.65 V), and stands still elsewhere, where it bounds
-* nothing. With the error control alone (no pacing) the steps are several ns and clk_out no
-* longer reads half the ring. 0.5 V keeps the cap over its 5 us: f_lo_mhz moves with the step
-* control of both the start-up and the window, by up to 7e-5 of itself at sf_cold with pacing
-* (20 ps, reltol 1e-4 reference), against 1.3e-5 with the 50 ps cap.
-* Warm corners keep the 50 ps cap from the start: their ring is fast at 0.5 V already.
-.param t_from = {short ? 0 : e1}
-.param t_free = {short ? 0 : e4}
+* Each step is read over a window that runs at a 50 ps cap. Before each window (the start-up,
+* and the 300 ns a step settles) the cap is lifted (nostepsizelimit: ngspice's cap is then
+* tstop/50) and the step is bounded by the truncation error of a pacing capacitor that nothing
+* else sees: CPACE carries sin(2 pi t / 2 ns), so the step is about 270 ps where the ring is slow
+* and the error control's own where it is fast. In the cold class the 0.55-0.65 V steps run
+* uncapped throughout, windows included: there the ring runs at 14-50 MHz, and a 50 ps cap spent
+* 80k of 288k timepoints. The 1.05 and 1.10 V steps keep the cap throughout: f_hi_mhz reads the
+* last, and a lifted cap in the step before it left f_hi_mhz 2e-5 of itself lower at ss_cold.
+* MARKS holds the times at which the cap is put back (even places) and lifted (odd places).
 .param pace_t = 2n
-VPACE pace_ph 0 PWL(0 0 {e1} 0 {e4} {short ? 0 : 6.283185307 * (e4 - e1) / pace_t})
-BPACE pace 0 V = sin(v(pace_ph))
+BPACE pace 0 V = sin(6.283185307 * time / pace_t)
 CPACE pace 0 100p
-* the run's length and the uncapped stretch, for the control block
+.param w1 = {0.4 * e1}
+.param w2 = {short ? e1 + 300n : e2}
+.param w3 = {short ? e2 + 300n : e3}
+.param w4 = {short ? e3 + 300n : e4}
 .csparam tstop = {e13}
-.csparam tfrom = {t_from}
-.csparam tfree = {t_free}
+.csparam m0 = {w1}
+.csparam m1 = {e1}
+.csparam m2 = {w2}
+.csparam m3 = {e2}
+.csparam m4 = {w3}
+.csparam m5 = {e3}
+.csparam m6 = {w4}
+.csparam m7 = {e4}
+.csparam m8 = {e4 + 300n}
+.csparam m9 = {e5}
+.csparam m10 = {e5 + 300n}
+.csparam m11 = {e6}
+.csparam m12 = {e6 + 300n}
+.csparam m13 = {e7}
+.csparam m14 = {e7 + 300n}
+.csparam m15 = {e8}
+.csparam m16 = {e8 + 300n}
+.csparam m17 = {e9}
+.csparam m18 = {e9 + 300n}
+.csparam m19 = {e10}
+.csparam m20 = {e10 + 300n}
 * KLU: the same solution as the default solver, about a fifth less time a point here
 .options num_threads=1 klu
 .control
@@ -78,19 +94,28 @@ end
 set wr_singlescale
 set wr_vecnames
 save v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota_d1) v(xdut.xm.itail)
-if $&tfree > 0
-  stop when time gt $&tfrom
-end
+compose marks values $&m0 $&m1 $&m2 $&m3 $&m4 $&m5 $&m6 $&m7 $&m8 $&m9 $&m10 $&m11 $&m12 $&m13 $&m14 $&m15 $&m16 $&m17 $&m18 $&m19 $&m20
+let n = length(marks)
+set nostepsizelimit
+let m = marks[0]
+stop when time gt $&m
 tran 50p $&tstop
-if $&tfree > 0
+let i = 1
+while i < n
   delete all
-  set nostepsizelimit
-  stop when time gt $&tfree
+  if i % 2 = 1
+    unset nostepsizelimit
+  else
+    set nostepsizelimit
+  end
+  let m = marks[i]
+  stop when time gt $&m
   resume
-  delete all
-  unset nostepsizelimit
-  resume
+  let i = i + 1
 end
+delete all
+unset nostepsizelimit
+resume
 wrdata tune.dat v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota_d1) v(xdut.xm.itail)
 .endc
 .end
