@@ -40,19 +40,17 @@ VC vc_src 0 {vctrl}
 * The cap stays at 100 ps at both controls. At 1.1 V the error control alone leaves the divided
 * periods uneven by more than the post script's 5% (ss_cold read a start 566 ns late). At 0.5 V a
 * 500 ps cap put runt pulses on the divided output at ff, 1.98 V, 0 C that 100 ps does not.
-* The macro is off and quiet before quiet_end and in the long power-down from quiet_off after en
-* falls to the start of pd_ua's window, 1 us before the next rise. There the control block lifts
-* the cap (nostepsizelimit) and CPACE, a pacing capacitor that nothing else sees, bounds the step:
-* it carries sin(phase), and the phase runs at one turn per pace_t in those stretches and stands
-* still elsewhere. pd_ua's window keeps the cap because post_enable.py takes a plain mean of its
-* samples there. The cap comes from tstep (tran 100p without tmax), because nostepsizelimit does
-* not lift an explicit tmax.
+* The macro is off and quiet before quiet_end and in the power-down from quiet_off after the
+* second fall to 1 us before the third rise, where pd_ua's window opens. There the control block
+* lifts the cap (nostepsizelimit) and CPACE, a pacing capacitor that nothing else sees, bounds the
+* step: it carries sin(phase), and the phase runs at one turn per pace_t in those stretches and
+* stands still elsewhere. The cap comes from tstep (tran 100p without tmax), because
+* nostepsizelimit does not lift an explicit tmax.
 * Against the 100 ps cap over the whole run (extracted; ff_hot and ss_cold at both controls, and
-* ff, 1.98 V, 0 C at 0.5 V) the starts at 0.5 V read the same. pd_ua moves by up to 0.7%, because
-* in the capped run i(vim) rings by about 3 uA from sample to sample through the power-down, and
-* here it does not. At 1.1 V the starts move by up to 3.2 ns at ff_hot and 35 ns at ss_cold,
-* where the divided periods sit near the 5% bound for tens of ns and the capped run itself moved
-* the second start by 32 ns when the first interval was shortened. Timepoints fall by 9-15%.
+* ff, 1.98 V, 0 C at 0.5 V) the starts at 0.5 V read the same. At 1.1 V they move by up to 3.2 ns
+* at ff_hot and 35 ns at ss_cold, where the divided periods sit near the 5% bound for tens of ns
+* and the capped run itself moved the second start by 32 ns when the first interval was
+* shortened. Timepoints fall by 9-15%.
 .param quiet_end = {r1 - 20n}
 .param quiet_off = 200n
 .param pace_t = 10n
