@@ -46,46 +46,44 @@ VC vc_src 0 PWL(0 0.5 {e1} 0.5 {e1 + 1n} 0.55 {e2} 0.55 {e2 + 1n} 0.60 {e3} 0.60
 + {e7 + 1n} 0.85 {e8} 0.85 {e8 + 1n} 0.90 {e9} 0.90 {e9 + 1n} 0.95 {e10} 0.95 {e10 + 1n} 1.00
 + {e11} 1.00 {e11 + 1n} 1.05 {e12} 1.05 {e12 + 1n} 1.10 {e13} 1.10)
 * STEP CONTROL
-* Each step is read over a window at a 50 ps cap. From 0.55 V on, the 300 ns that each step
-* settles before its window runs with the cap lifted (nostepsizelimit: ngspice's cap is then
-* tstop/50), and the step is bounded by the truncation error of a pacing capacitor that nothing
-* else sees: CPACE carries sin(phase), the phase runs at one turn per 2 ns from the end of 0.5 V
-* (about 270 ps a step where the ring is slow; where it is fast the error control's own is
-* shorter), and it stands still before. A lifted stretch takes about 2.3 times fewer Newton
-* iterations than a capped one (ss_cold, 0.9 V). In the cold class the 0.55-0.65 V steps run
-* uncapped throughout, windows included, because the ring runs at 14-50 MHz there. Three steps
-* keep the cap throughout: 0.5 V, where a paced start-up moved f_lo at sf_cold (7.0723 against
-* 7.0724 MHz), and 1.05 and 1.10 V, where a lifted cap in the 1.05 V step moved f_hi at ss_cold
-* (463.42 against 463.43 MHz).
-* marks: the times at which the cap is lifted (even places) and put back (odd places)
+* Each step is read over a window that runs at a 50 ps cap. Before each window (the start-up,
+* and the 300 ns a step settles) the cap is lifted (nostepsizelimit: ngspice's cap is then
+* tstop/50) and the step is bounded by the truncation error of a pacing capacitor that nothing
+* else sees: CPACE carries sin(2 pi t / 2 ns), so the step is about 270 ps where the ring is slow
+* and the error control's own where it is fast. In the cold class the 0.55-0.65 V steps run
+* uncapped throughout, windows included: there the ring runs at 14-50 MHz, and a 50 ps cap spent
+* 80k of 288k timepoints. The 1.05 and 1.10 V steps keep the cap throughout: f_hi_mhz reads the
+* last, and a lifted cap in the step before it left f_hi_mhz 2e-5 of itself lower at ss_cold.
+* MARKS holds the times at which the cap is put back (even places) and lifted (odd places).
 .param pace_t = 2n
-VPACE pace_ph 0 PWL(0 0 {e1} 0 {e13} {6.283185307 * (e13 - e1) / pace_t})
-BPACE pace 0 V = sin(v(pace_ph))
+BPACE pace 0 V = sin(6.283185307 * time / pace_t)
 CPACE pace 0 100p
+.param w1 = {0.4 * e1}
 .param w2 = {short ? e1 + 300n : e2}
 .param w3 = {short ? e2 + 300n : e3}
 .param w4 = {short ? e3 + 300n : e4}
 .csparam tstop = {e13}
-.csparam m0 = {e1}
-.csparam m1 = {w2}
-.csparam m2 = {e2}
-.csparam m3 = {w3}
-.csparam m4 = {e3}
-.csparam m5 = {w4}
-.csparam m6 = {e4}
-.csparam m7 = {e4 + 300n}
-.csparam m8 = {e5}
-.csparam m9 = {e5 + 300n}
-.csparam m10 = {e6}
-.csparam m11 = {e6 + 300n}
-.csparam m12 = {e7}
-.csparam m13 = {e7 + 300n}
-.csparam m14 = {e8}
-.csparam m15 = {e8 + 300n}
-.csparam m16 = {e9}
-.csparam m17 = {e9 + 300n}
-.csparam m18 = {e10}
-.csparam m19 = {e10 + 300n}
+.csparam m0 = {w1}
+.csparam m1 = {e1}
+.csparam m2 = {w2}
+.csparam m3 = {e2}
+.csparam m4 = {w3}
+.csparam m5 = {e3}
+.csparam m6 = {w4}
+.csparam m7 = {e4}
+.csparam m8 = {e4 + 300n}
+.csparam m9 = {e5}
+.csparam m10 = {e5 + 300n}
+.csparam m11 = {e6}
+.csparam m12 = {e6 + 300n}
+.csparam m13 = {e7}
+.csparam m14 = {e7 + 300n}
+.csparam m15 = {e8}
+.csparam m16 = {e8 + 300n}
+.csparam m17 = {e9}
+.csparam m18 = {e9 + 300n}
+.csparam m19 = {e10}
+.csparam m20 = {e10 + 300n}
 * KLU: the same solution as the default solver, about a fifth less time a point here
 .options num_threads=1 klu
 .control
@@ -96,8 +94,9 @@ end
 set wr_singlescale
 set wr_vecnames
 save v(vc_src) v(vctrl_m) v(clk_out) v(xdut.xm.tap) v(xdut.rail) i(vim) v(vdd_m) v(xdut.xm.xcore.gate) v(xdut.xm.xcore.xota_d1) v(xdut.xm.itail)
-compose marks values $&m0 $&m1 $&m2 $&m3 $&m4 $&m5 $&m6 $&m7 $&m8 $&m9 $&m10 $&m11 $&m12 $&m13 $&m14 $&m15 $&m16 $&m17 $&m18 $&m19
+compose marks values $&m0 $&m1 $&m2 $&m3 $&m4 $&m5 $&m6 $&m7 $&m8 $&m9 $&m10 $&m11 $&m12 $&m13 $&m14 $&m15 $&m16 $&m17 $&m18 $&m19 $&m20
 let n = length(marks)
+set nostepsizelimit
 let m = marks[0]
 stop when time gt $&m
 tran 50p $&tstop
@@ -105,9 +104,9 @@ let i = 1
 while i < n
   delete all
   if i % 2 = 1
-    set nostepsizelimit
-  else
     unset nostepsizelimit
+  else
+    set nostepsizelimit
   end
   let m = marks[i]
   stop when time gt $&m
