@@ -6,11 +6,11 @@ held against the second plan (R1, R2), the review of the first cut (F1-F8), the 
 regulator's second structure and its feasibility runs (S1-S5, N3), the review of the drawn core
 and the model (N1, N2), the review of the simulation-cost plan (C3, C4; C1 and C2 belong to the
 whole drawn macro, which is not drawn yet) and the review of the second structure as landed
-(G1-G5). Each row gives the failing case, its severity, the fix or the reason for none, the test
+(G1-G6). Each row gives the failing case, its severity, the fix or the reason for none, the test
 or run that covers it, its figure and its status. Unless a row names another run, figures of
-rows D1-N3 come from the CI run of commit 493ca72 and those of rows C3-G4 from the CI run of
-commit a3620e9 (see `CI run`_ below). In both, every macro row runs with the core extracted from
-layout/ilixor_core.tcl and the other blocks as schematics.
+rows D1-N3 come from the CI run of commit 493ca72, those of rows C3-G4 from the CI run of commit
+a3620e9 and those of row G6 from the CI run of 7b0a49c (see `CI run`_ below). In each, every macro row runs with the core extracted from layout/ilixor_core.tcl and the other
+blocks as schematics.
 
 Severity: *high* breaks a locked row or voids its figure; *medium* leaves a row met for the wrong
 reason or without margin; *low* costs time or clarity only.
@@ -390,6 +390,19 @@ reason or without margin; *low* costs time or clarity only.
      - post_powerup.py read: peak counted from ramp end
      - none
      - mended
+   * - G6
+     - the CI run of 9152427 stopped tune at ss_cold and sf_cold at signoff's 30 minute limit for
+       one run, on a host that ran the benches at about half their usual speed; five rows had no
+       figure there, and the run took 107 minutes against CI's 120
+     - high
+     - the cap is lifted before each window in tune, model, regpm and push, and over the quiet
+       stretches of powerup and enable (`Cap lifted before each window`_); tune's runs may take
+       45 minutes; the fixed-control deck keeps its cap
+     - the CI run of 7b0a49c (`CI run`_)
+     - CI 70.8 minutes on a host 1.88 times slower than a3620e9's, 606 run-minutes (about 322 at
+       a3620e9's speed, against 392); the longest run, tune at sf_cold, 20.1 minutes
+     - met for signoff's limit; the aims of 10 minutes a run and 200 CPU-minutes are missed
+       (open)
 
 
 Cost of each bench
@@ -532,13 +545,99 @@ on a machine shared with 6-13 other runs, so times are relative):
 - The model bench runs its core and macro decks two at a time: 9.3 to 5.5 minutes at tt, the same
   fit_err_pct (0.2358%).
 
-Where the time now goes: the ten 10 us-ramp powerup runs (up to 118,187 timepoints each at a
-100 ps cap), regpm at 0.8 and 1.1 V (70-80k points at 50 ps),
+Where the time now goes: the ten 10 us-ramp powerup runs (up to 130,120 timepoints each at a
+100 ps cap, ss_cold at 0.5 V), regpm at 0.8 and 1.1 V (70-80k points at 50 ps),
 tune's cold 0.5 V step (100k points, which keeps its cap because the paced step moved f_lo by 7e-5
 of itself at sf_cold against 1.3e-5), and the thirty mismatch samples. The settling of every bench
 at 1.1 V and of mismatch is set by the OTA's start-up boost and its slow tail (G4); mending that
 tail would shorten them. The next levers are an uncapped, paced step over the early part of the
 10 us ramp and that circuit mend.
+
+The CI run of 7b0a49c, with the cap lifted before each window (`Cap lifted before each window`_),
+ran on a slower host: the mismatch bench, whose deck did not change, took 1.88 times as long as in
+the run of a3620e9. Divided by that factor, the benches took about 18% fewer run-minutes. The
+whole run took 70.8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (configuration)
+     - runs
+     - minutes, a3620e9
+     - minutes, 7b0a49c
+     - the same over 1.88
+     - longest, 7b0a49c
+     - timepoints, longest run, 7b0a49c
+   * - regpm (ilixor)
+     - 15
+     - 70.2
+     - 99.8
+     - 53.0
+     - 10.2
+     - 54,859
+   * - tune (ilixor)
+     - 5
+     - 56.1
+     - 79.0
+     - 41.9
+     - 20.1
+     - 136,471
+   * - powerup (ilixor)
+     - 20
+     - 66.7
+     - 115.4
+     - 61.3
+     - 10.8
+     - 101,452
+   * - mismatch (ilixor)
+     - 30
+     - 47.3
+     - 89.1
+     - 47.3
+     - 4.2
+     - 20,015
+   * - push (ilixor)
+     - 5
+     - 17.9
+     - 25.5
+     - 13.5
+     - 6.4
+     - 46,757
+   * - enable (ilixor)
+     - 10
+     - 46.4
+     - 67.4
+     - 35.8
+     - 9.7
+     - 58,074
+   * - regpm (cross), core, divided (divider), fhi (hot), pnoise (ilixor)
+     - 16
+     - 25.3
+     - 42.5
+     - 22.6
+     - 5.3
+     - 32,015
+   * - model (ilixor), two threads a run
+     - 5
+     - 39.0
+     - 54.6
+     - 29.0
+     - 12.0
+     - 111,158
+   * - model (model) and the reruns of fault_circuit_1, fault_circuit_2 and fault_divider
+     - 6
+     - 22.9
+     - 32.6
+     - 17.3
+     - 9.3
+     - 104,955
+   * - all
+     - 
+     - 391.8
+     - 605.9
+     - 321.7
+     - 
+     - 
 
 Step settings against the reference
 -----------------------------------
@@ -657,6 +756,168 @@ for the deck before, on two cores (the reference and the new deck on the redrawn
 1.811% on the former one). The enable bench kept its cap and was not run against a reference;
 its first interval got shorter at ss_cold, 1.1 V, which moves the second and third starts
 (446.1, 274.7 and 458.0 ns against 446.2, 242.9 and 435.7), through the state at en's fall.
+
+Cap lifted before each window
+-----------------------------
+
+Every bench reads its figures over a window, and most of each run before it only settles. There
+the control block now lifts the cap (nostepsizelimit) and a pacing capacitor that nothing else sees
+bounds the step, and the cap comes back before the window (tune, model, regpm, push), or only the
+quiet stretches are paced (powerup's 10 us ramp up to 0.5 V of vdd, before the reference starts;
+enable before the first rise and in the power-down's middle). nostepsizelimit acts only where the
+cap comes from the transient's step, so these decks give no tmax on their tran line.
+
+Timepoints overstate the gain: the paced steps are often rejected and take more Newton iterations
+each. On the extracted core at ss_cold, 1 us at 0.9 V control took 68,764 iterations capped and
+29,678 paced; the first 2 us at 0.5 V took 90,145 and 29,996. A whole run falls by 5-31% in
+iterations. Each setting was run beside today's deck on copies of its `signoff sim` deck
+(extracted core, 7b0a49c's benches); "reference" is the converged deck of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, point
+     - figure
+     - today
+     - reference
+     - lifted cap
+     - tenth of margin
+     - timepoints; iterations
+   * - tune, ss_cold, 0.5 V start-up paced too (7b0a49c)
+     - f_lo / f_hi, MHz; kvco_ratio
+     - 5.7391 / 463.43; 1.098
+     - 5.7391 / 463.99; 1.098
+     - 5.7391 / 463.43; 1.098
+     - 19.4 / 6.3; 0.19
+     - 201,895 to 135,953; 630,402 to 484,948
+   * - tune, sf_cold, the same (CI run of 7b0a49c)
+     - f_lo, MHz
+     - 7.0724
+     - 7.07247
+     - 7.0723
+     - 19.3
+     -
+   * - tune, 0.5 V step capped throughout (CI run of b7084c9), ss_cold / ff_hot
+     - f_hi, MHz; kvco_ratio
+     - 463.43 / 661.68; 1.098 / 1.053
+     - 463.99 / 664.29
+     - 463.42 / 661.68; 1.099 / 1.052, not taken
+     - 6.3 / 26.2; 0.19
+     - 
+   * - tune, ss_cold (7b0a49c)
+     - idd_400, uA; div_err, %
+     - 211.73; 0.036
+     - 211.69; 0.038
+     - 211.65; 0.042
+     - 3.8; 0.096
+     -
+   * - tune, ff_hot (7b0a49c)
+     - f_lo / f_hi, MHz; kvco_ratio
+     - 66.484 / 661.68; 1.053
+     - 66.484 / 664.29; 1.055
+     - 66.484 / 661.70; 1.053
+     - 13.4 / 26.2; 0.19
+     - 180,114 to 97,370
+   * - tune, ff_hot (7b0a49c)
+     - idd_400, uA; div_err, %
+     - 252.97; 0.031
+     - 254.34; 0.030
+     - 252.58; 0.031
+     - 2.8 (judged at tt); 0.097
+     -
+   * - model, tt
+     - fit_err_pct
+     - 0.2358 (CI run of a3620e9)
+     - not run
+     - 0.2213
+     - 0.28
+     - macro deck 41,187, core deck 31,164 after
+   * - regpm, ff_hot, 1.1 V
+     - pm_deg; gm_db
+     - 91.539; 13.380
+     - 90.66; 13.41
+     - 91.565; 13.357
+     - 4.07
+     - 70,026 to 57,070; 332,512 to 314,792
+   * - regpm, ss_cold, 0.5 V
+     - pm_deg; gm_db
+     - 71.225; 12.43
+     - 71.17; 12.44
+     - 71.222; 12.43
+     - 2.12
+     - 25,039 to 14,852; 70,456 to 51,143
+   * - regpm, fs_hot, 0.5 V
+     - pm_deg; gm_db
+     - 62.02 (CI run of a3620e9)
+     - 62.01; 12.55
+     - 62.020; 12.551
+     - 1.2
+     - about 25,000 to 15,440
+   * - push, sf_cold
+     - push_pct
+     - 1.8209
+     - 1.799
+     - 1.8204
+     - 0.12
+     - 42,028 to 30,694
+   * - push, ff_hot / ss_cold
+     - push_pct
+     - 1.225 / 1.760 (CI run of a3620e9)
+     - 1.260 / 1.735
+     - 1.227 / 1.756
+     - 0.17 / 0.13
+     - 42,434 to 31,427 (ff_hot)
+   * - powerup, 10 us ramp, ss_cold, 0.5 / 1.1 V
+     - t_start_ns
+     - 133 / 143.2
+     - not run (too long)
+     - 133.3 / 129.7
+     - 86.7 / 85.7
+     - 130,120 to 101,444; 112,612 to 84,012
+   * - powerup, 10 us ramp, ff_hot, 0.5 / 1.1 V
+     - t_start_ns, t_ref_ns
+     - 0, 0 / 0, 0
+     - not run
+     - 0, 0 / 0, 0
+     - 100
+     - 115,297 to 91,819; 118,187 to 94,221
+   * - enable, ss_cold, 1.1 V
+     - t_start_ns after the three rises
+     - 446.1, 274.7, 458
+     - not run
+     - 464.1, 239.5, 437.6
+     - 55, 73, 54
+     - 59,674 to 50,660
+   * - enable, ss_cold and ff_hot, 0.5 V
+     - t_start_ns
+     - unchanged (568.4, 564.5, 626.3 at ss_cold)
+     - not run
+     - unchanged
+     - 37
+     - 97,546 to 88,485 (ss_cold)
+   * - fixed (mismatch, fhi), ff_hot, 1.1 V / tt, 0.8 V, not taken
+     - f, MHz
+     - 661.217 / 246.9056
+     - 663.88 / 247.00
+     - 661.178 / 246.9044
+     - 26 / -
+     - 110,141 to 97,752; 70,844 to 57,193 iterations
+
+At ff_hot and ss_cold, where the settings are judged, the frequencies that a row reads stay where
+they were or move toward the reference, except in the fixed-control deck, which kept its cap for
+that reason. With the cap lifted in tune's 1.05 V step as well, f_hi read 463.42 MHz at ss_cold,
+so that step keeps it. The fifth digit follows any change of a run's step history: a stop alone,
+with no change of step, moved the fixed deck at ff_hot from 661.22 to 661.18 MHz. So f_lo at
+sf_cold (7.0723 against 7.0724 MHz) is within the deck's own noise, and so is f_hi at ss_cold
+with the whole 0.5 V step capped (b7084c9, 463.42 MHz), which was not taken. The powerup and enable
+starts at ss_cold and 1.1 V move by 13.5 and up to 35 ns: there the divided periods sit near the
+post script's 5% bound for tens of ns, and the capped deck moved them as much when only its first
+interval was shortened (above). push_pct is read with the crossing level at the rail's time mean
+over the 0.5 us before the first edge; before, it was the mean of every point before the edge,
+start-up included, which followed the step control (0.722 against 0.753 V at sf_cold). With that
+level the new deck reads 1.752% at ss_cold, 1.205% at ff_hot and 1.82% at sf_cold. post_enable.py
+likewise takes pd_ua, which no row reads, as a time mean; the sample mean differed from it by up
+to 0.7%.
 
 Every row before and after
 --------------------------
@@ -784,15 +1045,26 @@ where they are known; after: the CI run of a3620e9. Extracted core in both.
 CI run
 ------
 
-`.ci/run` on a clean clone of commit a3620e9 with an empty HOME, 2026-12-26, with nothing else
-running on the machine: exit 0 after 46.2 minutes (2773 s). Every configuration reached SIGNOFF
+`.ci/run` on a clean clone of commit 7b0a49c with an empty HOME, 2026-12-27, with nothing else
+running on the machine: exit 0 after 70.8 minutes. Every configuration reached SIGNOFF PASS
+(core, cross, divider, hot, model and ilixor), every locked row was met, and the four planted
+faults were caught. The lock check read N/A, because a clone has no ../shared/lock beside it;
+`signoff lock` in the working tree passes. signoff/pending holds one row, macro_band_high. Row G6
+and the 7b0a49c columns of the cost table come from this run. Its benches are those of every
+later commit but for comments: b7084c9 capped tune's whole 0.5 V step, and 371ddaa took that
+back (`Cap lifted before each window`_).
+
+The runs before it, oldest first, follow. `.ci/run` on a clean clone of commit a3620e9 with an
+empty HOME, 2026-12-26, with nothing else running on the machine: exit 0 after 46.2 minutes
+(2773 s). Every configuration reached SIGNOFF
 PASS (core, cross, divider, hot, model and ilixor), every locked row was met, and the four planted
 faults were caught (fault_layout in core, fault_circuit_2 in cross, fault_divider, fault_circuit_1
 in model). The lock check read N/A there, because a clone has no ../shared/lock beside it;
 `signoff lock` in the working tree passes. signoff/pending holds one row, macro_band_high, for the
-macro that is not drawn yet. Rows C3-G4 and the tables above come from this run.
+macro that is not drawn yet. Rows C3-G4 and the a3620e9 columns of the cost table come from this
+run.
 
-The runs before it, oldest first:
+The runs before that one:
 
 `.ci/run` on a clean clone of commit 493ca72 with an empty HOME, 2026-12-26: exit 2 after 74.8
 minutes, with scratch runs on two or three of the eight cores for part of it. Verdicts: core,
@@ -830,3 +1102,15 @@ The CI run of 4dd02c9 (the pull-down's comment; clean clone, empty HOME, little 
 took 86.7 minutes, and every configuration reached SIGNOFF PASS with every fault caught; its tune
 run at sf_cold took 29.6 minutes against signoff's 30 minute limit for one run (G1). Its cost by
 bench is the "before" of `Cost of each bench`_.
+
+The CI run of 9152427 (the start-up overshoot's wording; clean clone, empty HOME, 2026-12-27):
+exit 2 after 107 minutes (6416 s) on a host that ran the benches at about half the speed of
+a3620e9's. core, cross, divider, hot and model reached SIGNOFF PASS with their faults caught.
+signoff/ilixor.toml failed with an error, not a missed row: tune at ss_cold and sf_cold had not
+finished after signoff's 30 minute limit for one run, so band_low, band_high, kvco_ratio, divided
+and divided_duty had no figure there (G6). Its run folders were not kept.
+
+The CI run of b7084c9 (tune's whole 0.5 V step capped; clean clone, empty HOME) was stopped
+after 32 minutes, once tune's five runs had ended, with core, cross, divider and hot at SIGNOFF
+PASS: tune read f_hi 463.42 MHz and kvco_ratio 1.099 at ss_cold, and its sf_cold run took 28.6
+minutes, so 371ddaa went back to 7b0a49c's deck.

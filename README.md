@@ -51,46 +51,44 @@ extracted core. Picture: doc/ilixor_core.png (`make png`).
 
 ## Results
 
-Every figure below is from the CI run of commit a3620e9 on 2026-12-26 (`.ci/run` on a clean clone
-with an empty HOME, 46.2 minutes on eight cores with nothing else running), copied from signoff's
-spec/table.md of signoff/ilixor.toml, with the rows of signoff/core.toml (the core alone),
-cross.toml, divider.toml, hot.toml and model.toml below it. Every configuration reached SIGNOFF
-PASS and the four planted faults were caught. The figures are extracted: every macro row
+Every figure below is from the CI run of commit 7b0a49c on 2026-12-27 (`.ci/run` on a clean clone
+with an empty HOME, 70.8 minutes on eight cores with nothing else running), copied from
+signoff's spec/table.md of signoff/ilixor.toml, with the rows of signoff/core.toml (the core
+alone), cross.toml, divider.toml, hot.toml and model.toml below it. Every configuration reached
+SIGNOFF PASS and the four planted faults were caught. The figures are extracted: every macro row
 simulates the core as extracted from its layout, with the other blocks (enable, reference, bias
 tree, buffer, divider) as schematics, which is why signoff's table words them "on the
 schematic". The model row compares the real-number model with that macro, and the phase noise is
 an estimate from `.noise` of one schematic stage. "Worst" is over the five locked corners (and the
 control points or samples that a row names). signoff/pending holds one row, macro_band_high, for
-the whole drawn macro, which is not drawn yet. The datasheet (doc/datasheet.md) gives the same
-rows with their margins, and the curves; doc/design_review.rst gives each row before and after
-this run's changes to the benches. One row comes from a later run: after that CI run the fixed
-deck's run at 1.1 V control went back to 1.2 us (at 1.0 us it read the band top about 0.1% high,
-doc/failures.md), and band_high_hot is from `signoff run signoff/hot.toml` on a clean clone with
-that deck (SIGNOFF PASS; it read 470.57 MHz in the CI run). The whole CI was not run again.
+the whole drawn macro, which is not drawn yet. The datasheet (doc/datasheet.md) gives the rows
+of the CI run of a3620e9, with their margins and the curves; the two runs differ only in the
+benches' step control, and doc/design_review.rst ("Cap lifted before each window") gives what
+that moved. The benches of the commits after 7b0a49c are the same, but for comments.
 
 | configuration | row | limit | worst | unit | where | least | greatest | status (signoff) | figure |
 |---|---|---|---|---|---|---|---|---|---|
 | ilixor | Ring frequency at 0.5 V control (band reaches 200 MHz) | at most 200 | 66.484 | MHz | ff_hot | 5.7391 | 66.484 | met on the schematic | extracted |
-| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 463.43 | MHz | ss_cold | 463.43 | 661.68 | met on the schematic | extracted |
-| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.098 |  | ss_cold | 1.025 | 1.098 | met on the schematic | extracted |
-| ilixor | Supply current with the ring at 400 MHz | at most 250 | 222.47 | uA | tt | 222.47 | 222.47 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.03324 | % | tt | 0.0001738 | 0.03324 | met on the schematic | extracted |
-| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.05031 | % | sf_cold | 1.174e-05 | 0.05031 | met on the schematic | extracted |
+| ilixor | Ring frequency at 1.1 V control (band reaches 400 MHz) | at least 400 | 463.43 | MHz | ss_cold | 463.43 | 661.7 | met on the schematic | extracted |
+| ilixor | Largest over smallest KVCO where the ring runs at 200 to 400 MHz | at most 3 | 1.098 |  | ss_cold | 1.024 | 1.098 | met on the schematic | extracted |
+| ilixor | Supply current with the ring at 400 MHz | at most 250 | 222.5 | uA | tt | 222.5 | 222.5 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing, typical | at most 1 | 0.03264 | % | tt | 3.695e-05 | 0.03264 | met on the schematic | extracted |
+| ilixor | Divided output against half the ring frequency, full swing | at most 1 | 0.04208 | % | fs_hot | 3.695e-05 | 0.04208 | met on the schematic | extracted |
 | ilixor | Duty cycle of the divided output | at least 45, at most 55 | 52.69 | % | fs_hot | 50.02 | 52.69 | met on the schematic | extracted |
-| ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.67 | % | fs_hot | 47.37 | 52.67 | met on the schematic (stretch) | extracted |
+| ilixor | Ring duty cycle before the divider, within the band | at least 45, at most 55 | 52.67 | % | fs_hot | 47.38 | 52.67 | met on the schematic (stretch) | extracted |
 | ilixor | Sigma over mean of the ring frequency at 0.8 V control, 30 seeded samples | at most 0.03 | 0.016202 |  | tt, sigma/mean of 30 samples | 0.016202 | 0.016202 | met on the schematic | extracted |
-| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 62.02 | deg | fs_hot vctrl=0.5 | 62.02 | 96.62 | met on the schematic | extracted |
-| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 1.821 | % | sf_cold | 1.225 | 1.821 | met on the schematic | extracted |
+| ilixor | Rail regulator loop phase margin with the ring running as its load | at least 50 | 62.02 | deg | fs_hot vctrl=0.5 | 62.02 | 96.59 | met on the schematic | extracted |
+| ilixor | Ring frequency change for a 100 mV supply step at 0.8 V control, each direction inside 1.62-1.98 V | at most 3 | 1.82 | % | sf_cold | 1.205 | 1.82 | met on the schematic | extracted |
 | ilixor | Supply ramp end to full-swing divided output (0 if already there) | at most 1000 | 738 | ns | ss_cold tramp=1e-07 vctrl=0.5 | 0 | 738 | met on the schematic | extracted |
 | ilixor | Supply ramp end to the reference current within 10% of its settled value | at most 1000 | 80.3 | ns | ss_cold tramp=1e-07 vctrl=1.1 | 0 | 80.3 | met on the schematic | extracted |
-| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 626.3 | ns | ss_cold vctrl=0.5 | 88.07 | 626.3 | met on the schematic | extracted |
+| ilixor | Enable rise to full-swing divided output, from power-down of any length | at most 1000 | 626.3 | ns | ss_cold vctrl=0.5 | 86.65 | 626.3 | met on the schematic | extracted |
 | ilixor | Phase noise at 1 MHz offset from 300 MHz: estimate from .noise through the ring jitter relation | at most -95 | -101.1 | dBc/Hz | ff_hot | -104.3 | -101.1 | met on the schematic (stretch) | estimate (schematic stage) |
-| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.265 | % | sf_cold | 0.1035 | 1.265 | met on the schematic | model against extracted |
+| ilixor | Real-number model against an independent transistor sweep, at control points it was not fitted on | at most 3 | 1.258 | % | sf_cold | 0.1181 | 1.258 | met on the schematic | model against extracted |
 | core | Ring frequency of the core alone at 1.1 V control, extracted | at least 400 | 463.68 | MHz | ss_cold | 463.68 | 660.04 | met | extracted |
 | cross | Rail regulator phase margin at the light load, slow MOS with low passives | at least 50 | 57.43 | deg | sf_cold_rlow vctrl=0.5 | 57.43 | 59.3 | met on the schematic | extracted |
 | divider | Divided output against half the ring frequency at 1.1 V control, fast ring against slow logic | at most 1 | 0.0003193 | % | fs_lv_hot vctrl=1.1 | 1.079e-05 | 0.0003193 | met on the schematic | extracted |
 | hot | Ring frequency at 1.1 V control on the whole macro, slow process, 1.62 V, 70 C | at least 400 | 469.99 | MHz | ss_hot | 469.99 | 501.94 | met on the schematic | extracted |
-| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.2358 | % | tt | 0.2358 | 0.2358 | met on the schematic | model against extracted |
+| model | Real-number model against the whole macro at points it was not fitted on, typical corner | at most 3 | 0.2213 | % | tt | 0.2213 | 0.2213 | met on the schematic | model against extracted |
 
 Start-up takes at most 738 ns after a supply ramp (ss_cold, 0.5 V control) and 626.3 ns after an
 enable rise. After a 100 ns supply ramp or an en rise the rail overshoots its final value by at
@@ -121,16 +119,19 @@ Known issues, in plain words:
   from about 300 MHz, the macro's dominant phase-noise term.
 - The design's own start-up aims are missed where the limits are met: 738 ns after a supply ramp
   at ss_cold, 0.5 V (aim 700 ns), and the rail's overshoot after the second en rise at ss_cold and
-  sf_cold, 1.1 V (78.8 and 86.2 mV, aim 50 mV); doc/failures.md.
+  sf_cold, 1.1 V (79.0 and 86.0 mV in the CI run of 7b0a49c, aim 50 mV); doc/failures.md.
 - At the hot crossings with high passives (ff and fs, 1.98 V, 70 C), 0.5 V control, the clock is
   steady only 862-928 ns after en and 871 ns after a supply ramp, within the 1000 ns limit but
   with little to spare: the OTA's start-up boost ends slowly and the rail follows it for about a
   microsecond. The mend (a weak discharge of the boost diode once the one-shot ends) is described
   in doc/failures.md and not made yet.
-- CI takes 46 minutes on eight cores (about 390 run-minutes), over its 30 minute aim, and would
-  take about three hours on two cores; the cost of each bench is in doc/design_review.rst. Its
-  longest run, tune at sf_cold, took 13.7 minutes there with up to sixteen runs on the eight
-  cores, and 9.9 minutes alone on the machine. CI wants the machine to itself.
+- CI takes 71 minutes on eight cores on the host of its last run (606 run-minutes), over its 30
+  minute aim. That host ran the unchanged mismatch deck 1.88 times slower than the host of the CI
+  run of a3620e9, where the same benches would take about 322 run-minutes against 392 before, and
+  a host slower again stopped tune's cold runs at signoff's 30 minute limit. tune's runs may now
+  take 45 minutes; its longest, at sf_cold, took 20.1 minutes with up to sixteen runs on the
+  eight cores. A two-core machine would still need well over two hours. The cost of each bench
+  is in doc/design_review.rst. CI wants the machine to itself.
 - The phase-noise row is an estimate from `.noise` of one schematic stage, not a periodic noise
   analysis, and leaves the rail's noise out.
 - At 0.5 V control the ring runs at 5.7-66.4 MHz over the corners, far below the band; the buffer

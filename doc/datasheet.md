@@ -285,4 +285,4 @@ KLayout and Magic, and LVS matches (signoff/core.toml). The other blocks are not
   level are schematics with estimated wire loads, and the extraction is capacitance only.
 - The phase-noise row is an estimate from one schematic stage (above).
 - The model follows vctrl with no regulator dynamics, and has no noise or mismatch.
-- CI takes 46 minutes on eight cores (CI run of a3620e9), over its 30 minute aim.
+- CI takes 71 minutes on eight cores (CI run of 7b0a49c), over its 30 minute aim.

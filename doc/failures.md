@@ -299,7 +299,8 @@ core), against the same deck at a 20 ps cap and reltol 1e-4; the scratch copies 
   200 ps cap the core bench at ff_hot, 1.1 V read 638.95 MHz against 660.07 at 50 ps (-3.2%), and
   tune with no cap read f_hi 14 MHz low at ff_hot, with clk_out 100% off half the ring. A 50 ps
   cap itself reads 0.40% low there (661.25 against 663.88 MHz). Fix: the cap stays at 50 ps
-  wherever the ring is fast; it is lifted only where the ring is slow.
+  over every window where the ring is fast. Before a window it may be lifted only with a pacing
+  capacitor bounding the step (below).
 - **A 500 ps cap broke start-up.** In powerup at ss_cold, 1.1 V the clock read steady 993.7 ns
   after the ramp against 432.0 in the reference, and at 0.5 V it put runt pulses on the divided
   output at ff and fs, 1.98 V, 0 C. Fix: powerup and enable keep 100 ps.
@@ -316,8 +317,31 @@ core), against the same deck at a 20 ps cap and reltol 1e-4; the scratch copies 
   0.8 V, where the ring has settled by 0.75 us.
 - **A paced 0.5 V step moved f_lo.** Pacing tune's whole 0.5 V step at the cold corners moved
   f_lo by 7.2e-5 of itself at sf_cold against 1.3e-5 at the 50 ps cap, and pacing only its
-  start-up or only its window fell short too. The 0.5 V step keeps the cap; only 0.55-0.65 V is
-  paced.
+  start-up or only its window fell short too. The 0.5 V window keeps the cap. Its start-up is
+  paced since 7b0a49c: f_lo reads the same five digits at ss_cold and ff_hot, and 7.0723 against
+  7.0724 MHz at sf_cold. Capping the start-up again (b7084c9) moved f_hi at ss_cold instead
+  (463.42 against 463.43 MHz) and kvco_ratio to 1.099. The fifth digit follows any change of
+  the run's step history, because a stop alone moved the fixed deck at ff_hot from 661.22 to
+  661.18 MHz, so 7b0a49c's deck stands.
+- **Tune's cold sweep timed out on a slow host.** In the CI run of 9152427 the host ran the
+  benches at under half the speed of a3620e9's (107 against 46 minutes), and signoff stopped
+  tune at ss_cold and sf_cold at its 30 minute limit, voiding five rows there. Fix: the cap is
+  lifted before each window, which cuts tune at ss_cold from 630,402 to 484,948 Newton
+  iterations, and tune's runs may take 45 minutes (signoff/ilixor.toml). In the CI run of
+  7b0a49c the longest, sf_cold, took 20.1 minutes.
+- **nostepsizelimit does nothing under an explicit tmax.** With `tran 20p tstop 0 50p` the deck
+  kept its 50 ps cap after `set nostepsizelimit`. Fix: the decks that lift the cap take it from
+  the transient's step (`tran 50p tstop`).
+- **The error control alone stalls the ring while it settles.** Unpaced, the steps grew to 24 ns
+  and the ring had no rising edge from 0.1 to 0.9 us at ff_hot, 1.1 V. Fix: a pacing capacitor,
+  one turn per 1-2 ns.
+- **Paced settling moved the fixed deck's frequencies.** With the cap lifted before its window,
+  the fixed deck read 661.178 against 661.217 MHz at ff_hot, 1.1 V and 246.9044 against
+  246.9056 at tt, 0.8 V, both further from the reference. The fixed deck (mismatch, fhi) keeps
+  its cap throughout.
+- **A lifted cap in tune's 1.05 V step moved f_hi.** f_hi read 463.42 MHz at ss_cold against
+  463.43, further from the reference (463.99). The 1.05 and 1.10 V steps keep the cap
+  throughout.
 
 ## Start-up tail (second structure)
 
