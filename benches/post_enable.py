@@ -58,7 +58,8 @@ def main():
     # POWER-DOWN
     lows = [(f, rises[rises > f][0]) for f in falls]
     f, r = max(lows, key=lambda x: x[1] - x[0])
-    pd = mean_over(t, d["i(vim)"], r - 1e-6, r)   # the macro alone (macro.inc)
+    # ends 2 ns before en crosses half supply, so that the en edge's charge stays out
+    pd = mean_over(t, d["i(vim)"], r - 1e-6, r - 2e-9)   # the macro alone (macro.inc)
     print(f"pd_ua = {pd * 1e6:.4g}")
     m = (t >= f + 20e-9) & (t <= r)
     print(f"clk_low_max_v = {clk[m].max():.4g}")
